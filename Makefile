@@ -1,0 +1,34 @@
+# PutRailBuffer
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 8
+
+# A start of twice the variable count leaves the uncertainty sampling work to do
+INITIAL ?= 18
+
+.PHONY: check test signoff size size-lhs clean
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest tests -q
+
+# Run every configuration, print the open items, fail on FAIL or ERROR
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+size:
+	$(PYTHON) -m sizing --scheme adaptive --initial $(INITIAL) --jobs $(JOBS) --out sizing/records
+
+size-lhs:
+	$(PYTHON) -m sizing --scheme lhs --initial $(INITIAL) --jobs $(JOBS) --out sizing/records
+
+
+clean:
+	rm -rf build .pytest_cache

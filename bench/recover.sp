@@ -1,0 +1,92 @@
+PutRailBuffer start-up and recovery
+
+.param mode=0
+.param start=0
+.param vstart={start < 0 ? 0 : start > 0 ? vdd : vdd/2}
+.param mode_given={mode*vdd}
+.param mode_other={(1 - mode)*vdd}
+
+xdut inp out out mode ibias vdd 0 putrail
+
+* Supplies ramped from zero
+vdd vdd 0 pwl(0 0 10u {vdd})
+vmid mid 0 pwl(0 0 10u {vdd/2})
+
+* Bias current from its own supply
+vbiassupply biassupply 0 1.8
+ibias biassupply ibias 500n
+
+* Mode changes at 600, 800, 1050 and 1250 us
+vmode modesource 0 pwl(0 0 10u {mode_given}
++ 600u {mode_given} 601u {mode_other} 800u {mode_other} 801u {mode_given}
++ 1050u {mode_given} 1051u {mode_other} 1250u {mode_other} 1251u {mode_given})
+rmode modesource mode 1k
+
+* Input excursions to either rail, each back at mid-supply 100 us before its window ends
+vin source 0 pwl(0 0 10u {vstart} 100u {vstart} 101u {vdd/2}
++ 200u {vdd/2} 201u 0 300u 0 301u {vdd/2}
++ 400u {vdd/2} 401u {vdd} 500u {vdd} 501u {vdd/2}
++ 1000u {vdd/2} 1001u 0 1100u 0 1101u {vdd/2}
++ 1200u {vdd/2} 1201u {vdd} 1300u {vdd} 1301u {vdd/2})
+rin source inp 10k
+
+* ADC load
+cload out 0 10p
+rload out mid 100k
+
+.control
+set num_threads=1
+save inp out
+set stuck = 0
+echo recover: error in mV over the last 2 us of each 200 us window
+
+* Power up at mid-supply and run the later events
+tran 0.2u 1400u 0 0.5u
+let error = abs(v(out) - v(inp))
+set window = 1
+foreach event powerup input_low input_high mode_change mode_return mode_change_low mode_return_high
+  let tend = $window * 200u
+  let tbegin = tend - 2u
+  let worst = 1e30
+  meas tran worst max error from=$&tbegin to=$&tend
+  if worst >= 1e30
+    echo recover: $event not measured
+    quit 1
+  end
+  let worst_mv = worst * 1e3
+  echo error_$event = $&worst_mv
+  if worst > 5m
+    let count = $stuck + 1
+    set stuck = "$&count"
+  end
+  let next = $window + 1
+  set window = "$&next"
+end
+
+* Power up again with the input at 0 V and at VDD
+set level = -1
+foreach event powerup_low powerup_high
+  alterparam start=$level
+  reset
+  tran 0.2u 200u 0 0.5u
+  let error = abs(v(out) - v(inp))
+  let worst = 1e30
+  meas tran worst max error from=198u to=200u
+  if worst >= 1e30
+    echo recover: $event not measured
+    quit 1
+  end
+  let worst_mv = worst * 1e3
+  echo error_$event = $&worst_mv
+  if worst > 5m
+    let count = $stuck + 1
+    set stuck = "$&count"
+  end
+  set level = 1
+end
+
+let stuck_events = $stuck
+echo stuck_events = $&stuck_events
+.endc
+
+.end

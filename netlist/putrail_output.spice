@@ -1,0 +1,12 @@
+* PutRailBuffer output stage
+.subckt putrail_output gp gn out vdd vss
+
+* output pair, PMOS at L 0.2 because DIBL at 0.15 tripled the idle current with out near a rail
+XMOP out gp vdd vdd sky130_fd_pr__pfet_01v8 w=26.5 l=0.2 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XMON out gn vss vss sky130_fd_pr__nfet_01v8 w=13.25 l=0.5 ad=3.8425 as=3.8425 pd=27.08 ps=27.08
+
+* Miller network, 1.5 pF each, one 15 kOhm zero resistor for both modes
+XCCP gp x sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCCN gn x sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XRZ x out vss sky130_fd_pr__res_high_po_0p69 l=30.7
+.ends putrail_output
