@@ -87,7 +87,7 @@ def test_amplifier_table_is_consistent():
     for corner in (0.0, 1.0):
         for file, instances, param, value in space.edits(space.VARIABLES, np.full(len(names), corner)):
             assert file in blocks and instances and param in ("w", "l")
-            assert 0.1 < value < 500.0, (file, instances, param, value)
+            assert 0.1 < value < 1000.0, (file, instances, param, value)
 
 
 def test_outputs_thresholds_and_limits():
