@@ -2,7 +2,7 @@
 
 PutRailBuffer is a rail-to-rail input and output class-AB operational amplifier on SKY130 for a wearable biosignal chip. It buffers the electrode front end into the 10 pF sampling capacitor of a SAR ADC, in a slow mode (8 uA, 150 kHz) for ECG and temperature channels and a fast mode (40 uA, 0.8 MHz) for optical pulse channels. It is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po and is specified from 1.62 V to 1.98 V over 0 C to 70 C.
 
-Complementary input pairs share one tail, and a current switch hands the tail from the P pair to the N pair as the common mode rises, so the input transconductance stays nearly constant. A folded-cascode stage sums both pairs into one branch that holds a floating class-AB control, which drives a common-source output pair with Miller compensation and one zero resistor. Every device runs in weak or moderate inversion, so the UGF follows the bias current, and the mode pin scales every bias current by 6 through one switched leg of the bias mirror. The topology follows "A Compact Power-Efficient 3 V CMOS Rail-to-Rail Input/Output Operational Amplifier for VLSI Cell Libraries" (IEEE Journal of Solid-State Circuits, 1994) and the class-AB control of "A Quad CMOS Single-Supply Op Amp with Rail-to-Rail Output Swing" (IEEE Journal of Solid-State Circuits, 1986).
+Complementary input pairs share one tail, and a current switch hands the tail from the P pair to the N pair as the common mode rises, so the input transconductance stays nearly constant. A folded-cascode stage sums both pairs into one branch that holds a floating class-AB control, which drives a common-source output pair with Miller compensation and one zero resistor. Every device runs in weak or moderate inversion, so the UGF follows the bias current, and the mode pin scales the master current by 6 through one switched leg of the bias mirror, so every stage current follows it. The topology follows "A Compact Power-Efficient 3 V CMOS Rail-to-Rail Input/Output Operational Amplifier for VLSI Cell Libraries" (IEEE Journal of Solid-State Circuits, 1994) and the class-AB control of "A Quad CMOS Single-Supply Op Amp with Rail-to-Rail Output Swing" (IEEE Journal of Solid-State Circuits, 1986).
 
 ```
  ibias --->+--------------+  vbp vbpc vbn vbnc vref
@@ -70,7 +70,7 @@ make check
 
 ## Sizing
 
-The first working sizes came from the Gaussian process sizing flow in `sizing/` (see `sizing/README.md`). `make size` runs it with uncertainty sampling and `make size-lhs` with Latin hypercube batches for comparison. Both started from 18 Latin hypercube samples and stopped when every output met its cross-validated error threshold, the uncertainty sampling after 58 samples and the Latin hypercube batches after 26. Samples chosen at the largest variance sit near the edges of the box, where the cross-validation error reads high, so this stopping rule ends the Latin hypercube run sooner. The winners differ in the re-simulation: the uncertainty-sampling winner reaches 166 kHz slow at ss_hot and the Latin hypercube winner 154 kHz. The netlists carry the rounded sizes of the uncertainty-sampling winner (`sizing/records/putrail_adaptive_seed1.txt`). The records of both runs are committed under `sizing/records/`.
+The first working sizes came from the Gaussian process sizing flow in `sizing/` (see `sizing/README.md`). `make size` runs it with uncertainty sampling and `make size-lhs` with Latin hypercube batches for comparison. Both started from 18 Latin hypercube samples and stopped when every output met its cross-validated error threshold, the uncertainty sampling after 58 samples and the Latin hypercube batches after 26. A likely cause is that samples chosen at the largest variance sit near the edges of the box, where the cross-validation error reads high, as the package's tests show on a test function. Under this stopping rule the Latin hypercube run therefore ended sooner. The winners differ in the re-simulation: the uncertainty-sampling winner reaches 166 kHz slow at ss_hot and the Latin hypercube winner 154 kHz. The netlists carry the rounded sizes of the uncertainty-sampling winner (`sizing/records/putrail_adaptive_seed1.txt`). The records of both runs are committed under `sizing/records/`.
 
 ## Documents
 
