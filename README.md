@@ -70,7 +70,7 @@ make check
 
 ## Sizing
 
-The first working sizes came from the Gaussian process sizing flow in `sizing/` (see `sizing/README.md`). `make size` runs it with uncertainty sampling and `make size-lhs` with Latin hypercube batches for comparison. Both started from 18 Latin hypercube samples and stopped when every output met its cross-validated error threshold, the uncertainty sampling after 58 samples and the Latin hypercube batches after 26. A likely cause is that samples chosen at the largest variance sit near the edges of the box, where the cross-validation error reads high, as the package's tests show on a test function. Under this stopping rule the Latin hypercube run therefore ended sooner. The winners differ in the re-simulation: the uncertainty-sampling winner reaches 166 kHz slow at ss_hot and the Latin hypercube winner 154 kHz. The netlists carry the rounded sizes of the uncertainty-sampling winner (`sizing/records/putrail_adaptive_seed1.txt`). The records of both runs are committed under `sizing/records/`.
+The first working sizes came from the Gaussian process sizing flow in `sizing/` (see `sizing/README.md`). `make size` runs it with uncertainty sampling and `make size-lhs` with Latin hypercube batches for comparison. Both started from 18 Latin hypercube samples and stopped when every output met its cross-validated error threshold, the uncertainty sampling after 58 samples and the Latin hypercube batches after 26. The stopping rule reads the cross-validation error of the samples themselves, and samples chosen at the largest variance lie near the edges of the box, where that error is largest, which is the likely reason the Latin hypercube run ended sooner. On a test function in the package's tests, uncertainty sampling gives the lower error on held-out points at an equal count. The winners differ in the re-simulation: the uncertainty-sampling winner reaches 166 kHz slow at ss_hot and the Latin hypercube winner 154 kHz. The netlists carry the rounded sizes of the uncertainty-sampling winner (`sizing/records/putrail_adaptive_seed1.txt`). The records of both runs are committed under `sizing/records/`.
 
 ## Documents
 
