@@ -23,11 +23,13 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+SIZING = $(PYTHON) -m sizing --initial $(INITIAL) --jobs $(JOBS) --out sizing/records
+
 size:
-	$(PYTHON) -m sizing --scheme adaptive --initial $(INITIAL) --jobs $(JOBS) --out sizing/records
+	$(SIZING) --scheme adaptive
 
 size-lhs:
-	$(PYTHON) -m sizing --scheme lhs --initial $(INITIAL) --jobs $(JOBS) --out sizing/records
+	$(SIZING) --scheme lhs
 
 
 clean:

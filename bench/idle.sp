@@ -2,6 +2,7 @@ PutRailBuffer idle supply current
 
 .param mode=0
 .param cm=0
+.param rload=100k
 .param vin={cm < 0 ? 0.15 : cm > 0 ? vdd - 0.15 : vdd/2}
 
 xdut inp out out mode ibias vdd 0 putrail
@@ -24,7 +25,7 @@ rin source inp 10k
 
 * ADC load
 cload out 0 10p
-rload out mid 100k
+rload out mid {rload}
 
 .tran 1u 1m 0 1u
 
@@ -58,7 +59,7 @@ if load >= 1e30
   echo idle: load voltage not measured
   quit 1
 end
-let sourced = load / 100k
+let sourced = load / @rload[resistance]
 if sourced < 0
   let sourced = 0
 end

@@ -84,10 +84,18 @@ def test_amplifier_table_is_consistent():
     assert (rz.low, rz.high) == (6000.0, 15000.0)
     blocks = {"putrail_bias.spice", "putrail_input.spice", "putrail_summing.spice", "putrail_classab.spice",
               "putrail_output.spice"}
+    # MOS sizes lie between the kit's least width and length and the widest device
+    # (the current switch at twice the pair), the MIM sides and the poly length
+    # between the conversions of their own ranges
+    widest = 2.0 * next(v for v in space.VARIABLES if v.name == "input_w").high
+    ranges = {"w": (0.42, widest), "l": (0.15, 8.0), "XCCP": (space.mim_side(1.5), space.mim_side(4.0)),
+              "XRZ": (space.poly_length(6000.0), space.poly_length(15000.0))}
     for corner in (0.0, 1.0):
         for file, instances, param, value in space.edits(space.VARIABLES, np.full(len(names), corner)):
             assert file in blocks and instances and param in ("w", "l")
-            assert 0.1 < value < 1000.0, (file, instances, param, value)
+            low, high = ranges[instances[0]] if instances[0] in ranges else ranges[param]
+            print(f"{instances[0]} {param} = {value:.4g} within {low:.4g} to {high:.4g}")
+            assert low - 1e-9 <= value <= high + 1e-9, (file, instances, param, value)
 
 
 def test_outputs_thresholds_and_limits():
