@@ -96,42 +96,119 @@ those two input levels the loop gain never reached unity and the sweep read
 100 %. The cmsweep bench now shifts the level in the loop break, so out stays
 at mid-supply while the inputs see every common mode from 0 V to VDD.
 
-Operating regions at the crossings
-----------------------------------
+Schematic prepared for drawing
+------------------------------
 
-Operating points of the follower in fast mode were listed with ngspice's
-``show`` at ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C) with the input at
-0.15 V, mid-supply and VDD minus 0.15 V, on the sized netlists. The buffer and
-loop benches ran at both corners in the sign-off and met their rows. Apart
-from the lower halves of the split starved diodes and the self-cascoded feet
-of the ibias mirror, which run in triode by design, these devices sit at or
-below 50 mV above Vdsat:
+Three changes went in before the layout, each checked with the loop and idle
+benches at the four corners and then with one sign-off run of the schematic.
+
+The bias mirror is cascoded. Every NMOS leg of the ibias mirror is a
+self-cascode, a lower device of 2 um fingers at L 4 um under an upper device of
+2 um fingers at L 0.5 um with eight times its W/L. Every PMOS copy of vbp (the
+master diode, the P tail, the top fold sources, the class-AB NMOS stack source
+and the vbn generator) and the N-tail tracking copies are self-cascodes of
+4 um fingers, L 4 um under L 0.5 um. A cascode with its own gate bias was not
+used, because the P tail and the top fold sources have about 0.3 V of headroom
+at ss_cold in fast mode. The P tail current at tt moved as below, from
+operating points of the follower at mid-supply (``bench/headroom.sp`` with
+``--at vdd=1.62,1.98``, on the schematic before and after).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner and input
+   * - Mode
+     - Before, 1.62 V
+     - Before, 1.98 V
+     - After, 1.62 V
+     - After, 1.98 V
+   * - slow
+     - 421 nA
+     - 435 nA
+     - 503 nA
+     - 514 nA
+   * - fast
+     - 2.31 uA
+     - 2.40 uA
+     - 3.00 uA
+     - 3.07 uA
+
+The tail went from four to five master units in the same change, so the
+figures after are 25 % higher by design. The change over supply is 3.3 % slow
+and 3.5 % fast before and 2.2 % and 2.3 % after.
+
+Every device is written with the fingers that it will be drawn with, and each
+ratio is a whole number of equal fingers. The slow master leg lost its 2.2 um
+compensation and is one finger of the five-finger ibias diode. Writing the
+N pair in 7.25 um fingers instead of one 116 um device lowered the slow UGF at
+ss_hot from 166 kHz to 151 kHz, because the model's narrow bin gives the pair
+less gm at the same current.
+
+The slow UGF and XMSK's headroom were then won back from the idle-current
+margin. The P tail went to five master units, and the output pair to 39
+fingers of 2 um (PMOS) and six of 3.3 um (NMOS), so the replica ratios became
+6.5 and 6 and the output quiescent current rose by about half. XMS1 doubled to
+six fingers with the output PMOS, and XMS2 and XMAP doubled to four fingers
+(XMFP to eight), which keeps the translinear loop's ratio and lowers the two
+Vsg of the PMOS stack. The slow UGF at ss_hot is now 211 kHz, 41 % over its
+limit, with 4.28 uA and 20.7 uA of supply current at tt. XMSK has 97 mV above
+Vdsat at ss_cold in fast mode (Vds 0.155 V, Vdsat 0.058 V), where it had 1 mV,
+and 323 mV in slow mode.
+
+Operating regions at ss_cold and ff_hot
+---------------------------------------
+
+The table lists every device within 50 mV of Vdsat, from ngspice operating
+points of ``bench/headroom.sp`` (``signoff sim`` with ``--at mode=0,1 --at
+cm=-1,0,1``) on the schematic at ss_cold and ff_hot, with the input at
+0.15 V, mid-supply and VDD minus 0.15 V. The lower devices of the self-cascodes
+(XMIB, XMSB, XMFB, XMUB, XMCB, the lower halves of the starved diodes XMPQ and
+XMNQ) and the closed switch XMSW run in triode by design and are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode, input
      - Device
      - Vds (V)
      - Vdsat (V)
      - Note
-   * - ss_cold, every input
-     - XAB.XMSK, PMOS stack sink
+   * - ss_cold, fast, mid-supply and VDD - 0.15 V
+     - XIN.XMPTC, tail cascode
+     - 0.031 to 0.033
+     - 0.051
+     - In triode. The lower device keeps 40 mV and holds the tail current
+   * - ss_cold, fast, mid-supply and VDD - 0.15 V
+     - XSUM.XMKLC and XMKRC, N-tail copy cascodes
+     - 0.068
+     - 0.057
+     - 10 mV, saturated
+   * - ss_cold, fast, every input
+     - XSUM.XMTLC and XMTRC, top fold cascodes
+     - 0.072 to 0.074
+     - 0.049
+     - 23 mV to 25 mV
+   * - ss_cold, both modes, 0.15 V
+     - XSUM.XMKD, XMKL, XMKR, N-tail copies
+     - 0.078
+     - 0.037
+     - 41 mV, with no current because the N pair is off
+   * - ss_cold, fast, 0.15 V and mid-supply
+     - XSUM.XMBL and XMBR, bottom mirror
+     - 0.133
+     - 0.084 to 0.106
+     - 28 mV at 0.15 V, where the P pair adds its tail
+   * - ff_hot, fast, every input
+     - XSUM.XMBL and XMBR, bottom mirror
+     - 0.137 to 0.139
+     - 0.102 to 0.132
+     - 7 mV at 0.15 V. The fast-mode gain at ff_hot is 98.4 dB
+   * - ff_hot, fast, mid-supply and VDD - 0.15 V
+     - XSUM.XMKLC and XMKRC
+     - 0.089 to 0.091
+     - 0.069
+     - 20 mV to 22 mV
+   * - ff_hot, fast, every input
+     - XSUM.XMTLC and XMTRC
+     - 0.096 to 0.099
      - 0.059
-     - 0.058
-     - At the edge of saturation, which is the headroom limit of the PMOS stack
-   * - ss_cold, 0.15 V
-     - XSUM.XMBL and XMBR, bottom mirror
-     - 0.139
-     - 0.099
-     - The P pair adds 1.2 uA to each
-   * - ss_cold, VDD minus 0.15 V
-     - XAB.XMAP and XMAN, floating pair
-     - 0.079
-     - 0.042 and 0.048
-     - The output PMOS sources the load current, so gp and gn sit close together
-   * - ff_hot, every input
-     - XSUM.XMBL and XMBR, bottom mirror
-     - 0.144
-     - 0.100 to 0.125
-     - Still saturated, and the fast-mode gain at ff_hot is 99.9 dB
+     - 38 mV to 40 mV

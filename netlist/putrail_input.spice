@@ -1,21 +1,22 @@
 * PutRailBuffer complementary input pairs
 .subckt putrail_input inp inn tl tr bl br nsw vbp vref vdd vss
 
-* P tail, four master units (0.4 uA slow, 2.4 uA fast)
-XMPT ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* P tail, five master units (0.5 uA slow, 3 uA fast), self-cascoded
+XMPT zt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XMPTC ps vbp zt vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 
 * P pair, 100 um2 each for offset, bulk on the shared source
-XMP1 br inp ps ps sky130_fd_pr__pfet_01v8 w=290 l=0.35 ad=84.1 as=84.1 pd=580.58 ps=580.58
-XMP2 bl inn ps ps sky130_fd_pr__pfet_01v8 w=290 l=0.35 ad=84.1 as=84.1 pd=580.58 ps=580.58
+XMP1 br inp ps ps sky130_fd_pr__pfet_01v8 w=290 l=0.35 nf=40 ad=42.05 as=44.1525 pd=301.6 ps=316.68
+XMP2 bl inn ps ps sky130_fd_pr__pfet_01v8 w=290 l=0.35 nf=40 ad=42.05 as=44.1525 pd=301.6 ps=316.68
 
 * current switch, twice a pair device so the handover is steep
-XMP5 nsw vref ps ps sky130_fd_pr__pfet_01v8 w=580 l=0.35 ad=168.2 as=168.2 pd=1160.58 ps=1160.58
+XMP5 nsw vref ps ps sky130_fd_pr__pfet_01v8 w=580 l=0.35 nf=80 ad=84.1 as=86.2025 pd=603.2 ps=618.28
 
 * switch mirror, 1:1 so the N tail equals the P tail
-XMN6 nsw nsw vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN7 ns nsw vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN6 nsw nsw vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XMN7 ns nsw vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * N pair, below an inversion coefficient of 0.05 in fast mode
-XMN1 tr inp ns vss sky130_fd_pr__nfet_01v8 w=116 l=1 ad=33.64 as=33.64 pd=232.58 ps=232.58
-XMN2 tl inn ns vss sky130_fd_pr__nfet_01v8 w=116 l=1 ad=33.64 as=33.64 pd=232.58 ps=232.58
+XMN1 tr inp ns vss sky130_fd_pr__nfet_01v8 w=116 l=1 nf=16 ad=16.82 as=18.9225 pd=120.64 ps=135.72
+XMN2 tl inn ns vss sky130_fd_pr__nfet_01v8 w=116 l=1 nf=16 ad=16.82 as=18.9225 pd=120.64 ps=135.72
 .ends putrail_input

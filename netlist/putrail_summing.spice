@@ -1,28 +1,33 @@
 * PutRailBuffer folded-cascode summing stage
 .subckt putrail_summing tl tr bl br nsw gp gn vbp vbpc vbnc vabp vabn vdd vss
 
-* top fold sources, 2.7 master units of branch current
-XMTL tl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=43.5 l=4 ad=12.615 as=12.615 pd=87.58 ps=87.58
-XMTR tr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=43.5 l=4 ad=12.615 as=12.615 pd=87.58 ps=87.58
+* top fold sources, 2.75 master units of branch current, self-cascoded
+XMTL ztl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=4 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XMTLC tl vbp ztl vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XMTR ztr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=4 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XMTRC tr vbp ztr vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
 
 * N-tail tracking, half the N tail into each top node
-XMKT kd nsw vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMKD kd kd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMKL tl kd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMKR tr kd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMKT kd nsw vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMKD zkd kd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMKDC kd kd zkd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMKL zkl kd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMKLC tl kd zkl vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMKR zkr kd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMKRC tr kd zkr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * top cascodes
-XMCL fa vbpc tl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCR gp vbpc tr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCL fa vbpc tl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMCR gp vbpc tr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * floating source, holds fa at the level of gp
-XMFP fb vabp fa fa sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP fb vabp fa fa sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * bottom cascodes
-XMBCL fb vbnc bl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBCR gn vbnc br vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBCL fb vbnc bl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBCR gn vbnc br vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * bottom mirror, diode through the left cascode, IC below 3 in fast mode
-XMBL bl fb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBR br fb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBL bl fb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBR br fb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends putrail_summing

@@ -1,5 +1,6 @@
 """Netlist copies with edited device parameters."""
 
+import math
 import re
 import shutil
 from pathlib import Path
@@ -40,15 +41,20 @@ def apply(folder, edits):
 
 def set_parameter(lines, instances, param, value, where="netlist"):
     """Set param=value on each named instance. Continued lines are joined
-    into one. A MOS whose w or nf changes gets new junction areas."""
+    into one. A MOS written with nf keeps its finger width under a w edit,
+    which is rounded to whole fingers, so matched devices and ratio partners
+    stay drawn alike. A MOS whose w or nf changes gets new junction areas."""
     lines = list(lines)
     for instance in instances:
         start, end = _find(lines, instance, where)
         text = " ".join([lines[start]] + [line.strip()[1:] for line in lines[start + 1:end]])
         body, comment = (re.split(r"\s(?=[$;])", text, maxsplit=1) + [""])[:2]
         tokens = TOKEN.findall(re.sub(r"\s*=\s*", "=", body))
-        tokens = _set(tokens, param, _number(value))
         model = [token for token in tokens if "=" not in token][-1]
+        if param.lower() == "w" and "fet" in model.lower() and _get(tokens, "nf") is not None:
+            tokens = _whole_fingers(tokens, value, instance, where)
+        else:
+            tokens = _set(tokens, param, _number(value))
         if param.lower() in ("w", "nf") and "fet" in model.lower():
             tokens = _junctions(tokens, instance, where)
         lines[start:end] = [" ".join(tokens + ([comment] if comment else []))]
@@ -88,6 +94,16 @@ def _get(tokens, param):
         if equals and key.lower() == param.lower():
             return value
     return None
+
+
+def _whole_fingers(tokens, width, instance, where):
+    try:
+        finger = float(_get(tokens, "w")) / int(float(_get(tokens, "nf")))
+    except (TypeError, ValueError, ZeroDivisionError):
+        raise EditError(f"{where}: {instance} needs numeric w and nf to keep its finger width") from None
+    fingers = max(1, math.floor(float(width) / finger + 0.5))
+    tokens = _set(tokens, "nf", str(fingers))
+    return _set(tokens, "w", _number(fingers * finger))
 
 
 def _junctions(tokens, instance, where):

@@ -62,8 +62,9 @@ def same(value):
 #
 # A ratio is the width of the device that carries the current, in units of the
 # master width of its mirror (16 um for PMOS from vbp, 8 um for NMOS from vbn),
-# because m= is not used on the kit's devices. Every name must match exactly
-# one instance of its file.
+# because m= is not used on the kit's devices. A self-cascoded copy is edited
+# with its upper device. Every name must match exactly one instance of its file,
+# and widths are rounded to whole fingers of each device's own finger width.
 MASTER_WIDTH = 16.0
 NMOS_MASTER_WIDTH = 8.0
 
@@ -78,21 +79,22 @@ VARIABLES = (
         ("putrail_summing.spice", ("XMBL", "XMBR"), "w", same),), "um"),
     Variable("output_w", 24.0, 96.0, True, (
         ("putrail_output.spice", ("XMOP",), "w", same),
-        ("putrail_output.spice", ("XMON",), "w", lambda w: 0.5 * w),
-        ("putrail_classab.spice", ("XMS1",), "w", lambda w: w * 11.0 / 48.0),
-        ("putrail_classab.spice", ("XMT1",), "w", lambda w: w * 6.0 / 48.0)), "um"),
+        ("putrail_output.spice", ("XMON",), "w", lambda w: w * 19.8 / 78.0),
+        ("putrail_classab.spice", ("XMS1",), "w", lambda w: w * 12.0 / 78.0),
+        ("putrail_classab.spice", ("XMT1",), "w", lambda w: w * 3.3 / 78.0)), "um"),
     Variable("cc", 1.5, 4.0, False, (
         ("putrail_output.spice", ("XCCP", "XCCN"), "w", mim_side),
         ("putrail_output.spice", ("XCCP", "XCCN"), "l", mim_side)), "pF"),
     Variable("rz", 6000.0, 15000.0, False, (
         ("putrail_output.spice", ("XRZ",), "l", poly_length),), "ohm"),
     Variable("tail_ratio", 4.0, 9.0, False, (
-        ("putrail_input.spice", ("XMPT",), "w", lambda ratio: MASTER_WIDTH * ratio),), ""),
+        ("putrail_input.spice", ("XMPT", "XMPTC"), "w", lambda ratio: MASTER_WIDTH * ratio),), ""),
     Variable("branch_ratio", 2.0, 4.5, False, (
-        ("putrail_summing.spice", ("XMTL", "XMTR"), "w", lambda ratio: MASTER_WIDTH * ratio),), ""),
+        ("putrail_summing.spice", ("XMTL", "XMTLC", "XMTR", "XMTRC"), "w",
+         lambda ratio: MASTER_WIDTH * ratio),), ""),
     Variable("classab_ratio", 1.5, 4.0, False, (
         ("putrail_classab.spice", ("XMSK",), "w", lambda ratio: NMOS_MASTER_WIDTH * ratio),
-        ("putrail_classab.spice", ("XMTK",), "w", lambda ratio: MASTER_WIDTH * ratio)), ""),
+        ("putrail_classab.spice", ("XMTK", "XMTKC"), "w", lambda ratio: MASTER_WIDTH * ratio)), ""),
 )
 
 # Merit: the supply currents over their limits, less a credit for the worst

@@ -31,13 +31,39 @@ def test_width_edit_recomputes_junctions(tmp_path):
     # one finger: ad = as = 12 * 0.29, pd = ps = 2 * (12 + 0.29)
     assert single == {"w": "12", "l": "0.25", "ad": "3.48", "as": "3.48", "pd": "24.58", "ps": "24.58"}
 
-    # two fingers of 6 um: one drain, two sources
+    # six fingers of the 2 um finger: three drains, four sources
     assert {key: float(value) for key, value in fingered.items()} == pytest.approx(
-        {"W": 12, "L": 0.25, "nf": 2, "ad": 1.74, "as": 3.48, "pd": 12.58, "ps": 25.16})
+        {"W": 12, "L": 0.25, "nf": 6, "ad": 1.74, "as": 2.32, "pd": 13.74, "ps": 18.32})
     assert "$ fingered" in text
     assert "+" not in text.split("XMIN1")[1].split("XMIN2")[0]
     assert instance(tmp_path, "XMTAIL")["w"] == "16"
     assert (CASES / "putrail_input.spice").read_text().count("w=4") == 1
+
+
+def test_width_edit_rounds_to_whole_fingers():
+    lines = ["XM1 a b c d sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2"]
+    for width, fingers in ((11.0, 6), (10.9, 5), (0.3, 1), (2.0, 1)):
+        found = dict(token.split("=", 1) for token in netedit.set_parameter(lines, ["XM1"], "w", width)[0].split()
+                     if "=" in token)
+        print(width, found)
+        assert (int(found["nf"]), float(found["w"])) == (fingers, 2.0 * fingers)
+
+
+def test_amplifier_edits_keep_finger_widths(tmp_path):
+    product = Path(__file__).resolve().parents[1] / "netlist"
+    netedit.copy_netlists(product, tmp_path)
+    before = {}
+    for corner in (0.0, 1.0):
+        edits = space.edits(space.VARIABLES, np.full(len(space.VARIABLES), corner))
+        netedit.apply(tmp_path, edits)
+        for file, instances, param, _ in edits:
+            for name in instances:
+                found = {key.lower(): value for key, value in instance(tmp_path, name, file).items()}
+                if param != "w" or "nf" not in found:
+                    continue
+                finger = float(found["w"]) / int(found["nf"])
+                print(f"{name}: w {found['w']} in {found['nf']} fingers of {finger:.4g} um")
+                assert finger == pytest.approx(before.setdefault(name, finger), rel=1e-6)
 
 
 def test_other_parameters_leave_junctions_alone(tmp_path):

@@ -46,19 +46,19 @@ The loop gain is taken as L = -v(out)/v(inn), which is positive real at DC. The 
 
 ## Variables and outputs
 
-`space.py` holds the amplifier's part of the flow. Each variable has a range, a linear or log scale, and edits of the form (netlist file, instances, parameter, function of the value). The netlists are copied into each run folder and edited there, so `netlist/` is never changed. A MOS width edit also sets ad, as, pd and ps for 0.29 um diffusion with the finger sharing of the kit's xschem symbols.
+`space.py` holds the amplifier's part of the flow. Each variable has a range, a linear or log scale, and edits of the form (netlist file, instances, parameter, function of the value). The netlists are copied into each run folder and edited there, so `netlist/` is never changed. A width edit on a MOS written with nf keeps its finger width and rounds the width to whole fingers, so matched devices and the two sides of every ratio stay drawn alike. A MOS width edit also sets ad, as, pd and ps for 0.29 um diffusion with the finger sharing of the kit's xschem symbols.
 
 | Variable | Range | Instances |
 |---|---|---|
 | input_w | 100 um to 300 um | XMP1, XMP2 (XMP5 at 2 times, XMN1 and XMN2 at 0.4 times) |
 | input_l | 0.18 um to 0.35 um | XMP1, XMP2, XMP5 |
 | fold_w | 8 um to 40 um | XMBL, XMBR |
-| output_w | 24 um to 96 um | XMOP (XMON at 0.5 times, replicas XMS1 and XMT1 in proportion) |
+| output_w | 24 um to 96 um | XMOP (XMON at 0.254 times, replicas XMS1 and XMT1 in proportion) |
 | cc | 1.5 pF to 4 pF each | XCCP, XCCN, square MIM at 2 fF/um2 |
 | rz | 6 kOhm to 15 kOhm | XRZ, res_high_po_0p69 at 471 ohm/um plus 525 ohm |
-| tail_ratio | 4 to 9 master units | XMPT |
-| branch_ratio | 2 to 4.5 master units | XMTL, XMTR |
-| classab_ratio | 1.5 to 4 master units | XMSK, XMTK (the class-AB stack currents) |
+| tail_ratio | 4 to 9 master units | XMPT with its cascode XMPTC |
+| branch_ratio | 2 to 4.5 master units | XMTL, XMTR with their cascodes |
+| classab_ratio | 1.5 to 4 master units | XMSK, XMTK with its cascode (the class-AB stack currents) |
 
 | Output | Corners and modes | Threshold on the CV error |
 |---|---|---|
