@@ -7,7 +7,7 @@ JOBS ?= 8
 # A start of twice the variable count leaves the uncertainty sampling work to do
 INITIAL ?= 18
 
-.PHONY: check test signoff size size-lhs clean
+.PHONY: check test signoff crossings size size-lhs clean
 
 check: test signoff
 
@@ -22,6 +22,10 @@ signoff:
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Corners at the crossings of the specification's ranges, outside CI
+crossings:
+	signoff run crossings/putrail_crossings.toml
 
 SIZING = $(PYTHON) -m sizing --initial $(INITIAL) --jobs $(JOBS) --out sizing/records
 

@@ -149,10 +149,83 @@ fingers of 2 um (PMOS) and six of 3.3 um (NMOS), so the replica ratios became
 6.5 and 6 and the output quiescent current rose by about half. XMS1 doubled to
 six fingers with the output PMOS, and XMS2 and XMAP doubled to four fingers
 (XMFP to eight), which keeps the translinear loop's ratio and lowers the two
-Vsg of the PMOS stack. The slow UGF at ss_hot is now 211 kHz, 41 % over its
-limit, with 4.28 uA and 20.7 uA of supply current at tt. XMSK has 97 mV above
-Vdsat at ss_cold in fast mode (Vds 0.155 V, Vdsat 0.058 V), where it had 1 mV,
-and 323 mV in slow mode.
+Vsg of the PMOS stack. XMSK then had 97 mV above Vdsat at ss_cold in fast mode
+(Vds 0.155 V, Vdsat 0.058 V), where it had 1 mV, and 323 mV in slow mode. The
+crossings below then moved the Miller capacitors and the output pair once more.
+
+Phase margin at the slow and cold crossing
+------------------------------------------
+
+The first run of ``make crossings`` missed the phase margin in fast mode at
+ss, 1.62 V, 0 C with low passives, 54.4 deg against 55 deg. Low Cc raises the
+UGF against the output pole, and low Rz moves the zero away from it, so the
+margin fell 14 deg from the ss_cold corner with high passives. Cc went from
+1.5 pF to 1.7 pF each (MIM side 29.2 um), and the output pair to 52 fingers
+(PMOS) and eight fingers (NMOS), so the replica ratios are 8.7 and 8 and the
+output pole rises with the quiescent current. Rz stayed at 15 kOhm, because a
+larger Rz moves the fast-mode zero towards the UGF. The crossing then reads
+65.8 deg, and the phase margin row is kept in the crossings configuration.
+
+On the schematic after both changes (sign-off run of this revision), the slow
+UGF at ss_hot is 197 kHz, 31 % over its limit, the supply current at tt is
+4.78 uA slow and 22.8 uA fast (60 % and 57 % of the limits), and the worst
+phase margin is 69.2 deg (ss_cold, slow).
+
+Crossings
+---------
+
+``make crossings`` runs ``crossings/putrail_crossings.toml`` on the schematic,
+with the idle, loop, follow and recover benches in both modes, at three
+corners that the sign-off corners do not cover. The supply current is printed
+there as a stretch row, because it is specified at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.62 V, 70 C, low passives
+     - ss, 1.62 V, 0 C, low passives
+     - ff, 1.98 V, 70 C, high passives
+     - Limit
+   * - Supply current, slow (uA)
+     - 6.10
+     - 3.74
+     - 9.59
+     - 8 at tt
+   * - Supply current, fast (uA)
+     - 25.0
+     - 19.4
+     - 34.7
+     - 40 at tt
+   * - UGF, slow (kHz)
+     - 289
+     - 271
+     - 252
+     - 150
+   * - UGF, fast (kHz)
+     - 1712
+     - 1756
+     - 1686
+     - 800
+   * - Phase margin, slow and fast (deg)
+     - 75.2 and 78.7
+     - 63.3 and 65.8
+     - 84.6 and 102.3
+     - 55
+   * - Follower error, slow and fast (mV)
+     - 0.018 and 0.050
+     - 0.010 and 0.039
+     - 0.026 and 0.025
+     - 5
+   * - Stuck events, slow and fast
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0
+
+Every row is met but the slow supply current at ff, 1.98 V, 70 C with high
+passives, 9.59 uA, which no limit covers. The first run's phase margin miss is
+the entry above.
 
 Operating regions at ss_cold and ff_hot
 ---------------------------------------

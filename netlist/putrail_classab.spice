@@ -5,12 +5,12 @@
 XMAP gn vabp gp gp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMAN gp vabn gn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* PMOS stack, output replica (6 of its 39 fingers) over floating replica
+* PMOS stack, output replica (6 of its 52 fingers) over floating replica
 XMS1 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 XMS2 vabp vabp s1 s1 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMSK vabp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* NMOS stack, output replica (one of its six fingers) over floating replica
+* NMOS stack, output replica (one of its eight fingers) over floating replica
 XMT1 t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 XMT2 vabn vabn t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMTK ztk vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32

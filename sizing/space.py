@@ -77,11 +77,11 @@ VARIABLES = (
         ("putrail_input.spice", ("XMP1", "XMP2", "XMP5"), "l", same),), "um"),
     Variable("fold_w", 8.0, 40.0, True, (
         ("putrail_summing.spice", ("XMBL", "XMBR"), "w", same),), "um"),
-    Variable("output_w", 24.0, 96.0, True, (
+    Variable("output_w", 24.0, 128.0, True, (
         ("putrail_output.spice", ("XMOP",), "w", same),
-        ("putrail_output.spice", ("XMON",), "w", lambda w: w * 19.8 / 78.0),
-        ("putrail_classab.spice", ("XMS1",), "w", lambda w: w * 12.0 / 78.0),
-        ("putrail_classab.spice", ("XMT1",), "w", lambda w: w * 3.3 / 78.0)), "um"),
+        ("putrail_output.spice", ("XMON",), "w", lambda w: w * 26.4 / 104.0),
+        ("putrail_classab.spice", ("XMS1",), "w", lambda w: w * 12.0 / 104.0),
+        ("putrail_classab.spice", ("XMT1",), "w", lambda w: w * 3.3 / 104.0)), "um"),
     Variable("cc", 1.5, 4.0, False, (
         ("putrail_output.spice", ("XCCP", "XCCN"), "w", mim_side),
         ("putrail_output.spice", ("XCCP", "XCCN"), "l", mim_side)), "pF"),

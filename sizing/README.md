@@ -53,7 +53,7 @@ The loop gain is taken as L = -v(out)/v(inn), which is positive real at DC. The 
 | input_w | 100 um to 300 um | XMP1, XMP2 (XMP5 at 2 times, XMN1 and XMN2 at 0.4 times) |
 | input_l | 0.18 um to 0.35 um | XMP1, XMP2, XMP5 |
 | fold_w | 8 um to 40 um | XMBL, XMBR |
-| output_w | 24 um to 96 um | XMOP (XMON at 0.254 times, replicas XMS1 and XMT1 in proportion) |
+| output_w | 24 um to 128 um | XMOP (XMON at 0.254 times, replicas XMS1 and XMT1 in proportion) |
 | cc | 1.5 pF to 4 pF each | XCCP, XCCN, square MIM at 2 fF/um2 |
 | rz | 6 kOhm to 15 kOhm | XRZ, res_high_po_0p69 at 471 ohm/um plus 525 ohm |
 | tail_ratio | 4 to 9 master units | XMPT with its cascode XMPTC |
