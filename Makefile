@@ -7,15 +7,18 @@ JOBS ?= 8
 # A start of twice the variable count leaves the uncertainty sampling work to do
 INITIAL ?= 18
 
-.PHONY: check test signoff crossings size size-lhs clean
+.PHONY: check test layout signoff crossings size size-lhs clean
 
 check: test signoff
 
 test:
 	$(PYTHON) -m pytest tests -q
 
+layout:
+	$(PYTHON) layout/putrail.py build/gds/putrail.gds
+
 # Run every configuration, print the open items, fail on FAIL or ERROR
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -6,12 +6,4 @@ XSUM tl tr bl br nsw gp gn vbp vbpc vbnc vabp vabn vdd vss putrail_summing
 XAB gp gn vabp vabn vbp vbn vdd vss putrail_classab
 XOUT gp gn out vdd vss putrail_output
 
-* estimated wire loads, removed once the layout exists
-CWTL tl vss 10f
-CWTR tr vss 10f
-CWBL bl vss 10f
-CWBR br vss 10f
-CWGP gp vss 15f
-CWGN gn vss 15f
-CWOUT out vss 20f
 .ends putrail
