@@ -35,7 +35,7 @@ TRACK_PITCH = 0.54
 PIN_OFFSET = 0.435
 STRIP_GAP = 1.6
 TAP = 0.41
-SLOT_PITCH = 0.8
+SLOT_PITCH = 0.6
 SLOT_WIDTH = 0.32
 WELL_SPACE = 1.27
 
@@ -334,7 +334,7 @@ def slots(cell, rows, nets, x0, extra=None):
 # Floorplan
 
 BAND = 1.0          # first slot
-ROW_X = 30.0        # left end of every row, right of the slot band
+ROW_X = 19.0        # left end of every row, right of the slot band
 ROW_GAP = 1.0
 WELL_GAP = 2.2      # between rows whose wells differ
 
@@ -347,7 +347,7 @@ def unit(pattern, count, ends):
     return diffs
 
 
-def place(cell, below_top, kind, y_gap=ROW_GAP, **rows):
+def place(cell, below_top, kind, y_gap, **rows):
     """Draw a row with its lowest shape y_gap above below_top."""
     scratch = db.Layout()
     scratch.dbu = cell.layout().dbu
@@ -355,12 +355,12 @@ def place(cell, below_top, kind, y_gap=ROW_GAP, **rows):
     return Row(cell, ROW_X, snap(below_top + y_gap - trial.bottom), kind, **rows)
 
 
-def nmos_bias(cell, y):
+def nmos_bias(cell, y, gap):
     leg_i = chain("vss", "yin", "ibias", 5, 5, 4.0, 0.5, "ibias")
     leg_f = chain("vss", "yf", "fsw", 5, 5, 4.0, 0.5, "ibias")
     diffs = ["vss", "ys", "vbp", "fsw"] + leg_f[0][::-1][1:]
     fingers = [("ibias", 4.0), ("ibias", 0.5), ("mode", 0.15)] + leg_f[1][::-1]
-    return place(cell, y, "n", reach=BAND - 0.6, tap="vss",
+    return place(cell, y, "n", gap, reach=BAND - 0.6, tap="vss",
                  below=[("yin", "yf", "yu"), "ibias"],
                  above=[("ys", "yc"), "fsw", "mode", "vbp", "vbu", "vbpc"],
                  strips=[dict(wf=2, diffs=leg_i[0], fingers=leg_i[1], side={"ibias": -1}),
@@ -370,8 +370,8 @@ def nmos_bias(cell, y):
                               side={"ibias": -1})])
 
 
-def nmos_mirrors(cell, y):
-    return place(cell, y, "n", reach=BAND - 0.6, tap="vss",
+def nmos_mirrors(cell, y, gap):
+    return place(cell, y, "n", gap, reach=BAND - 0.6, tap="vss",
                  below=["fb", "bl", "br", "ns", "kd"],
                  above=["vbn", "nsw", "vbnc", "gn", "vabp"],
                  strips=[dict(wf=4, diffs=["vabp", "vss", "vabp", "vss", "vbn", "vss"],
@@ -384,9 +384,9 @@ def nmos_mirrors(cell, y):
                               side={"fb": -1, "vbnc": 1})])
 
 
-def nmos_classab(cell, y):
+def nmos_classab(cell, y, gap):
     output = ["vss", "out"] * 4 + ["vss", "t1"]
-    return place(cell, y, "n", reach=BAND - 0.6, tap="vss",
+    return place(cell, y, "n", gap, reach=BAND - 0.6, tap="vss",
                  below=[("t1", "zn"), "gn", "vbnc", "out"],
                  above=["vabn", "vref", "gp"],
                  strips=[dict(wf=3.3, diffs=output, fingers=[("gn", 0.5)] * 8 + [("t1", 0.5)],
@@ -397,21 +397,21 @@ def nmos_classab(cell, y):
                               fingers=[("vbnc", 8.0), ("vbnc", 8.0), ("vref", 6.0)], side={"vbnc": -1, "vref": 1})])
 
 
-def nmos_pair(cell, y):
+def nmos_pair(cell, y, gap):
     pair = unit(["ns", "tr", "ns", "tl", "ns", "tl", "ns", "tr", "ns"], 4, "ns")
     gates = (["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2) * 4
     dummy = dict(wf=7.25, diffs=["vss", "vss"], fingers=[("vss", 1.0)], side={})
-    return place(cell, y, "n", reach=BAND - 0.6, tap="vss",
+    return place(cell, y, "n", gap, reach=BAND - 0.6, tap="vss",
                  below=["inp", "tr", "ns"], above=["inn", "tl"],
                  strips=[dummy, dict(wf=7.25, diffs=pair, fingers=[(g, 1.0) for g in gates],
                                      side={"inp": -1, "inn": 1}, gap=-0.6), dict(dummy, gap=-0.6)])
 
 
-def pmos_inputs(cell, y):
+def pmos_inputs(cell, y, gap):
     pair = ["ps"] + unit(["ps", "br", "ps", "bl", "ps", "bl", "ps", "br", "ps"], 10, "ps") + ["ps"]
     gates = ["ps"] + (["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2) * 10 + ["ps"]
     switch = ["ps", "ps"] + ["nsw", "ps"] * 40 + ["ps"]
-    return place(cell, y, "p", y_gap=WELL_GAP, reach=BAND - 0.6, tap="ps",
+    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="ps",
                  below=["inp", "vref", "br", "nsw"], above=["inn", "bl"],
                  strips=[dict(wf=7.25, diffs=pair, fingers=[(g, 0.35) for g in gates], side={"inp": -1, "inn": 1}),
                          dict(wf=7.25, diffs=switch, fingers=[("ps", 0.35)] + [("vref", 0.35)] * 80 + [("ps", 0.35)],
@@ -423,35 +423,35 @@ def self_cascode(rail, middle, output, lower, upper, gate, wf=4.0):
     return dict(wf=wf, diffs=diffs, fingers=fingers, side={gate: -1})
 
 
-def pmos_tail(cell, y):
-    return place(cell, y, "p", y_gap=WELL_GAP, reach=BAND - 0.6, tap="vdd",
+def pmos_tail(cell, y, gap):
+    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
                  below=["zt", "vbp", "ps"], above=[],
                  strips=[self_cascode("vdd", "zt", "ps", 20, 20, "vbp")])
 
 
-def pmos_folds(cell, y):
+def pmos_folds(cell, y, gap):
     left = self_cascode("vdd", "ztl", "tl", 11, 11, "vbp")
     right = self_cascode("vdd", "ztr", "tr", 11, 11, "vbp")
     for entry, output in ((left, "fa"), (right, "gp")):
         entry["diffs"] += [output, entry["diffs"][-1]]
         entry["fingers"] += [("vbpc", 0.5)] * 2
         entry["side"]["vbpc"] = 1
-    return place(cell, y, "p", reach=BAND - 0.6, tap="vdd",
+    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
                  below=[("ztl", "ztr"), "vbp", "tl", "tr"], above=["vbpc", "fa", "gp"],
                  strips=[left, right])
 
 
-def pmos_masters(cell, y):
-    return place(cell, y, "p", reach=BAND - 0.6, tap="vdd",
+def pmos_masters(cell, y, gap):
+    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
                  below=[("zpd", "zpn", "ztk"), "vbp", "vbn", "vabn"], above=[],
                  strips=[self_cascode("vdd", "zpd", "vbp", 4, 4, "vbp"),
                          self_cascode("vdd", "zpn", "vbn", 4, 4, "vbp"),
                          self_cascode("vdd", "ztk", "vabn", 6, 6, "vbp")])
 
 
-def pmos_tracking(cell, y):
+def pmos_tracking(cell, y, gap):
     levels = ["vdd", "vbu", "vdd", "vbu", "vdd", "vbnc", "vdd", "vbnc", "vdd", "vref", "vdd", "vref", "vdd"]
-    return place(cell, y, "p", reach=BAND - 0.6, tap="vdd",
+    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
                  below=[("zkd", "zkl", "zkr"), "kd", "tl", "tr"], above=["vbu", "vbnc", "vref"],
                  strips=[self_cascode("vdd", "zkd", "kd", 4, 4, "kd"),
                          self_cascode("vdd", "zkl", "tl", 4, 4, "kd"),
@@ -459,19 +459,19 @@ def pmos_tracking(cell, y):
                          dict(wf=4, diffs=levels, fingers=[("vbu", 4.0)] * 12, side={"vbu": 1})])
 
 
-def pmos_output(cell, y):
+def pmos_output(cell, y, gap):
     half = ["vdd", "out"] * 13
     diffs = half + ["vdd", "s1"] * 3 + half + ["vdd"]
     gates = ["gp"] * 26 + ["s1"] * 6 + ["gp"] * 26
-    return place(cell, y, "p", reach=BAND - 0.6, tap="vdd",
+    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
                  below=["s1", "gp", "vbpc"], above=["out", "zp"],
                  strips=[dict(wf=2, diffs=diffs, fingers=[(g, 0.2) for g in gates], side={"gp": 1, "s1": -1}),
                          dict(wf=0.42, diffs=["vdd", "zp", "vbpc"], fingers=[("vbpc", 8.0)] * 2, side={"vbpc": -1})])
 
 
-def pmos_floating(cell, y):
+def pmos_floating(cell, y, gap):
     """The PMOS devices whose bodies are their sources, each in an n-well of its own."""
-    return place(cell, y, "p", y_gap=WELL_GAP, reach=BAND - 0.6, tap=None,
+    return place(cell, y, "p", gap, reach=BAND - 0.6, tap=None,
                  below=["vabp", "fb", "gn"], above=["s1", "gp", "fa"],
                  strips=[dict(wf=4, diffs=["s1", "vabp", "s1", "vabp", "s1"], fingers=[("vabp", 0.15)] * 4,
                               side={"vabp": -1}, well="s1"),
@@ -518,6 +518,13 @@ def poly_res(cell, x, y, length):
     return pins
 
 
+# Rows from the bottom with their n-well nets; the first BESIDE rows leave room for the
+# capacitors on their right
+FLOORPLAN = ((nmos_classab, None), (nmos_pair, None), (nmos_bias, None), (pmos_output, "vdd"),
+             (pmos_masters, "vdd"), (pmos_floating, "own"), (nmos_mirrors, None), (pmos_inputs, "ps"),
+             (pmos_tail, "vdd"), (pmos_folds, "vdd"), (pmos_tracking, "vdd"))
+BESIDE = 6
+
 # Nets joined across rows, in slot order from the left; the ports come first
 SLOTS = ["vss", "ibias", "mode", "inp", "inn", "vdd", "out",
          "vbp", "vbu", "vbpc", "vbnc", "vref", "vbn", "vabp", "vabn", "nsw", "ns", "kd",
@@ -533,24 +540,24 @@ def draw():
     layout.dbu = 0.001
     cell = layout.create_cell("putrail")
 
-    # Stack the rows from vss up to vdd
-    rows, top = [], 0.0
-    for region in (nmos_bias, nmos_mirrors, nmos_classab, nmos_pair, pmos_inputs, pmos_floating,
-                   pmos_tail, pmos_folds, pmos_masters, pmos_tracking, pmos_output):
-        row = region(cell, top)
+    # Stack the rows from vss up to vdd, with the short rows beside the capacitors
+    rows, top, previous = [], 0.0, None
+    for region, well in FLOORPLAN:
+        apart = previous is not None and well is not None and not previous == well == "vdd"
+        row = region(cell, top, WELL_GAP if apart else ROW_GAP)
         print(f"{region.__name__}: {row.right - ROW_X:.1f} um long, {row.bottom:.2f} um to {row.top:.2f} um")
+
+        # Merge the n-wells of neighbouring rows on vdd
+        if rows and previous == well == "vdd":
+            rect(cell, "nwell", ROW_X - 1.5, rows[-1].top - 1.0, min(rows[-1].right, row.right), row.bottom + 1.0)
         rows.append(row)
-        top = row.top
+        top, previous = row.top, well
     right = max(row.right for row in rows)
+    beside = max(row.right for row in rows[:BESIDE])
     top += 1.0
 
-    # Merge the n-wells of the rows on vdd into one
-    vdd_rows = rows[6:]
-    rect(cell, "nwell", ROW_X - 1.5, vdd_rows[0].bottom, max(row.right for row in vdd_rows),
-         vdd_rows[-1].top)
-
     # Place the Miller capacitors and the zero resistor right of the rows
-    rz_x = right + 2.0
+    rz_x = beside + 2.0
     cc_x = rz_x + 4.0
     ccn_bottom, ccn_top = mim(cell, cc_x, 4.0, CC_SIDE)
     ccp_bottom, ccp_top = mim(cell, cc_x, 4.0 + CC_SIDE + 3.0, CC_SIDE)
