@@ -285,3 +285,103 @@ XMNQ) and the closed switch XMSW run in triode by design and are left out.
      - 0.096 to 0.099
      - 0.059
      - 38 mV to 40 mV
+
+Layout
+------
+
+``layout/putrail.py`` draws the amplifier as rows of finger strips, each with
+its nets on met1 tracks above and below it and its body tap on the outside.
+A net that leaves its row runs on a met2 slot of its own in the band at the
+left, so no two slots can touch. The short rows sit beside the Miller
+capacitors and Rz, and the long PMOS rows span the top. These failures were
+met while the script was written, each in ``signoff run
+signoff/putrail_layout.toml --only drc,lvs``:
+
+- Two nets of one strip on one shared track level shorted ys to fsw. The row
+  now refuses a shared level whose nets meet in one strip.
+- The body net was drawn both as a track and as the tap strip, so the n-well
+  of a test row floated. The body net now takes the tap strip alone, and the
+  sources reach it through their li columns.
+- The two gate straps of the output strip were contacted at the same end, and
+  the li drop from the gp strap crossed the contact of the s1 strap, which
+  shorted gp to s1. A strip with two straps now contacts the upper one at its
+  right end.
+- Dummies were tied on their strap's side while the neighbouring column ran
+  to the other side, which left four dummy gates floating in the P input row.
+  A dummy is now tied on the side of its net's track.
+- At L 0.35 um the dummy tie's li came 0.07 um from the next column of the
+  same net (li.3). The tie now spans both of its diffusion columns.
+- Neighbouring rows on vdd had their n-wells 1 um apart (nwell.2a), and the
+  wells are now merged between them.
+- The first floorplan took 24996 um2. The slot pitch went from 0.8 um to
+  0.6 um, and the rows were reordered so that the six short rows sit beside
+  the capacitors, which gives 18390 um2.
+- The analog configuration ended in an error with the area row alone, because
+  signoff needs a row that a bench measures on a drawn block. The follower's
+  phase margin on the loop bench is that row.
+
+Schematic against extracted
+---------------------------
+
+The extracted figures come from the sign-off run of ``signoff/putrailbuffer.toml``
+on this revision, and the schematic figures from ``signoff sim`` of the same
+benches with ``--schematic``. The schematic no longer carries estimated wire
+loads, since the layout replaced them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted
+   * - Supply current, slow (uA)
+     - tt
+     - 4.78
+     - 4.78
+   * - Supply current, fast (uA)
+     - tt
+     - 22.77
+     - 22.77
+   * - UGF, slow (kHz)
+     - tt
+     - 268.5
+     - 263.2
+   * - UGF, slow (kHz)
+     - ss_hot
+     - 197.3
+     - 199.7
+   * - UGF, fast (kHz)
+     - tt
+     - 1726
+     - 1693
+   * - UGF, fast (kHz)
+     - ss_hot
+     - 1351
+     - 1333
+   * - Phase margin, slow (deg)
+     - tt
+     - 72.9
+     - 69.1
+   * - Phase margin, slow (deg)
+     - ss_cold
+     - 69.5
+     - 65.8
+   * - Phase margin, fast (deg)
+     - tt
+     - 82.1
+     - 76.5
+   * - Phase margin, fast (deg)
+     - ss_cold
+     - 80.5
+     - 75.2
+
+The supply current does not move, because extraction adds only capacitance.
+The phase margin falls by 3.7 deg to 5.6 deg. The wiring capacitance of
+``signoff extract signoff/putrail_layout.toml`` is 131 fF on gp and 91 fF on
+gn, the gates of the output pair, against 15 fF each in the estimate. Both
+lower the output pole. tl and tr carry about 100 fF each and ps 366 fF,
+which add a little phase at the input stage. The top plates couple to x by
+22 fF (gp) and 16 fF (gn) through the three met4 straps, about 1 % of each
+Cc. The slow UGF at ss_hot is 199.7 kHz on the extracted netlist, 33 % over
+its limit.

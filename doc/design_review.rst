@@ -96,3 +96,74 @@ its run passes in the sign-off.
        ``recovery_from_fast`` repeats every event from fast mode, so each mode
        change runs in both directions at each rail.
      - ``recovery`` and ``recovery_from_fast`` at every corner
+
+A second review read the plan for the layout, the extraction and the model,
+and the first landing's netlists, benches and waveforms. Its findings are
+below with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Once the layout key is set, a circuit fault that patches only
+       ``netlist/`` leaves the extracted netlist untouched, so the faults check
+       fails. A fault that scales Cc or a bias ratio moves the fitted model and
+       the transistors together.
+     - serious
+     - The P-pair fault patches the layout script and the netlist alike and
+       carries ``build = "make layout"``. The layout fault (a dummy gate left
+       on inn) sits in the analog configuration with ``fails = "lvs"``. The
+       model fault waits for the model and is listed in ``signoff/pending``.
+     - faults check of ``signoff/putrailbuffer.toml`` and
+       ``signoff/putrail_layout.toml``
+   * - L2
+     - met4 drawn over a whole MIM couples its plates through the capm in
+       Magic's extraction, 4.3 % on each Cc, and the slow UGF at ss_hot had
+       10.6 % of margin.
+     - moderate
+     - Three met4 straps over the via3 rows reach each top plate. The slow UGF
+       at ss_hot was raised to 31 % over its limit on the schematic before the
+       layout.
+     - ``ugf_slow`` at ss_hot on the extracted netlist
+   * - L3
+     - One wide finger and several narrow ones are different devices in the
+       kit's binned models, so a ratio drawn in fingers on one side only moves
+       the current.
+     - moderate
+     - Every device is written with the fingers it is drawn with, each ratio
+       is a whole number of equal fingers, and the schematic was signed off
+       once in that form before the layout.
+     - ``idd_*`` and ``idd_*_edges`` on the extracted netlist, compared with
+       the schematic in the design notes
+   * - L4
+     - A second pole read at three times the UGF puts the model 12.7 % low,
+       and an open-loop sweep that stops below the -3 dB point keeps a stale
+       measure.
+     - moderate
+     - The model is not built yet. Its fit will read the second pole at the
+       gain-bandwidth estimate, sweep the open loop to 1 kHz and exit non-zero
+       on a missing or negative parameter.
+     - ``model_ugf`` at every corner (pending)
+   * - D1
+     - The bias mirror's legs were two equal devices on one gate, which is one
+       long device, and no PMOS copy was cascoded.
+     - moderate
+     - Every NMOS leg of the ibias mirror and every PMOS copy of vbp and of
+       the N-tail tracking mirror is a self-cascode with an upper device of
+       eight times the W/L of the lower one.
+     - the sign-off run of the schematic before the layout, and the tail
+       current table in the design notes
+   * - D2
+     - XMSK, the sink of the PMOS class-AB stack, sat 1 mV above Vdsat at
+       ss_cold in fast mode.
+     - moderate
+     - The stack replicas and the devices that they copy were widened
+       together, so the loop's ratios hold and the two Vsg fall. XMSK now has
+       97 mV in fast mode and 323 mV in slow mode at ss_cold.
+     - ``bench/headroom.sp`` at ss_cold, table in the design notes

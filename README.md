@@ -26,34 +26,49 @@ The subcircuit `putrail` has the port order `inp inn out mode ibias vdd vss`. Ea
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run `signoff run signoff/putrailbuffer.toml` on this revision, which ended SIGNOFF OPEN. Every figure comes from the schematic (transistors with estimated wire loads), since the layout does not exist yet. The last six rows are the project's own rows, with the input at 0.15 V and at VDD minus 0.15 V and with fast mode as the starting mode of the recovery events.
+The table is `spec/table.md` of the sign-off run `signoff run signoff/putrailbuffer.toml` on this revision, which ended SIGNOFF OPEN. Every figure comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The last six rows are the project's own rows, with the input at 0.15 V and at VDD minus 0.15 V and with fast mode as the starting mode of the recovery events.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Follower tracking error, full-range sine into the load, typical | at most 5 | 0.48168 | mV | tt mode=0 | 0.4747 | 0.48168 | met on the schematic |
-| Follower tracking error, full-range sine into the load | at most 5 | 0.57794 | mV | ss_hot mode=0 | 0.4364 | 0.57794 | met on the schematic |
-| Supply current, slow mode, bias input excluded | at most 8 | 3.6685 | uA | tt mode=0 | 3.6685 | 3.6685 | met on the schematic |
-| Supply current, fast mode, bias input excluded | at most 40 | 16.684 | uA | tt mode=1 | 16.684 | 16.684 | met on the schematic |
-| Unity-gain frequency into the load, slow mode | at least 150 | 165.89 | kHz | ss_hot mode=0 | 165.89 | 288.24 | met on the schematic |
-| Unity-gain frequency into the load, fast mode | at least 800 | 1025.8 | kHz | ss_hot mode=1 | 1025.8 | 1553.3 | met on the schematic |
-| Follower phase margin, slow mode | at least 55 | 63.147 | deg | ss_cold mode=0 | 63.147 | 73.529 | met on the schematic |
-| Follower phase margin, fast mode | at least 55 | 63.115 | deg | ss_cold mode=1 | 63.115 | 73.001 | met on the schematic |
-| DC open-loop gain into 1 MOhm, slow mode | at least 75 | 100.71 | dB | ss_hot mode=0 | 100.71 | 105.07 | met on the schematic |
-| DC open-loop gain into 1 MOhm, fast mode | at least 75 | 99.921 | dB | ff_hot mode=1 | 99.921 | 106.55 | met on the schematic |
-| Follower error at 1.62 V, slow mode, 0.15 V to VDD - 0.15 V | at most 5 | 0.029911 | mV | ff_hot mode=0 vdd=1.62 | 0.01957 | 0.029911 | met on the schematic |
-| Untrimmed input offset, sigma of 30 mismatch samples | at most 3 | 1.2524 | mV | ss_hot mode=0, sigma of 30 samples | 1.0938 | 1.2524 | met on the schematic |
-| Power-up, rail inputs and mode changes that leave the output stuck | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
+| Follower tracking error, full-range sine into the load, typical | at most 5 | 0.4587 | mV | tt mode=1 | 0.42232 | 0.4587 | met, extracted |
+| Follower tracking error, full-range sine into the load | at most 5 | 0.49089 | mV | ss_hot mode=0 | 0.40066 | 0.49089 | met, extracted |
+| Supply current, slow mode, bias input excluded | at most 8 | 4.7794 | uA | tt mode=0 | 4.7794 | 4.7794 | met, extracted |
+| Supply current, fast mode, bias input excluded | at most 40 | 22.766 | uA | tt mode=1 | 22.766 | 22.766 | met, extracted |
+| Unity-gain frequency into the load, slow mode | at least 150 | 199.69 | kHz | ss_hot mode=0 | 199.69 | 303.85 | met, extracted |
+| Unity-gain frequency into the load, fast mode | at least 800 | 1333.3 | kHz | ss_hot mode=1 | 1333.3 | 1887.8 | met, extracted |
+| Follower phase margin, slow mode | at least 55 | 65.812 | deg | ss_cold mode=0 | 65.812 | 76.332 | met, extracted |
+| Follower phase margin, fast mode | at least 55 | 75.238 | deg | ss_cold mode=1 | 75.238 | 83.73 | met, extracted |
+| DC open-loop gain into 1 MOhm, slow mode | at least 75 | 104.12 | dB | ss_hot mode=0 | 104.12 | 108.33 | met, extracted |
+| DC open-loop gain into 1 MOhm, fast mode | at least 75 | 98.247 | dB | ff_hot mode=1 | 98.247 | 107.3 | met, extracted |
+| Follower error at 1.62 V, slow mode, 0.15 V to VDD - 0.15 V | at most 5 | 0.018657 | mV | ff_hot mode=0 vdd=1.62 | 0.0099686 | 0.018657 | met, extracted |
+| Untrimmed input offset, sigma of 30 mismatch samples | at most 3 | 1.2892 | mV | ss_hot mode=0, sigma of 30 samples | 1.064 | 1.2892 | met, extracted |
+| Power-up, rail inputs and mode changes that leave the output stuck | at most 0 | 0 | events | tt | 0 | 0 | met, extracted |
 | Model against transistor unity-gain frequency | at most 15 |  | % |  |  |  | not measured |
-| Fast-mode unity-gain frequency across 0 V to VDD input, from its mid-supply value | at most 20 | 22.471 | % | ss_cold mode=1 | 10.844 | 22.471 | missed on the schematic (stretch) |
-| Slow-mode input noise at 1 kHz, estimated from .noise | at most 150 | 375.79 | nV/rtHz | ss_hot mode=0 | 332.72 | 375.79 | missed on the schematic (stretch) |
-| Supply current, slow mode, input at 0.15 V and VDD - 0.15 V | at most 8 | 3.3201 | uA | tt cm=1 mode=0 | 2.6917 | 3.3201 | met on the schematic |
-| Supply current, fast mode, input at 0.15 V and VDD - 0.15 V | at most 40 | 16.033 | uA | tt cm=1 mode=1 | 11.63 | 16.033 | met on the schematic |
-| Unity-gain frequency, slow mode, input at 0.15 V and VDD - 0.15 V | at least 150 | 233.62 | kHz | ss_hot cm=1 mode=0 | 233.62 | 338.98 | met on the schematic |
-| Unity-gain frequency, fast mode, input at 0.15 V and VDD - 0.15 V | at least 800 | 1131.9 | kHz | ss_cold cm=-1 mode=1 | 1131.9 | 1719.5 | met on the schematic |
-| Follower phase margin, input at 0.15 V and VDD - 0.15 V | at least 55 | 72.136 | deg | ff_hot cm=1 mode=1 | 72.136 | 97.734 | met on the schematic |
-| Power-up, rail inputs and mode changes, starting in fast mode | at most 0 | 0 | events | tt mode=1 | 0 | 0 | met on the schematic |
+| Fast-mode unity-gain frequency across 0 V to VDD input, from its mid-supply value | at most 20 | 27.54 | % | ss_cold mode=1 | 14.161 | 27.54 | missed, extracted (stretch) |
+| Slow-mode input noise at 1 kHz, estimated from .noise | at most 150 | 325.28 | nV/rtHz | ss_hot mode=0 | 289.33 | 325.28 | missed, extracted (stretch) |
+| Supply current, slow mode, input at 0.15 V and VDD - 0.15 V | at most 8 | 3.9764 | uA | tt cm=-1 mode=0 | 3.7798 | 3.9764 | met, extracted |
+| Supply current, fast mode, input at 0.15 V and VDD - 0.15 V | at most 40 | 20.605 | uA | tt cm=1 mode=1 | 17.754 | 20.605 | met, extracted |
+| Unity-gain frequency, slow mode, input at 0.15 V and VDD - 0.15 V | at least 150 | 242.59 | kHz | ss_hot cm=1 mode=0 | 242.59 | 327.07 | met, extracted |
+| Unity-gain frequency, fast mode, input at 0.15 V and VDD - 0.15 V | at least 800 | 1329.6 | kHz | ss_cold cm=-1 mode=1 | 1329.6 | 1977.1 | met, extracted |
+| Follower phase margin, input at 0.15 V and VDD - 0.15 V | at least 55 | 74.328 | deg | ff_hot cm=1 mode=0 | 74.328 | 99.155 | met, extracted |
+| Power-up, rail inputs and mode changes, starting in fast mode | at most 0 | 0 | events | tt mode=1 | 0 | 0 | met, extracted |
 
-The model row is not measured because the Verilog-A model is not built yet. The two stretch rows are missed and gate nothing. Every open item, with its best figure, is listed in `signoff/pending`.
+The model row is not measured because the Verilog-A model is not built yet. The two stretch rows are missed and gate nothing. Every open item, with its best figure, is listed in `signoff/pending`. The figures of the schematic, the extracted figures beside them and the runs at the crossings of the specification's ranges are in `doc/design_notes.rst`.
+
+## Layout
+
+`layout/putrail.py` draws the whole amplifier as one flat cell, `putrail`, and `make layout` writes `build/gds/putrail.gds`. Each row holds finger strips of one device type, with every net of the row on a met1 track and the body tap outside the tracks. The N pair and the P pair are common-centroid (AABBBBAA units) with a dummy at each end, the mirrors share one finger width, and the class-AB replicas sit in the strips of the output devices they copy. The nets that leave a row run on met2 slots in the band at the left. The Miller capacitors and Rz sit beside the short rows at the bottom right.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 18390 um2 (limit 20000), 138.0 um x 133.3 um | `signoff run signoff/putrail_layout.toml` |
+| DRC | zero errors in the kit's KLayout deck and in Magic | same |
+| LVS | match (netgen) | same |
+| Follower phase margin on the extracted cell | 65.8 deg at worst (ss_cold, slow) | same |
+
+![Layout of putrail](doc/putrail_layout.png)
+
+The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$PYTHON_EXE doc/layout_image.py`).
 
 ## Running the sign-off
 
@@ -66,12 +81,12 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs the same through `.ci/run`. While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws the layout (`make layout`) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. `make crossings` runs the crossings of the specification's ranges on the schematic (`crossings/putrail_crossings.toml`), which CI does not run. While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 
-The first working sizes came from the Gaussian process sizing flow in `sizing/` (see `sizing/README.md`). `make size` runs it with uncertainty sampling and `make size-lhs` with Latin hypercube batches for comparison. Both started from 18 Latin hypercube samples and stopped when every output met its cross-validated error threshold, the uncertainty sampling after 58 samples and the Latin hypercube batches after 26. The stopping rule reads the cross-validation error of the samples themselves, and samples chosen at the largest variance lie near the edges of the box, where that error is largest, which is the likely reason the Latin hypercube run ended sooner. On a test function in the package's tests, uncertainty sampling gives the lower error on held-out points at an equal count. The winners differ in the re-simulation: the uncertainty-sampling winner reaches 166 kHz slow at ss_hot and the Latin hypercube winner 154 kHz. The netlists carry the rounded sizes of the uncertainty-sampling winner (`sizing/records/putrail_adaptive_seed1.txt`). The records of both runs are committed under `sizing/records/`.
+The first working sizes came from the Gaussian process sizing flow in `sizing/` (see `sizing/README.md`). `make size` runs it with uncertainty sampling and `make size-lhs` with Latin hypercube batches for comparison. Both started from 18 Latin hypercube samples and stopped when every output met its cross-validated error threshold, the uncertainty sampling after 58 samples and the Latin hypercube batches after 26. The stopping rule reads the cross-validation error of the samples themselves, and samples chosen at the largest variance lie near the edges of the box, where that error is largest, which is the likely reason the Latin hypercube run ended sooner. On a test function in the package's tests, uncertainty sampling gives the lower error on held-out points at an equal count. The winners differ in the re-simulation: the uncertainty-sampling winner reaches 166 kHz slow at ss_hot and the Latin hypercube winner 154 kHz. The netlists started from the rounded sizes of the uncertainty-sampling winner (`sizing/records/putrail_adaptive_seed1.txt`) and were then changed by hand for the cascoded bias mirror, the drawn fingers, the UGF margin for the layout and the crossings, as the design notes record. The records of both runs are committed under `sizing/records/`.
 
 ## Documents
 
-`doc/design_review.rst` keeps the review of the plan and the run that covers each finding. `doc/design_notes.rst` keeps each design failure met, with its cause and fix, and the devices that leave saturation at the corners.
+`doc/design_review.rst` keeps the review of the plan and the run that covers each finding. `doc/design_notes.rst` keeps each design failure met, with its cause and fix, the devices that leave saturation at the corners, the crossings, the schematic against the extracted figures and the time of each CI stage.
