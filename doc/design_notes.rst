@@ -293,8 +293,14 @@ Layout
 its nets on met1 tracks above and below it and its body tap on the outside.
 A net that leaves its row runs on a met2 slot of its own in the band at the
 left, so no two slots can touch. The short rows sit beside the Miller
-capacitors and Rz, and the long PMOS rows span the top. These failures were
-met while the script was written, each in ``signoff run
+capacitors and Rz, and the long PMOS rows span the top. Two points depart from the floorplan of the plan. Each self-cascoded copy of
+vbp and of kd is one strip, a lower run and an upper run that share the
+internal node, so the copies are not interdigitated with each other. They
+share one finger width, one orientation and one row, and interdigitating them
+would need a track for every internal node. The body taps are strips along
+each row, below an NMOS row and above a PMOS row, instead of closed rings.
+
+These failures were met while the script was written, each in ``signoff run
 signoff/putrail_layout.toml --only drc,lvs``:
 
 - Two nets of one strip on one shared track level shorted ys to fsw. The row

@@ -215,7 +215,6 @@ class Row:
     body net, drawn as a tap strip outside the last level below (NMOS) or above (PMOS)."""
 
     def __init__(self, cell, x, y, kind, below, above, strips, reach, tap):
-        self.cell, self.kind = cell, kind
         levels = {1: above, -1: below}
         wf_top = max(entry["wf"] for entry in strips)
         has_strap = {s: any(side == s for entry in strips for side in entry["side"].values()) for s in (1, -1)}
@@ -263,7 +262,6 @@ class Row:
                 spans[net] = (min(low, position - PIN_OFFSET - 0.2), max(high, end + PIN_OFFSET + 0.2))
             position = end + STRIP_GAP
         self.right = position - STRIP_GAP + 1.0
-        self.reach = reach
 
         # Draw the tracks: a lone net runs the full row, shared levels only over their strips
         self.pins = {}
@@ -290,10 +288,9 @@ def _tied(entry, s, net_side):
                for i, (gate, _) in enumerate(entry["fingers"]))
 
 
-def chain(rail, middle, output, lower, upper, l_lower, l_upper, gate, gate_upper=None):
-    """Diffusions and fingers of a self-cascode: lower fingers between rail and middle,
-    upper fingers between middle and output, in one strip."""
-    gate_upper = gate_upper or gate
+def chain(rail, middle, output, lower, upper, l_lower, l_upper, gate):
+    """Diffusions and fingers of a self-cascode on one gate: lower fingers between rail
+    and middle, upper fingers between middle and output, in one strip."""
     diffs, fingers = [rail], []
 
     def run(count, a, b, gate_net, length):
@@ -303,10 +300,10 @@ def chain(rail, middle, output, lower, upper, l_lower, l_upper, gate, gate_upper
 
     if lower % 2:
         run(lower, rail, middle, gate, l_lower)
-        run(upper, middle, output, gate_upper, l_upper)
+        run(upper, middle, output, gate, l_upper)
     else:
         run(lower - 1, rail, middle, gate, l_lower)
-        run(upper, middle, output, gate_upper, l_upper)
+        run(upper, middle, output, gate, l_upper)
         assert diffs[-1] == middle, "an even cascode under an even lower device"
         run(1, middle, rail, gate, l_lower)
     return diffs, fingers
@@ -340,7 +337,8 @@ WELL_GAP = 2.2      # between rows whose wells differ
 
 
 def unit(pattern, count, ends):
-    """count repeats of a common-centroid unit of diffusions, sharing the end diffusions."""
+    """Diffusions of count common-centroid units in a row, each sharing its end diffusion
+    with the next."""
     diffs = [ends]
     for _ in range(count):
         diffs += pattern[1:]
@@ -379,8 +377,7 @@ def nmos_mirrors(cell, y, gap):
                          dict(wf=2.5, diffs=["vss", "nsw", "vss", "ns", "vss", "nsw", "vss", "ns", "vss", "kd", "vss"],
                               fingers=[("nsw", 4.0)] * 10, side={"nsw": 1}),
                          dict(wf=4, diffs=["vss", "bl", "fb", "bl", "vss", "br", "gn", "br", "vss"],
-                              fingers=[("fb", 4.0), ("vbnc", 0.5), ("vbnc", 0.5), ("fb", 4.0)] * 1 +
-                              [("fb", 4.0), ("vbnc", 0.5), ("vbnc", 0.5), ("fb", 4.0)],
+                              fingers=[("fb", 4.0), ("vbnc", 0.5), ("vbnc", 0.5), ("fb", 4.0)] * 2,
                               side={"fb": -1, "vbnc": 1})])
 
 
@@ -450,13 +447,13 @@ def pmos_masters(cell, y, gap):
 
 
 def pmos_tracking(cell, y, gap):
-    levels = ["vdd", "vbu", "vdd", "vbu", "vdd", "vbnc", "vdd", "vbnc", "vdd", "vref", "vdd", "vref", "vdd"]
+    references = ["vdd", "vbu", "vdd", "vbu", "vdd", "vbnc", "vdd", "vbnc", "vdd", "vref", "vdd", "vref", "vdd"]
     return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
                  below=[("zkd", "zkl", "zkr"), "kd", "tl", "tr"], above=["vbu", "vbnc", "vref"],
                  strips=[self_cascode("vdd", "zkd", "kd", 4, 4, "kd"),
                          self_cascode("vdd", "zkl", "tl", 4, 4, "kd"),
                          self_cascode("vdd", "zkr", "tr", 4, 4, "kd"),
-                         dict(wf=4, diffs=levels, fingers=[("vbu", 4.0)] * 12, side={"vbu": 1})])
+                         dict(wf=4, diffs=references, fingers=[("vbu", 4.0)] * 12, side={"vbu": 1})])
 
 
 def pmos_output(cell, y, gap):
@@ -552,11 +549,10 @@ def draw():
             rect(cell, "nwell", ROW_X - 1.5, rows[-1].top - 1.0, min(rows[-1].right, row.right), row.bottom + 1.0)
         rows.append(row)
         top, previous = row.top, well
-    right = max(row.right for row in rows)
     beside = max(row.right for row in rows[:BESIDE])
     top += 1.0
 
-    # Place the Miller capacitors and the zero resistor right of the rows
+    # Place the Miller capacitors and the zero resistor beside the short rows
     rz_x = beside + 2.0
     cc_x = rz_x + 4.0
     ccn_bottom, ccn_top = mim(cell, cc_x, 4.0, CC_SIDE)
