@@ -232,7 +232,7 @@ Operating regions at ss_cold and ff_hot
 
 The table lists every device within 50 mV of Vdsat, from ngspice operating
 points of ``bench/headroom.sp`` (``signoff sim`` with ``--at mode=0,1 --at
-cm=-1,0,1``) on the schematic at ss_cold and ff_hot, with the input at
+cm=-1,0,1``) on the schematic of this revision at ss_cold and ff_hot, with the input at
 0.15 V, mid-supply and VDD minus 0.15 V. The lower devices of the self-cascodes
 (XMIB, XMSB, XMFB, XMUB, XMCB, the lower halves of the starved diodes XMPQ and
 XMNQ) and the closed switch XMSW run in triode by design and are left out.
@@ -270,6 +270,11 @@ XMNQ) and the closed switch XMSW run in triode by design and are left out.
      - 0.133
      - 0.084 to 0.106
      - 28 mV at 0.15 V, where the P pair adds its tail
+   * - ff_hot, both modes, 0.15 V
+     - XIN.XMN6, switch mirror diode
+     - 0.024 (slow), 0.084 (fast)
+     - 0.044
+     - No current, because the switch is off with the input at 0.15 V
    * - ff_hot, fast, every input
      - XSUM.XMBL and XMBR, bottom mirror
      - 0.137 to 0.139
@@ -391,3 +396,30 @@ which add a little phase at the input stage. The top plates couple to x by
 22 fF (gp) and 16 fF (gn) through the three met4 straps, about 1 % of each
 Cc. The slow UGF at ss_hot is 199.7 kHz on the extracted netlist, 33 % over
 its limit.
+
+CI time
+-------
+
+``.ci/run`` ran once in a clean clone with an empty HOME on 8 cores, on the
+revision before this note, and passed in 708 s. The stages took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Time (s)
+   * - Python packages (already installed on this machine)
+     - 1
+   * - pytest, 88 tests
+     - 22
+   * - ``make layout``
+     - 1
+   * - ``signoff run signoff/putrail_layout.toml`` (DRC, LVS, extraction, the loop rows, the layout fault)
+     - 10
+   * - ``signoff run signoff/putrailbuffer.toml``, rows on the extracted netlist
+     - 362
+   * - the same, the P-pair fault
+     - 310
+
+The P-pair fault takes as long as the rows, because the latched follower
+converges slowly in the DC sweep of the follow bench at every corner.
