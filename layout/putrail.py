@@ -37,6 +37,8 @@ STRIP_GAP = 1.6
 TAP = 0.41
 SLOT_PITCH = 0.6
 SLOT_WIDTH = 0.32
+BAND = 1.0          # first slot
+REACH = BAND - 0.6  # left end of the tracks, under every slot
 WELL_SPACE = 1.27
 
 
@@ -207,38 +209,48 @@ def tap_strip(cell, x1, x2, y, kind, reach):
 
 
 class Row:
-    """Strips on one baseline, with their nets on met1 tracks above and below.
+    """Strips on one baseline, with their nets on met1 tracks above and below, placed with
+    its lowest shape gap above below_top.
 
     below and above list the track levels outward from the diffusion; a level is a net,
     or a tuple of nets that lie in separate strips. A net alone on its level runs from
-    the slot band at reach to the row's right end, where slots can take it. tap names the
+    the slot band to the row's right end, where slots can take it. tap names the
     body net, drawn as a tap strip outside the last level below (NMOS) or above (PMOS)."""
 
-    def __init__(self, cell, x, y, kind, below, above, strips, reach, tap):
+    def __init__(self, cell, x, below_top, gap, kind, below, above, strips, tap):
         levels = {1: above, -1: below}
+        tap_side = -1 if kind == "n" else 1
         wf_top = max(entry["wf"] for entry in strips)
         has_strap = {s: any(side == s for entry in strips for side in entry["side"].values()) for s in (1, -1)}
-        net_side = {tap: -1 if kind == "n" else 1}
+        net_side = {tap: tap_side}
         for s in (1, -1):
             for level in levels[s]:
                 for net in level if isinstance(level, tuple) else (level,):
                     net_side[net] = s
         tied = {s: any(_tied(entry, s, net_side) for entry in strips) for s in (1, -1)}
+
+        # Find the first track on each side, the tap and the lowest shape from the baseline
         start = {}
         for s in (1, -1):
-            edge = y + wf_top if s > 0 else y
-            gap = (1.0 if tied[s] else 0.35) + (STRAP if has_strap[s] else 0) + 0.3
-            start[s] = edge + s * (gap + TRACK / 2)
+            edge = wf_top if s > 0 else 0.0
+            clear = (1.0 if tied[s] else 0.35) + (STRAP if has_strap[s] else 0) + 0.3
+            start[s] = edge + s * (clear + TRACK / 2)
+        tap_offset = start[tap_side] + tap_side * (len(levels[tap_side]) * TRACK_PITCH + 0.1)
+        ends = [start[s] + s * k * TRACK_PITCH for s in (1, -1) for k in range(len(levels[s]))]
+        if tap is not None:
+            ends.append(tap_offset)
+        lowest = min(ends) - 0.5 - (0.6 if kind == "p" and tap is not None else 0.0)
+        y = snap(below_top + gap - lowest)
+
         self.track, self.levels = {}, []
         for s in (1, -1):
             for k, level in enumerate(levels[s]):
-                yt = snap(start[s] + s * k * TRACK_PITCH)
+                yt = snap(y + start[s] + s * k * TRACK_PITCH)
                 nets = level if isinstance(level, tuple) else (level,)
                 for net in nets:
                     self.track[net] = yt
                 self.levels.append((yt, nets))
-        self.tap_y = snap(start[-1 if kind == "n" else 1] + (-1 if kind == "n" else 1) *
-                          (len(levels[-1 if kind == "n" else 1]) * TRACK_PITCH + 0.1))
+        self.tap_y = snap(y + tap_offset)
         for _, nets in self.levels:
             for entry in strips:
                 inside = set(entry["diffs"]) | set(entry["side"]) | {entry.get("well")}
@@ -267,13 +279,13 @@ class Row:
         self.pins = {}
         for yt, nets in self.levels:
             for net in nets:
-                low, high = (reach, self.right) if len(nets) == 1 else spans[net]
+                low, high = (REACH, self.right) if len(nets) == 1 else spans[net]
                 self.pins[net] = rect(cell, "met1", low, yt - TRACK / 2, high, yt + TRACK / 2)
 
         # Draw the body tap and the n-well of a PMOS row
         ends = [yt for yt, _ in self.levels]
         if tap is not None:
-            tap_pin = tap_strip(cell, x - 1.0, self.right - 0.3, self.tap_y, "p" if kind == "n" else "n", reach)
+            tap_pin = tap_strip(cell, x - 1.0, self.right - 0.3, self.tap_y, "p" if tap_side < 0 else "n", REACH)
             self.pins.setdefault(tap, tap_pin)
             ends.append(self.tap_y)
         self.top, self.bottom = max(ends) + 0.5, min(ends) - 0.5
@@ -330,7 +342,6 @@ def slots(cell, rows, nets, x0, extra=None):
 
 # Floorplan
 
-BAND = 1.0          # first slot
 ROW_X = 19.0        # left end of every row, right of the slot band
 ROW_GAP = 1.0
 WELL_GAP = 2.2      # between rows whose wells differ
@@ -345,74 +356,66 @@ def unit(pattern, count, ends):
     return diffs
 
 
-def place(cell, below_top, kind, y_gap, **rows):
-    """Draw a row with its lowest shape y_gap above below_top."""
-    scratch = db.Layout()
-    scratch.dbu = cell.layout().dbu
-    trial = Row(scratch.create_cell("trial"), ROW_X, 0.0, kind, **rows)
-    return Row(cell, ROW_X, snap(below_top + y_gap - trial.bottom), kind, **rows)
-
-
 def nmos_bias(cell, y, gap):
     leg_i = chain("vss", "yin", "ibias", 5, 5, 4.0, 0.5, "ibias")
     leg_f = chain("vss", "yf", "fsw", 5, 5, 4.0, 0.5, "ibias")
     diffs = ["vss", "ys", "vbp", "fsw"] + leg_f[0][::-1][1:]
     fingers = [("ibias", 4.0), ("ibias", 0.5), ("mode", 0.15)] + leg_f[1][::-1]
-    return place(cell, y, "n", gap, reach=BAND - 0.6, tap="vss",
-                 below=[("yin", "yf", "yu"), "ibias"],
-                 above=[("ys", "yc"), "fsw", "mode", "vbp", "vbu", "vbpc"],
-                 strips=[dict(wf=2, diffs=leg_i[0], fingers=leg_i[1], side={"ibias": -1}),
-                         dict(wf=2, diffs=diffs, fingers=fingers, side={"ibias": -1, "mode": 1}),
-                         dict(wf=2, diffs=["vbu", "yu", "vss", "yc", "vbpc"],
-                              fingers=[("ibias", 0.5), ("ibias", 4.0), ("ibias", 4.0), ("ibias", 0.5)],
-                              side={"ibias": -1})])
+    return Row(cell, ROW_X, y, gap, "n", tap="vss",
+               below=[("yin", "yf", "yu"), "ibias"],
+               above=[("ys", "yc"), "fsw", "mode", "vbp", "vbu", "vbpc"],
+               strips=[dict(wf=2, diffs=leg_i[0], fingers=leg_i[1], side={"ibias": -1}),
+                       dict(wf=2, diffs=diffs, fingers=fingers, side={"ibias": -1, "mode": 1}),
+                       dict(wf=2, diffs=["vbu", "yu", "vss", "yc", "vbpc"],
+                            fingers=[("ibias", 0.5), ("ibias", 4.0), ("ibias", 4.0), ("ibias", 0.5)],
+                            side={"ibias": -1})])
 
 
 def nmos_mirrors(cell, y, gap):
-    return place(cell, y, "n", gap, reach=BAND - 0.6, tap="vss",
-                 below=["fb", "bl", "br", "ns", "kd"],
-                 above=["vbn", "nsw", "vbnc", "gn", "vabp"],
-                 strips=[dict(wf=4, diffs=["vabp", "vss", "vabp", "vss", "vbn", "vss"],
-                              fingers=[("vbn", 4.0)] * 5, side={"vbn": 1}),
-                         dict(wf=2.5, diffs=["vss", "nsw", "vss", "ns", "vss", "nsw", "vss", "ns", "vss", "kd", "vss"],
-                              fingers=[("nsw", 4.0)] * 10, side={"nsw": 1}),
-                         dict(wf=4, diffs=["vss", "bl", "fb", "bl", "vss", "br", "gn", "br", "vss"],
-                              fingers=[("fb", 4.0), ("vbnc", 0.5), ("vbnc", 0.5), ("fb", 4.0)] * 2,
-                              side={"fb": -1, "vbnc": 1})])
+    return Row(cell, ROW_X, y, gap, "n", tap="vss",
+               below=["fb", "bl", "br", "ns", "kd"],
+               above=["vbn", "nsw", "vbnc", "gn", "vabp"],
+               strips=[dict(wf=4, diffs=["vabp", "vss", "vabp", "vss", "vbn", "vss"],
+                            fingers=[("vbn", 4.0)] * 5, side={"vbn": 1}),
+                       dict(wf=2.5, diffs=["vss", "nsw", "vss", "ns", "vss", "nsw", "vss", "ns", "vss", "kd", "vss"],
+                            fingers=[("nsw", 4.0)] * 10, side={"nsw": 1}),
+                       dict(wf=4, diffs=["vss", "bl", "fb", "bl", "vss", "br", "gn", "br", "vss"],
+                            fingers=[("fb", 4.0), ("vbnc", 0.5), ("vbnc", 0.5), ("fb", 4.0)] * 2,
+                            side={"fb": -1, "vbnc": 1})])
 
 
 def nmos_classab(cell, y, gap):
     output = ["vss", "out"] * 4 + ["vss", "t1"]
-    return place(cell, y, "n", gap, reach=BAND - 0.6, tap="vss",
-                 below=[("t1", "zn"), "gn", "vbnc", "out"],
-                 above=["vabn", "vref", "gp"],
-                 strips=[dict(wf=3.3, diffs=output, fingers=[("gn", 0.5)] * 8 + [("t1", 0.5)],
-                              side={"gn": -1, "t1": 1}),
-                         dict(wf=4, diffs=["t1", "vabn", "t1"], fingers=[("vabn", 0.5)] * 2, side={"vabn": 1}),
-                         dict(wf=4, diffs=["gn", "gp", "gn"], fingers=[("vabn", 0.5)] * 2, side={"vabn": 1}),
-                         dict(wf=0.42, diffs=["vbnc", "zn", "vss", "vref"],
-                              fingers=[("vbnc", 8.0), ("vbnc", 8.0), ("vref", 6.0)], side={"vbnc": -1, "vref": 1})])
+    return Row(cell, ROW_X, y, gap, "n", tap="vss",
+               below=[("t1", "zn"), "gn", "vbnc", "out"],
+               above=["vabn", "vref", "gp"],
+               strips=[dict(wf=3.3, diffs=output, fingers=[("gn", 0.5)] * 8 + [("t1", 0.5)],
+                            side={"gn": -1, "t1": 1}),
+                       dict(wf=4, diffs=["t1", "vabn", "t1"], fingers=[("vabn", 0.5)] * 2, side={"vabn": 1}),
+                       dict(wf=4, diffs=["gn", "gp", "gn"], fingers=[("vabn", 0.5)] * 2, side={"vabn": 1}),
+                       dict(wf=0.42, diffs=["vbnc", "zn", "vss", "vref"],
+                            fingers=[("vbnc", 8.0), ("vbnc", 8.0), ("vref", 6.0)], side={"vbnc": -1, "vref": 1})])
 
 
 def nmos_pair(cell, y, gap):
     pair = unit(["ns", "tr", "ns", "tl", "ns", "tl", "ns", "tr", "ns"], 4, "ns")
     gates = (["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2) * 4
     dummy = dict(wf=7.25, diffs=["vss", "vss"], fingers=[("vss", 1.0)], side={})
-    return place(cell, y, "n", gap, reach=BAND - 0.6, tap="vss",
-                 below=["inp", "tr", "ns"], above=["inn", "tl"],
-                 strips=[dummy, dict(wf=7.25, diffs=pair, fingers=[(g, 1.0) for g in gates],
-                                     side={"inp": -1, "inn": 1}, gap=-0.6), dict(dummy, gap=-0.6)])
+    return Row(cell, ROW_X, y, gap, "n", tap="vss",
+               below=["inp", "tr", "ns"], above=["inn", "tl"],
+               strips=[dummy, dict(wf=7.25, diffs=pair, fingers=[(g, 1.0) for g in gates],
+                                   side={"inp": -1, "inn": 1}, gap=-0.6), dict(dummy, gap=-0.6)])
 
 
 def pmos_inputs(cell, y, gap):
     pair = ["ps"] + unit(["ps", "br", "ps", "bl", "ps", "bl", "ps", "br", "ps"], 10, "ps") + ["ps"]
     gates = ["ps"] + (["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2) * 10 + ["ps"]
     switch = ["ps", "ps"] + ["nsw", "ps"] * 40 + ["ps"]
-    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="ps",
-                 below=["inp", "vref", "br", "nsw"], above=["inn", "bl"],
-                 strips=[dict(wf=7.25, diffs=pair, fingers=[(g, 0.35) for g in gates], side={"inp": -1, "inn": 1}),
-                         dict(wf=7.25, diffs=switch, fingers=[("ps", 0.35)] + [("vref", 0.35)] * 80 + [("ps", 0.35)],
-                              side={"vref": -1})])
+    return Row(cell, ROW_X, y, gap, "p", tap="ps",
+               below=["inp", "vref", "br", "nsw"], above=["inn", "bl"],
+               strips=[dict(wf=7.25, diffs=pair, fingers=[(g, 0.35) for g in gates], side={"inp": -1, "inn": 1}),
+                       dict(wf=7.25, diffs=switch, fingers=[("ps", 0.35)] + [("vref", 0.35)] * 80 + [("ps", 0.35)],
+                            side={"vref": -1})])
 
 
 def self_cascode(rail, middle, output, lower, upper, gate, wf=4.0):
@@ -421,9 +424,9 @@ def self_cascode(rail, middle, output, lower, upper, gate, wf=4.0):
 
 
 def pmos_tail(cell, y, gap):
-    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
-                 below=["zt", "vbp", "ps"], above=[],
-                 strips=[self_cascode("vdd", "zt", "ps", 20, 20, "vbp")])
+    return Row(cell, ROW_X, y, gap, "p", tap="vdd",
+               below=["zt", "vbp", "ps"], above=[],
+               strips=[self_cascode("vdd", "zt", "ps", 20, 20, "vbp")])
 
 
 def pmos_folds(cell, y, gap):
@@ -433,49 +436,49 @@ def pmos_folds(cell, y, gap):
         entry["diffs"] += [output, entry["diffs"][-1]]
         entry["fingers"] += [("vbpc", 0.5)] * 2
         entry["side"]["vbpc"] = 1
-    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
-                 below=[("ztl", "ztr"), "vbp", "tl", "tr"], above=["vbpc", "fa", "gp"],
-                 strips=[left, right])
+    return Row(cell, ROW_X, y, gap, "p", tap="vdd",
+               below=[("ztl", "ztr"), "vbp", "tl", "tr"], above=["vbpc", "fa", "gp"],
+               strips=[left, right])
 
 
 def pmos_masters(cell, y, gap):
-    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
-                 below=[("zpd", "zpn", "ztk"), "vbp", "vbn", "vabn"], above=[],
-                 strips=[self_cascode("vdd", "zpd", "vbp", 4, 4, "vbp"),
-                         self_cascode("vdd", "zpn", "vbn", 4, 4, "vbp"),
-                         self_cascode("vdd", "ztk", "vabn", 6, 6, "vbp")])
+    return Row(cell, ROW_X, y, gap, "p", tap="vdd",
+               below=[("zpd", "zpn", "ztk"), "vbp", "vbn", "vabn"], above=[],
+               strips=[self_cascode("vdd", "zpd", "vbp", 4, 4, "vbp"),
+                       self_cascode("vdd", "zpn", "vbn", 4, 4, "vbp"),
+                       self_cascode("vdd", "ztk", "vabn", 6, 6, "vbp")])
 
 
 def pmos_tracking(cell, y, gap):
     references = ["vdd", "vbu", "vdd", "vbu", "vdd", "vbnc", "vdd", "vbnc", "vdd", "vref", "vdd", "vref", "vdd"]
-    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
-                 below=[("zkd", "zkl", "zkr"), "kd", "tl", "tr"], above=["vbu", "vbnc", "vref"],
-                 strips=[self_cascode("vdd", "zkd", "kd", 4, 4, "kd"),
-                         self_cascode("vdd", "zkl", "tl", 4, 4, "kd"),
-                         self_cascode("vdd", "zkr", "tr", 4, 4, "kd"),
-                         dict(wf=4, diffs=references, fingers=[("vbu", 4.0)] * 12, side={"vbu": 1})])
+    return Row(cell, ROW_X, y, gap, "p", tap="vdd",
+               below=[("zkd", "zkl", "zkr"), "kd", "tl", "tr"], above=["vbu", "vbnc", "vref"],
+               strips=[self_cascode("vdd", "zkd", "kd", 4, 4, "kd"),
+                       self_cascode("vdd", "zkl", "tl", 4, 4, "kd"),
+                       self_cascode("vdd", "zkr", "tr", 4, 4, "kd"),
+                       dict(wf=4, diffs=references, fingers=[("vbu", 4.0)] * 12, side={"vbu": 1})])
 
 
 def pmos_output(cell, y, gap):
     half = ["vdd", "out"] * 13
     diffs = half + ["vdd", "s1"] * 3 + half + ["vdd"]
     gates = ["gp"] * 26 + ["s1"] * 6 + ["gp"] * 26
-    return place(cell, y, "p", gap, reach=BAND - 0.6, tap="vdd",
-                 below=["s1", "gp", "vbpc"], above=["out", "zp"],
-                 strips=[dict(wf=2, diffs=diffs, fingers=[(g, 0.2) for g in gates], side={"gp": 1, "s1": -1}),
-                         dict(wf=0.42, diffs=["vdd", "zp", "vbpc"], fingers=[("vbpc", 8.0)] * 2, side={"vbpc": -1})])
+    return Row(cell, ROW_X, y, gap, "p", tap="vdd",
+               below=["s1", "gp", "vbpc"], above=["out", "zp"],
+               strips=[dict(wf=2, diffs=diffs, fingers=[(g, 0.2) for g in gates], side={"gp": 1, "s1": -1}),
+                       dict(wf=0.42, diffs=["vdd", "zp", "vbpc"], fingers=[("vbpc", 8.0)] * 2, side={"vbpc": -1})])
 
 
 def pmos_floating(cell, y, gap):
     """The PMOS devices whose bodies are their sources, each in an n-well of its own."""
-    return place(cell, y, "p", gap, reach=BAND - 0.6, tap=None,
-                 below=["vabp", "fb", "gn"], above=["s1", "gp", "fa"],
-                 strips=[dict(wf=4, diffs=["s1", "vabp", "s1", "vabp", "s1"], fingers=[("vabp", 0.15)] * 4,
-                              side={"vabp": -1}, well="s1"),
-                         dict(wf=4, diffs=["gp", "gn", "gp", "gn", "gp"], fingers=[("vabp", 0.15)] * 4,
-                              side={"vabp": -1}, well="gp", gap=WELL_SPACE + 0.6),
-                         dict(wf=4, diffs=["fa", "fb"] * 4 + ["fa"], fingers=[("vabp", 0.15)] * 8,
-                              side={"vabp": -1}, well="fa", gap=WELL_SPACE + 0.6)])
+    return Row(cell, ROW_X, y, gap, "p", tap=None,
+               below=["vabp", "fb", "gn"], above=["s1", "gp", "fa"],
+               strips=[dict(wf=4, diffs=["s1", "vabp", "s1", "vabp", "s1"], fingers=[("vabp", 0.15)] * 4,
+                            side={"vabp": -1}, well="s1"),
+                       dict(wf=4, diffs=["gp", "gn", "gp", "gn", "gp"], fingers=[("vabp", 0.15)] * 4,
+                            side={"vabp": -1}, well="gp", gap=WELL_SPACE + 0.6),
+                       dict(wf=4, diffs=["fa", "fb"] * 4 + ["fa"], fingers=[("vabp", 0.15)] * 8,
+                            side={"vabp": -1}, well="fa", gap=WELL_SPACE + 0.6)])
 
 
 def mim(cell, x, y, side, straps=3, tab=1.5):
