@@ -27,7 +27,7 @@ signoff: layout
 	@cat signoff/pending
 
 # Corners at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: layout
 	signoff run crossings/putrail_crossings.toml
 
 SIZING = $(PYTHON) -m sizing --initial $(INITIAL) --jobs $(JOBS) --out sizing/records

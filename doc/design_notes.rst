@@ -174,10 +174,12 @@ phase margin is 69.2 deg (ss_cold, slow).
 Crossings
 ---------
 
-``make crossings`` runs ``crossings/putrail_crossings.toml`` on the schematic,
-with the idle, loop, follow and recover benches in both modes, at three
-corners that the sign-off corners do not cover. The supply current is printed
-there as a stretch row, because it is specified at tt alone.
+``make crossings`` runs ``crossings/putrail_crossings.toml`` with the idle,
+loop, follow and recover benches in both modes, at three corners that the
+sign-off corners do not cover. The supply current is printed there as a
+stretch row, because it is specified at tt alone. The first table is the run
+that closed the corners before drawing, on the schematic with its estimated
+wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +228,57 @@ there as a stretch row, because it is specified at tt alone.
 Every row is met but the slow supply current at ff, 1.98 V, 70 C with high
 passives, 9.59 uA, which no limit covers. The first run's phase margin miss is
 the entry above.
+
+Once the layout existed, the configuration took the layout key, and the same
+run on the extracted netlist gives the table below. Every row is still met.
+The phase margin at ss, 0 C with low passives falls to 59.2 deg (slow), which
+is the least margin of any corner, for the reason given under Schematic
+against extracted. The slow supply current at ff, 1.98 V, 70 C with high
+passives is 9.54 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.62 V, 70 C, low passives
+     - ss, 1.62 V, 0 C, low passives
+     - ff, 1.98 V, 70 C, high passives
+     - Limit
+   * - Supply current, slow (uA)
+     - 6.03
+     - 3.84
+     - 9.54
+     - 8 at tt
+   * - Supply current, fast (uA)
+     - 25.2
+     - 19.3
+     - 35.0
+     - 40 at tt
+   * - UGF, slow (kHz)
+     - 275
+     - 273
+     - 241
+     - 150
+   * - UGF, fast (kHz)
+     - 1674
+     - 1704
+     - 1652
+     - 800
+   * - Phase margin, slow and fast (deg)
+     - 71.5 and 73.8
+     - 59.2 and 60.5
+     - 81.3 and 97.6
+     - 55
+   * - Follower error, slow and fast (mV)
+     - 0.019 and 0.053
+     - 0.010 and 0.036
+     - 0.027 and 0.026
+     - 5
+   * - Stuck events, slow and fast
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0
 
 Operating regions at ss_cold and ff_hot
 ---------------------------------------
