@@ -453,8 +453,11 @@ its limit.
 CI time
 -------
 
-``.ci/run`` ran once in a clean clone with an empty HOME on 8 cores, on the
-revision before this note, and passed in 708 s. The stages took:
+``.ci/run`` ran in a clean clone with an empty HOME on 8 cores, on the
+revision before this note, and passed in 823 s. An earlier run of the same
+flow on the revision before the last tidying of the layout script took 708 s,
+with the same figures, so about 2 minutes of the spread is the machine. The
+stages of the last run took:
 
 .. list-table::
    :header-rows: 1
@@ -462,17 +465,17 @@ revision before this note, and passed in 708 s. The stages took:
    * - Stage
      - Time (s)
    * - Python packages (already installed on this machine)
-     - 1
+     - 3
    * - pytest, 88 tests
-     - 22
+     - 48
    * - ``make layout``
      - 1
    * - ``signoff run signoff/putrail_layout.toml`` (DRC, LVS, extraction, the loop rows, the layout fault)
-     - 10
+     - 15
    * - ``signoff run signoff/putrailbuffer.toml``, rows on the extracted netlist
-     - 362
+     - 476
    * - the same, the P-pair fault
-     - 310
+     - 280
 
 The P-pair fault takes as long as the rows, because the latched follower
 converges slowly in the DC sweep of the follow bench at every corner.
