@@ -280,6 +280,54 @@ passives is 9.54 uA.
      - 0 and 0
      - 0
 
+Follower error from a slow ramp
+-------------------------------
+
+The follow bench first took the follower error from a DC sweep of 264 points,
+which cost 383 s at tt on the extracted netlist (``signoff sim`` on an idle
+machine) and up to 850 s a corner inside a full sign-off run. Under
+``ngbehavior=hsa``, which the sign-off sets, plain Newton never converges from
+the previous sweep point, so every point restarts with dynamic gmin stepping
+and takes about 860 iterations. The same happens when a source that changes
+nothing is swept, and the schematic behaves alike (about 400 iterations a
+point), so the cause is the simulator mode and not the wiring. Without hsa the
+sweep converges in a few iterations a point, but the sign-off cannot run
+without it. A transient converges in two or three iterations a step, so the
+bench now ramps the input from 0.15 V to VDD minus 0.15 V over 0.2 s and back
+down, and pairs each level on the way up with the same level on the way down.
+The mean of the two errors is the static error, and half their difference is
+the lag of the ramp (4 uV at tt).
+
+Two failures were met on the way. With the default trapezoidal rule the error
+alternated between +0.2 mV and -0.17 mV from one 0.76 ms step to the next,
+which is the rule's ringing on a stiff loop, so the bench integrates with Gear.
+The ramp first started and ended at the edges of the range, where the lag of
+the rising ramp has not built up yet while that of the falling ramp has, so
+the end points read 17 % high. The ramps now run two levels past each end.
+
+The table compares the two methods on the extracted netlist in slow mode at
+1.62 V. The DC figures come from the old deck run directly in ngspice with
+the corner's model sections, and the ramp figures from the new deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC sweep, 5 mV steps (mV)
+     - Ramp (mV)
+     - Difference
+     - Time, DC and ramp (s)
+   * - tt
+     - 0.011738
+     - 0.011662
+     - -0.65 %
+     - 383 and 7
+   * - ss_cold
+     - 0.009969
+     - 0.009894
+     - -0.75 %
+     - 479 and 8
+
 Operating regions at ss_cold and ff_hot
 ---------------------------------------
 
