@@ -305,8 +305,8 @@ The ramp first started and ended at the edges of the range, where the lag of
 the rising ramp has not built up yet while that of the falling ramp has, so
 the end points read 17 % high. The ramps now run two levels past each end.
 
-The table compares the two methods on the extracted netlist in slow mode at
-1.62 V. The DC figures come from the old deck run directly in ngspice with
+The table compares the two methods on the extracted netlist in slow mode, at
+1.8 V for tt and 1.62 V for ss_cold. The DC figures come from the old deck run directly in ngspice with
 the corner's model sections, and the ramp figures from the new deck.
 
 .. list-table::
