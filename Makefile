@@ -7,15 +7,20 @@ JOBS ?= 8
 # A start of twice the variable count leaves the uncertainty sampling work to do
 INITIAL ?= 18
 
-.PHONY: check test layout signoff crossings size size-lhs clean
+.PHONY: check test layout balance signoff crossings size size-lhs clean
 
-check: test signoff
+check: test balance signoff
 
 test:
 	$(PYTHON) -m pytest tests -q
 
 layout:
 	$(PYTHON) layout/putrail.py build/gds/putrail.gds
+
+# Compare the common-mode coupling onto the fold nodes of the extracted layout
+balance: layout
+	signoff extract signoff/putrail_layout.toml putrail
+	$(PYTHON) layout/balance.py build/extracted/putrail.spice
 
 # Run every configuration, print the open items, fail on FAIL or ERROR
 signoff: layout

@@ -114,11 +114,14 @@ def strip_span(fingers):
     return (len(fingers) + 1) * CONT_REGION + sum(finger[1] for finger in fingers)
 
 
-def strip(cell, x, y, kind, wf, diffs, fingers, track, side, well=None, taps=()):
+def strip(cell, x, y, kind, wf, diffs, fingers, track, side, well=None, taps=None, mirror=False):
     """One diffusion strip. fingers[i] = (gate net, l) lies between diffs[i] and diffs[i + 1].
-    track maps each net to its met1 track y, side each gate net to +1 (strap above) or -1.
-    A finger whose gate net is also on both its diffusions is a dummy, tied to its neighbour.
+    track maps each net to its met1 track y, or to a pair of track ys whose columns alternate,
+    and side each gate net to +1 (strap above) or -1. taps maps a body net to the y of its tap
+    strip, which its columns join without a contact. A finger whose gate net is also on both
+    its diffusions is a dummy, tied to its neighbour. mirror keeps both straps equally far out.
     Returns the x of the strip's right end."""
+    taps = taps or {}
     assert len(diffs) == len(fingers) + 1
     x_end = x + strip_span(fingers)
     edge = {1: y + wf, -1: y}
@@ -141,11 +144,11 @@ def strip(cell, x, y, kind, wf, diffs, fingers, track, side, well=None, taps=())
 
     # Draw the gate fingers and the straps that join them
     # Tie each dummy on the side where its net's track lies, along the neighbour's li drop
-    tie_side = {i: 1 if track[fingers[i][0]] > y + wf / 2 else -1 for i in ties}
+    tie_side = {i: 1 if _first(track[fingers[i][0]]) > y + wf / 2 else -1 for i in ties}
     tied_sides = set(tie_side.values())
     strap_y = {}
     for s, nets in straps.items():
-        gap = 1.0 if s in tied_sides else 0.35
+        gap = 1.0 if s in tied_sides or mirror else 0.35
         strap_y[s] = (edge[s] + s * gap, edge[s] + s * (gap + STRAP))
     for i, (gate, length) in enumerate(fingers):
         x1, x2 = centre[i] - length / 2, centre[i] + length / 2
@@ -165,7 +168,7 @@ def strip(cell, x, y, kind, wf, diffs, fingers, track, side, well=None, taps=())
         square(cell, "licon", xc, yc, CONT)
         rect(cell, "npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
         li = rect(cell, "li", xc - 0.165, yc - CONT / 2 - 0.08, xc + 0.165, yc + CONT / 2 + 0.08)
-        li_drop(cell, xc, li, track[gate], gate not in taps)
+        li_drop(cell, xc, li, track[gate], taps.get(gate) != track[gate])
 
     # Tie each dummy gate to its neighbouring diffusion
     for i in ties:
@@ -179,15 +182,22 @@ def strip(cell, x, y, kind, wf, diffs, fingers, track, side, well=None, taps=())
         rect(cell, "li", column[i] - CONT / 2, yc - CONT / 2, column[i + 1] + CONT / 2, yc + CONT / 2)
 
     # Contact the diffusion and drop each column to its track
+    turns = {}
     for i, net in enumerate(diffs):
-        li_drop(cell, column[i], contact_column(cell, column[i], y, y + wf), track[net], net not in taps)
+        y_track = track[net]
+        if isinstance(y_track, tuple):
+            y_track = y_track[turns.get(net, 0) % 2]
+            turns[net] = turns.get(net, 0) + 1
+        li = contact_column(cell, column[i], y, y + wf)
+        li_drop(cell, column[i], li, y_track, taps.get(net) != y_track)
 
     # Tie an own n-well by a tap column at the right end
     if well is not None:
         tap_x = x_end + 0.4
         rect(cell, "tap", tap_x, y, tap_x + TAP, y + wf)
         rect(cell, "nsdm", tap_x - 0.125, y - 0.125, tap_x + TAP + 0.125, y + wf + 0.125)
-        li_drop(cell, tap_x + TAP / 2, contact_column(cell, tap_x + TAP / 2, y, y + wf), track[well], well not in taps)
+        li = contact_column(cell, tap_x + TAP / 2, y, y + wf)
+        li_drop(cell, tap_x + TAP / 2, li, track[well], taps.get(well) != track[well])
         low = min(v[1] for v in strap_y.values()) if -1 in strap_y else y
         high = max(v[1] for v in strap_y.values()) if 1 in strap_y else y + wf
         rect(cell, "nwell", x - PIN_OFFSET - 0.6, min(low, y) - 0.4, tap_x + TAP + 0.3, max(high, y + wf) + 0.4)
@@ -214,20 +224,27 @@ class Row:
 
     below and above list the track levels outward from the diffusion; a level is a net,
     or a tuple of nets that lie in separate strips. A net alone on its level runs from
-    the slot band to the row's right end, where slots can take it. tap names the
-    body net, drawn as a tap strip outside the last level below (NMOS) or above (PMOS)."""
+    the slot band to the row's right end, where slots can take it, and a net on a level
+    of each side takes every other column on each. tap names the body net, drawn as a tap
+    strip outside the last level below (NMOS) or above (PMOS); a level of the body net on
+    the other side shares its columns with the tap strip. mirror draws both sides of the
+    strips alike, for a differential pair."""
 
-    def __init__(self, cell, x, below_top, gap, kind, below, above, strips, tap):
+    def __init__(self, cell, x, below_top, gap, kind, below, above, strips, tap, mirror=False):
         levels = {1: above, -1: below}
         tap_side = -1 if kind == "n" else 1
         wf_top = max(entry["wf"] for entry in strips)
         has_strap = {s: any(side == s for entry in strips for side in entry["side"].values()) for s in (1, -1)}
-        net_side = {tap: tap_side}
+        net_side = {}
         for s in (1, -1):
             for level in levels[s]:
                 for net in level if isinstance(level, tuple) else (level,):
                     net_side[net] = s
-        tied = {s: any(_tied(entry, s, net_side) for entry in strips) for s in (1, -1)}
+        tap_levels = {s for s in (1, -1) for level in levels[s]
+                      if tap in (level if isinstance(level, tuple) else (level,))}
+        assert tap_levels <= {-tap_side}, f"the body net {tap} takes the tap strip on its own side"
+        net_side[tap] = tap_side
+        tied = {s: any(_tied(entry, s, net_side) for entry in strips) or mirror for s in (1, -1)}
 
         # Find the first track on each side, the tap and the lowest shape from the baseline
         start = {}
@@ -248,18 +265,17 @@ class Row:
                 yt = snap(y + start[s] + s * k * TRACK_PITCH)
                 nets = level if isinstance(level, tuple) else (level,)
                 for net in nets:
-                    self.track[net] = yt
+                    self.track[net] = (self.track[net], yt) if net in self.track else yt
                 self.levels.append((yt, nets))
         self.tap_y = snap(y + tap_offset)
         for _, nets in self.levels:
             for entry in strips:
                 inside = set(entry["diffs"]) | set(entry["side"]) | {entry.get("well")}
                 assert len(inside & set(nets)) <= 1, f"nets {nets} share a level and a strip"
-        assert tap not in self.track, f"the body net {tap} takes the tap strip, not a level"
-        taps = set()
+        taps = {}
         if tap is not None:
-            self.track[tap] = self.tap_y
-            taps.add(tap)
+            self.track[tap] = (self.tap_y, self.track[tap]) if tap in self.track else self.tap_y
+            taps[tap] = self.tap_y
 
         # Draw the strips left to right and remember each net's columns
         position, spans = x, {}
@@ -268,7 +284,7 @@ class Row:
             track = {net: self.track[net] for net in set(entry["diffs"]) | set(entry["side"]) | {entry.get("well")}
                      if net is not None}
             end = strip(cell, position, y, kind, entry["wf"], entry["diffs"], entry["fingers"], track,
-                        entry["side"], entry.get("well"), taps)
+                        entry["side"], entry.get("well"), taps, mirror)
             for net in track:
                 low, high = spans.get(net, (position, end))
                 spans[net] = (min(low, position - PIN_OFFSET - 0.2), max(high, end + PIN_OFFSET + 0.2))
@@ -280,19 +296,23 @@ class Row:
         for yt, nets in self.levels:
             for net in nets:
                 low, high = (REACH, self.right) if len(nets) == 1 else spans[net]
-                self.pins[net] = rect(cell, "met1", low, yt - TRACK / 2, high, yt + TRACK / 2)
+                self.pins.setdefault(net, []).append(rect(cell, "met1", low, yt - TRACK / 2, high, yt + TRACK / 2))
 
         # Draw the body tap and the n-well of a PMOS row
         ends = [yt for yt, _ in self.levels]
         if tap is not None:
             tap_pin = tap_strip(cell, x - 1.0, self.right - 0.3, self.tap_y, "p" if tap_side < 0 else "n", REACH)
-            self.pins.setdefault(tap, tap_pin)
+            self.pins.setdefault(tap, []).append(tap_pin)
             ends.append(self.tap_y)
         self.top, self.bottom = max(ends) + 0.5, min(ends) - 0.5
         if kind == "p" and tap is not None:
             rect(cell, "nwell", x - 1.5, self.bottom - 0.6, self.right, self.tap_y + TAP / 2 + 0.3)
             self.bottom -= 0.6
             self.top = max(self.top, self.tap_y + TAP / 2 + 0.3)
+
+
+def _first(track):
+    return track[0] if isinstance(track, tuple) else track
 
 
 def _tied(entry, s, net_side):
@@ -329,8 +349,8 @@ def slots(cell, rows, nets, x0, extra=None):
     where = {}
     for index, net in enumerate(nets):
         x = snap(x0 + index * SLOT_PITCH)
-        ys = [row.pins[net].center().y for row in rows
-              if net in row.pins and row.pins[net].left <= x - 0.3 and row.pins[net].right >= x + 0.3]
+        ys = [pin.center().y for row in rows for pin in row.pins.get(net, ())
+              if pin.left <= x - 0.3 and pin.right >= x + 0.3]
         ys_all = ys + list(extra.get(net, ()))
         assert ys and len(ys_all) >= 2, f"slot {net} joins nothing"
         rect(cell, "met2", x - SLOT_WIDTH / 2, min(ys_all) - 0.25, x + SLOT_WIDTH / 2, max(ys_all) + 0.25)
@@ -373,8 +393,8 @@ def nmos_bias(cell, y, gap):
 
 def nmos_mirrors(cell, y, gap):
     return Row(cell, ROW_X, y, gap, "n", tap="vss",
-               below=["fb", "bl", "br", "ns", "kd"],
-               above=["vbn", "nsw", "vbnc", "gn", "vabp"],
+               below=["fb", "bl", "br"],
+               above=["vbn", "nsw", "vbnc", "gn", "vabp", "ns", "kd"],
                strips=[dict(wf=4, diffs=["vabp", "vss", "vabp", "vss", "vbn", "vss"],
                             fingers=[("vbn", 4.0)] * 5, side={"vbn": 1}),
                        dict(wf=2.5, diffs=["vss", "nsw", "vss", "ns", "vss", "nsw", "vss", "ns", "vss", "kd", "vss"],
@@ -401,8 +421,8 @@ def nmos_pair(cell, y, gap):
     pair = unit(["ns", "tr", "ns", "tl", "ns", "tl", "ns", "tr", "ns"], 4, "ns")
     gates = (["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2) * 4
     dummy = dict(wf=7.25, diffs=["vss", "vss"], fingers=[("vss", 1.0)], side={})
-    return Row(cell, ROW_X, y, gap, "n", tap="vss",
-               below=["inp", "tr", "ns"], above=["inn", "tl"],
+    return Row(cell, ROW_X, y, gap, "n", tap="vss", mirror=True,
+               below=["inp", "tr", "ns"], above=["inn", "tl", "ns"],
                strips=[dummy, dict(wf=7.25, diffs=pair, fingers=[(g, 1.0) for g in gates],
                                    side={"inp": -1, "inn": 1}, gap=-0.6), dict(dummy, gap=-0.6)])
 
@@ -411,11 +431,15 @@ def pmos_inputs(cell, y, gap):
     pair = ["ps"] + unit(["ps", "br", "ps", "bl", "ps", "bl", "ps", "br", "ps"], 10, "ps") + ["ps"]
     gates = ["ps"] + (["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2) * 10 + ["ps"]
     switch = ["ps", "ps"] + ["nsw", "ps"] * 40 + ["ps"]
-    return Row(cell, ROW_X, y, gap, "p", tap="ps",
-               below=["inp", "vref", "br", "nsw"], above=["inn", "bl"],
+
+    # Mirror inp and br against inn and bl, because a common-mode input that couples more
+    # onto one fold node than the other reaches the output. The ps columns alternate
+    # between the tap and a track below for the same reason, since ps follows the input.
+    return Row(cell, ROW_X, y, gap, "p", tap="ps", mirror=True,
+               below=["inp", "br", "nsw", "ps"], above=["inn", "bl", "vref"],
                strips=[dict(wf=7.25, diffs=pair, fingers=[(g, 0.35) for g in gates], side={"inp": -1, "inn": 1}),
                        dict(wf=7.25, diffs=switch, fingers=[("ps", 0.35)] + [("vref", 0.35)] * 80 + [("ps", 0.35)],
-                            side={"vref": -1})])
+                            side={"vref": 1})])
 
 
 def self_cascode(rail, middle, output, lower, upper, gate, wf=4.0):
@@ -436,8 +460,11 @@ def pmos_folds(cell, y, gap):
         entry["diffs"] += [output, entry["diffs"][-1]]
         entry["fingers"] += [("vbpc", 0.5)] * 2
         entry["side"]["vbpc"] = 1
+
+    # Keep vbp between tl and tr, and put tl next to the cascode level here and tr in the
+    # tracking row, so both fold nodes see the same supply coupling
     return Row(cell, ROW_X, y, gap, "p", tap="vdd",
-               below=[("ztl", "ztr"), "vbp", "tl", "tr"], above=["vbpc", "fa", "gp"],
+               below=[("ztl", "ztr"), "tl", "vbp", "tr"], above=["vbpc", "fa", "gp"],
                strips=[left, right])
 
 
@@ -452,7 +479,7 @@ def pmos_masters(cell, y, gap):
 def pmos_tracking(cell, y, gap):
     references = ["vdd", "vbu", "vdd", "vbu", "vdd", "vbnc", "vdd", "vbnc", "vdd", "vref", "vdd", "vref", "vdd"]
     return Row(cell, ROW_X, y, gap, "p", tap="vdd",
-               below=[("zkd", "zkl", "zkr"), "kd", "tl", "tr"], above=["vbu", "vbnc", "vref"],
+               below=[("zkd", "zkl", "zkr"), "tr", "kd", "tl"], above=["vbu", "vbnc", "vref"],
                strips=[self_cascode("vdd", "zkd", "kd", 4, 4, "kd"),
                        self_cascode("vdd", "zkl", "tl", 4, 4, "kd"),
                        self_cascode("vdd", "zkr", "tr", 4, 4, "kd"),
