@@ -432,6 +432,98 @@ signoff/putrail_layout.toml --only drc,lvs``:
   signoff needs a row that a bench measures on a drawn block. The follower's
   phase margin on the loop bench is that row.
 
+Symmetric input rows
+--------------------
+
+In the first layout the P row's tracks were not mirrored, and a common-mode
+input coupled 12.6 fF more onto the bottom fold node bl than onto br. The rows
+are now mirrored. inp and br lie against inn and bl, with nsw and vref outside
+them, and tl and tr sit on either side of one level in the fold row and in the
+tracking row. ``make balance`` extracts the cell and prints the coupling from
+inp and inn onto each fold node with ``layout/balance.py``, and ``make check``
+fails when a difference exceeds 2 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling from inp and inn (fF)
+     - Before
+     - After
+   * - bl minus br
+     - +12.59
+     - +0.07
+   * - tl minus tr
+     - +0.04
+     - -0.14
+   * - ps onto bl minus onto br
+     - +16.26
+     - -0.42
+
+The hand estimate had blamed the input imbalance for a CMRR near 59 dB at
+100 kHz, but the fix barely moved CMRR. On the first layout the tail node ps,
+which follows the input, coupled 16.3 fF more onto bl and partly cancelled the
+input imbalance. Removing only the input imbalance lowered CMRR to 53.0 dB, so
+ps now alternates its columns between the tap strip and a track of its own
+below the row and couples alike onto both sides. Both figures are set by the
+circuit, as the schematic without wiring shows. The table gives CMRR and PSRR
+at tt and mid-supply from ``signoff sim signoff/putrailbuffer.toml cmrr`` and
+``psrr`` with ``--corner tt``, on the extracted netlist before and after, and
+on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dB)
+     - Slow, 100 Hz
+     - Slow, 100 kHz
+     - Fast, 100 Hz
+     - Fast, 100 kHz
+   * - CMRR, extracted before
+     - 124.9
+     - 54.9
+     - 108.8
+     - 81.3
+   * - CMRR, extracted after
+     - 126.0
+     - 55.2
+     - 108.8
+     - 81.1
+   * - CMRR, schematic
+     - 125.3
+     - 57.3
+     - 108.8
+     - 83.3
+   * - PSRR, extracted before
+     - 75.7
+     - 15.8
+     - 89.3
+     - 30.5
+   * - PSRR, extracted after
+     - 75.7
+     - 15.8
+     - 89.4
+     - 30.6
+   * - PSRR, schematic
+     - 75.9
+     - 16.0
+     - 89.5
+     - 30.8
+
+In slow mode the loop gain at 100 kHz is only about 8 dB, so the supply
+reaches the output through the Miller capacitors almost unattenuated. tl and
+tr still differ by 5.2 fF towards the nets that follow vdd, through the
+internal nodes of the self-cascodes, which moved PSRR by 0.1 dB at most. The
+mode pin stays static in the PSRR bench and does not ripple with vdd.
+
+Three failures were met on the way. The body net of a row could take no track,
+so the columns of ps rose to the tap strip and crossed only the upper tracks.
+A body net may now take one level on the side away from its tap strip and
+alternate its columns between the two. The fault patches applied with fuzz
+after the P row changed, and were regenerated. The offset sigma moved from
+1.26 mV to 1.36 mV in slow mode at tt, although the draws are seeded, because
+the seeded draws fall on other devices once the extracted instance order
+changes.
+
 Schematic against extracted
 ---------------------------
 

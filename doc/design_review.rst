@@ -167,3 +167,25 @@ below with the same columns.
        together, so the loop's ratios hold and the two Vsg fall. XMSK now has
        97 mV in fast mode and 323 mV in slow mode at ss_cold.
      - ``bench/headroom.sp`` at ss_cold, table in the design notes
+   * - L5
+     - The P row's tracks were not mirrored, so a common-mode input put
+       12.6 fF more onto the bottom fold node bl than onto br, and tl and tr
+       were routed differently. No row covered CMRR or PSRR.
+     - moderate
+     - The P row is mirrored (inp and br against inn and bl, nsw and vref
+       outside them), ps couples alike onto both sides, and tl and tr sit on
+       either side of one level in each row. The differences are now 0.07 fF
+       and 0.14 fF. CMRR and PSRR go into the datasheet.
+     - ``make balance`` in ``make check``, and the CMRR and PSRR table in the
+       design notes
+   * - C1
+     - CI took 29 minutes on a clean clone, because the follow bench's DC
+       sweep of 264 points took 750 s to 850 s a corner on the extracted
+       netlist and the P-pair fault reran it at every corner.
+     - serious for CI
+     - Under ``ngbehavior=hsa`` every DC point restarted with gmin stepping.
+       The follow bench now ramps the input up and down slowly with Gear
+       integration and pairs the two ramps, which finds the 5 mV sweep's worst
+       figure within 0.75 % at tt and ss_cold in 7 s to 8 s a run. The P-pair
+       fault fails the follow bench itself at tt.
+     - the CI time and the bench times in the design notes
