@@ -7,7 +7,7 @@ JOBS ?= 8
 # A start of twice the variable count leaves the uncertainty sampling work to do
 INITIAL ?= 18
 
-.PHONY: check test layout balance signoff crossings size size-lhs clean
+.PHONY: check test layout balance signoff crossings datasheet size size-lhs clean
 
 check: test balance signoff
 
@@ -34,6 +34,17 @@ signoff: layout
 # Corners at the crossings of the specification's ranges, outside CI
 crossings: layout
 	signoff run crossings/putrail_crossings.toml
+
+# Datasheet runs on the extracted layout and their curves, outside CI
+# Branch currents need the schematic's device names, so that bench runs on the schematic.
+DATASHEET_RUN = build/signoff/putrail_datasheet
+DATASHEET_JOBS ?= 2
+
+datasheet: layout
+	signoff run datasheet/putrail_datasheet.toml -j $(DATASHEET_JOBS)
+	signoff sim datasheet/putrail_datasheet.toml branches --schematic --at mode=0,1 \
+	  -j $(DATASHEET_JOBS) --out $(DATASHEET_RUN)_branches
+	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_RUN) --branches $(DATASHEET_RUN)_branches --out doc
 
 SIZING = $(PYTHON) -m sizing --initial $(INITIAL) --jobs $(JOBS) --out sizing/records
 

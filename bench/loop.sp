@@ -50,6 +50,9 @@ let gain = -v(out) / v(inn)
 let gain_db = db(gain)
 let phase_deg = cph(gain) * 180 / pi
 
+* Keep the sweep for the datasheet curves
+write loop.raw inn out
+
 * Find the first unity crossing and its phase
 let ugf = 1e30
 let phase_ugf = 1e30

@@ -1,0 +1,235 @@
+# PutRailBuffer datasheet
+
+PutRailBuffer is a rail-to-rail input and output class-AB operational amplifier on SKY130, made to buffer an electrode front end into the 10 pF sampling capacitor of a SAR ADC. It has two speeds, chosen by a static mode pin. Slow mode (mode low) takes 4.8 uA and reaches 263 kHz of unity-gain frequency at tt, for ECG and temperature channels. Fast mode (mode high) takes 22.8 uA and reaches 1.69 MHz, for optical pulse channels. The amplifier is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po alone and needs a 500 nA bias current from the chip's reference.
+
+Complementary input pairs share one tail. A current switch hands the tail from the P pair to the N pair as the input common mode rises, so the input transconductance stays nearly constant from 0 V to VDD. A folded-cascode stage sums both pairs, a floating class-AB control sets the quiescent current of the common-source output pair, and two Miller capacitors of 1.7 pF with one 15 kOhm zero resistor compensate the loop in both modes. The mode pin switches one leg of the bias mirror, which scales its master current by 6, and the stage currents follow it.
+
+```
+ ibias --->+--------------+  vbp vbpc vbn vbnc vref
+ mode  --->| putrail_bias |---------+-----------------+-------------------+
+           +--------------+         |                 |                   |
+ inp --->+---------------+ fold +---v-------------+ gp,gn +--------------v--+ gp,gn +----------------+
+ inn --->| putrail_input |----->| putrail_summing |<----->| putrail_classab |------>| putrail_output |---> out
+         +---------------+ nsw  +-----------------+       +-----------------+       +----------------+
+                                                                                     Ccp, Ccn, Rz to out
+```
+
+## Ports
+
+The subcircuit is `putrail`, with the port order `inp inn out mode ibias vdd vss`. You instantiate it with the netlists under `netlist/` (`.include netlist/putrail*.spice`, every file) or with the extracted layout.
+
+| Port | Direction | Description |
+|---|---|---|
+| inp | input | Non-inverting input, 0 V to VDD |
+| inn | input | Inverting input, 0 V to VDD. Tie it to out for a unity-gain buffer |
+| out | output | Class-AB output |
+| mode | input | Static digital level. Low (vss) selects slow mode and high (vdd) selects fast mode |
+| ibias | input | Bias current of 500 nA, sunk into the IP from a reference outside VDD's supply |
+| vdd | supply | Positive supply |
+| vss | supply | Ground and substrate |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Bias current into ibias | | 500 | | nA |
+| Input voltage, inp and inn | 0 | | VDD | V |
+| Load capacitance at out | | 10 | | pF |
+| Load resistance at out, to mid-supply | | 100 | | kOhm |
+
+Every figure below was taken with the load above and the input fed through 10 kOhm, unless its row names another load. The mode pin was driven through 1 kOhm and was not changed during a measurement unless the row says so. The mode pin may be changed while the amplifier runs (see Recovery from the rails and from mode changes).
+
+## Electrical characteristics
+
+Min and Max are the least and greatest figures over the four sign-off corners below, with the corner in parentheses, and Typ is the figure at tt. Every figure comes from ngspice on the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only). None comes from the behavioral model yet.
+
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | 0 C | high |
+| ss_hot | slow | 1.62 V | 70 C | high |
+| ff_hot | fast | 1.98 V | 70 C | low |
+
+The Source column names the run and the bench that made each figure:
+
+- datasheet, BENCH: `signoff run datasheet/putrail_datasheet.toml`, which `make datasheet` runs, bench `bench/BENCH.sp`
+- sign-off, BENCH: `signoff run signoff/putrailbuffer.toml`, the sign-off run whose table is in `README.md`
+
+### Supply and gain
+
+| Parameter | Mode | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Supply current, input at mid-supply, ibias excluded | slow | 3.84 (ss_cold) | 4.78 | 9.54 (ff_hot) | uA | extracted, datasheet, idle |
+| | fast | 19.3 (ss_cold) | 22.8 | 35.0 (ff_hot) | uA | extracted, datasheet, idle |
+| Greatest supply current, input from 0 V to VDD | slow | 3.94 (ss_cold) | 4.89 | 9.91 (ff_hot) | uA | extracted, datasheet, cmcurve |
+| | fast | 19.8 (ss_cold) | 23.1 | 35.7 (ff_hot) | uA | extracted, datasheet, cmcurve |
+| DC open-loop gain into 1 MOhm | slow | 104.1 (ss_hot) | 108.3 | 108.3 (tt) | dB | extracted, datasheet, dcgain |
+| | fast | 98.2 (ff_hot) | 104.2 | 107.3 (ss_cold) | dB | extracted, datasheet, dcgain |
+
+The specification holds the supply current at tt alone, to at most 8 uA slow and 40 uA fast. At ff_hot the slow mode takes 9.54 uA, because the quiescent current of the output pair rises to 6.6 uA there (see Branch currents).
+
+### Follower dynamics
+
+| Parameter | Mode | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Unity-gain frequency into the load | slow | 199.7 (ss_hot) | 263.2 | 303.9 (ff_hot) | kHz | extracted, datasheet, loop |
+| | fast | 1333 (ss_hot) | 1693 | 1888 (ff_hot) | kHz | extracted, datasheet, loop |
+| Least unity-gain frequency, input from 0 V to VDD | slow | 192.0 (ss_cold) | 241.2 | 291.9 (ff_hot) | kHz | extracted, datasheet, cmcurve |
+| | fast | 1076 (ss_cold) | 1245 | 1437 (ff_hot) | kHz | extracted, datasheet, cmcurve |
+| Phase margin of the follower | slow | 65.8 (ss_cold) | 69.1 | 76.3 (ff_hot) | deg | extracted, datasheet, loop |
+| | fast | 75.2 (ss_cold) | 76.5 | 83.7 (ff_hot) | deg | extracted, datasheet, loop |
+| Slew rate, rising, 20 % to 80 % of 0.15 V to VDD - 0.15 V | slow | 0.089 (ss_cold) | 0.110 | 0.144 (ff_hot) | V/us | extracted, datasheet, step |
+| | fast | 0.514 (ss_cold) | 0.627 | 0.759 (ff_hot) | V/us | extracted, datasheet, step |
+| Slew rate, falling | slow | 0.089 (ss_cold) | 0.108 | 0.128 (ff_hot) | V/us | extracted, datasheet, step |
+| | fast | 0.541 (ss_cold) | 0.649 | 0.732 (ff_hot) | V/us | extracted, datasheet, step |
+| Overshoot of a 50 mV step above mid-supply | slow | 0 (ff_hot) | 0.98 | 1.73 (ss_cold) | % | extracted, datasheet, step |
+| | fast | 0 (ff_hot) | 0.006 | 0.008 (ss_cold) | % | extracted, datasheet, step |
+| Settling of the sampling capacitor to 1/2 LSB of 12 bits, 0.15 V to VDD - 0.15 V | slow | 2.89 (ss_cold) | 2.94 | 3.50 (ss_hot) | us | extracted, datasheet, sample |
+| | fast | 0.33 (ss_hot) | 0.46 | 0.46 (tt) | us | extracted, datasheet, sample |
+| Settling of the sampling capacitor, VDD - 0.15 V to 0.15 V | slow | 1.10 (ss_hot) | 2.03 | 2.80 (ff_hot) | us | extracted, datasheet, sample |
+| | fast | 0.29 (tt) | 0.29 | 0.82 (ss_cold) | us | extracted, datasheet, sample |
+
+### Accuracy and range
+
+| Parameter | Mode | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Tracking error, full-range sine into the load (150 Hz slow, 800 Hz fast) | both | 0.401 | 0.422 slow, 0.459 fast | 0.491 (ss_hot, slow) | mV | extracted, sign-off, buffer |
+| Static follower error at 1.62 V, 0.15 V to VDD - 0.15 V | slow | 0.0100 | | 0.0187 (ff_hot) | mV | extracted, sign-off, follow |
+| Untrimmed input offset, sigma of 30 mismatch samples | slow | | 1.26 | | mV | extracted, datasheet, offset |
+| | fast | | 1.06 | | mV | extracted, datasheet, offset |
+| The same over the four corners | both | 1.06 | | 1.29 (ss_hot, slow) | mV | extracted, sign-off, offset |
+| Output swing, overdriven by 200 mV, above vss | both | 0.66 (ss_cold) | 0.70 | 0.89 (ss_hot) | mV | extracted, datasheet, swing |
+| Output swing, overdriven by 200 mV, below vdd | both | 0.36 (ff_hot) | 0.39 | 0.45 (ss_hot) | mV | extracted, datasheet, swing |
+
+The sign-off table gives the least and greatest figures of the tracking and follower errors over both modes and every corner, and no corner for the least. The offset histogram is drawn at tt alone, and the sign-off run holds the offset at every corner.
+
+### Noise and rejection
+
+| Parameter | Mode | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Input noise, 0.5 Hz to 150 Hz, estimated from .noise | slow | 14.3 (ss_cold) | 14.5 | 15.7 (ss_hot) | uVrms | extracted, datasheet, ecgnoise |
+| | fast | 10.9 (ss_cold) | 11.0 | 12.1 (ss_hot) | uVrms | extracted, datasheet, ecgnoise |
+| Input noise density at 1 kHz, estimated from .noise | slow | 289 | | 325 (ss_hot) | nV/rtHz | extracted, sign-off, noise |
+| CMRR at 100 Hz | slow | 106.8 (ss_cold) | 124.9 | 128.9 (ff_hot) | dB | extracted, datasheet, cmrr |
+| | fast | 90.8 (ss_cold) | 108.8 | 132.5 (ff_hot) | dB | extracted, datasheet, cmrr |
+| CMRR at 100 kHz | slow | 49.5 (ss_cold) | 54.9 | 63.0 (ff_hot) | dB | extracted, datasheet, cmrr |
+| | fast | 65.7 (ss_cold) | 81.3 | 88.0 (ff_hot) | dB | extracted, datasheet, cmrr |
+| PSRR from vdd at 100 Hz | slow | 73.5 (ss_hot) | 75.7 | 76.1 (ff_hot) | dB | extracted, datasheet, psrr |
+| | fast | 86.1 (ff_hot) | 89.3 | 89.3 (tt) | dB | extracted, datasheet, psrr |
+| PSRR from vdd at 100 kHz | slow | 13.6 (ss_hot) | 15.8 | 16.2 (ff_hot) | dB | extracted, datasheet, psrr |
+| | fast | 28.4 (ss_hot) | 30.5 | 30.9 (ff_hot) | dB | extracted, datasheet, psrr |
+
+ngspice's devices are silent in a transient, so every noise figure is an estimate from a .noise analysis of the follower with a noiseless source resistor. The slow-mode density at 1 kHz misses the specification's stretch target of 150 nV/rtHz. Flicker noise dominates the ECG band, and trials with larger device areas point to the bottom mirror, the N pair and the top fold sources as its main sources. Rejection is referred to the input. The supply rejection falls to about 16 dB at 100 kHz in slow mode, so you should keep the supply of a slow-mode buffer clean above a few kHz.
+
+### Recovery from the rails and from mode changes
+
+| Parameter | Mode | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Return of out to 1/2 LSB of 12 bits at mid-supply after the input sat at 0 V | slow | 10.8 (ff_hot) | 11.1 | 12.4 (ss_cold) | us | extracted, datasheet, step |
+| | fast | 2.07 (ff_hot) | 2.09 | 2.31 (ss_hot) | us | extracted, datasheet, step |
+| The same after the input sat at VDD | slow | 10.8 (tt) | 10.8 | 12.0 (ss_cold) | us | extracted, datasheet, step |
+| | fast | 1.89 (ss_cold) | 1.98 | 2.18 (ss_hot) | us | extracted, datasheet, step |
+| Power-ups, rail inputs and mode changes that leave out stuck | both | 0 | 0 | 0 | events | extracted, sign-off, recover |
+
+A return from a rail takes about as long as a slew of the same size followed by linear settling, so no extra saturation delay is seen. Note that in slow mode out starts to move 2.0 us after the input leaves VDD, against 0.47 us after it leaves 0 V (see the step curves). The recovery events of the sign-off are a power-up in each mode, the input at 0 V and at VDD, and each mode change at mid-supply and with the input at a rail. After each, out is back within 5 mV of the input inside 200 us.
+
+## Branch currents
+
+The table gives the current that each branch takes from vdd with the input at mid-supply, after a power-up transient (bench `branches`, `signoff sim datasheet/putrail_datasheet.toml branches --schematic --at mode=0,1`, which `make datasheet` runs). These figures come from the schematic, because device currents need the schematic's device names. At tt the totals agree with the extracted supply current above within 0.1 %. At the other corners the schematic and the extracted layout differ by up to 2.8 % in total current (3.74 uA against 3.84 uA at ss_cold in slow mode), so take the split there as approximate. The 500 nA into ibias is not included.
+
+| Branch | Devices | Slow, tt | Fast, tt | Slow, ff_hot | Fast, ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Bias mirror legs from vdd | XBIAS.XMPD, XMPN, XMUD, XMPC, XMPR, XMPQ | 0.61 | 1.62 | 0.64 | 1.67 | uA |
+| P tail | XIN.XMPT | 0.51 | 3.03 | 0.53 | 3.10 | uA |
+| Top fold sources | XSUM.XMTL, XMTR | 0.56 | 3.33 | 0.59 | 3.40 | uA |
+| N-tail tracking | XSUM.XMKD, XMKL, XMKR | 0.78 | 4.54 | 0.85 | 4.75 | uA |
+| Class-AB stacks | XAB.XMS1, XMTK | 0.31 | 1.82 | 0.34 | 1.90 | uA |
+| Output pair, quiescent | XOUT.XMOP | 2.01 | 8.42 | 6.65 | 19.86 | uA |
+| Total from vdd | | 4.78 | 22.77 | 9.59 | 34.66 | uA |
+
+The P tail flows through the P pair or, through the current switch and its mirror, as the N tail, so the N pair takes no current of its own from vdd. At ss_cold the totals are 3.74 uA slow and 19.4 uA fast.
+
+## Curves
+
+Each curve is drawn by `doc/datasheet_plots.py` from the raw files of the datasheet run, on the extracted layout.
+
+Loop gain and phase of the follower, broken at inn, at tt and at ss_cold, the corner of least phase margin in both modes (bench loop):
+
+![Loop gain and phase](datasheet_loop.png)
+
+Follower steps at tt (bench step): the large step from 0.15 V to VDD minus 0.15 V and back, the 50 mV step above mid-supply, and the returns to mid-supply after the input sat at 0 V and at VDD:
+
+![Follower steps](datasheet_step.png)
+
+Supply current and unity-gain frequency against the input common mode at every corner (bench cmcurve). A level shift inside the loop break holds out at mid-supply, so the supply current carries no load current. The steps between 0.3 VDD and 0.5 VDD are the handover from the P pair to the N pair:
+
+![Supply current and UGF against common mode](datasheet_common_mode.png)
+
+Input noise density at every corner, estimated from .noise, with the ECG band shaded (bench ecgnoise):
+
+![Input noise](datasheet_noise.png)
+
+Untrimmed input offset of 30 fixed-seed mismatch samples at tt (bench offset):
+
+![Offset histogram](datasheet_offset.png)
+
+The 10 pF sampling capacitor, precharged to the opposite level, connected to out through a transmission gate (nfet W 4 um, pfet W 8 um, L 0.15 um) at tt, and its error against its final level (bench sample). The horizontal line is 1/2 LSB of 12 bits:
+
+![Sampling-capacitor settling](datasheet_settling.png)
+
+## Behavioral model
+
+A Verilog-A model for OpenVAF stands in for the transistors in long system runs. It has two poles, smooth slew and rail limits built from continuous functions, and the mode as an instance parameter, and its parameters are fitted from block runs at the same corner as the run that uses it. The sign-off compares the model's unity-gain frequency with the extracted transistors at each corner and in each mode, and requires agreement within 15 %. That row is not measured yet, because the model is still being built.
+
+### Instantiating the model
+
+You compile the model with OpenVAF (`make model` writes `build/model/putrail.osdi`) and load it in the deck's first control block with `pre_osdi build/model/putrail.osdi`, or with `osdi build/model/putrail.osdi` in `.spiceinit`. The instance name must start with N. A parameter declared as an instance parameter goes on the instance line, and every other parameter goes on the `.model` card, because ngspice stops with "Error on line N or its substitute" when a model parameter is set on the instance. A unity-gain buffer in fast mode reads:
+
+```
+.model putrail_model putrail
+nbuffer inp out out vdd vss putrail_model mode=1
+```
+
+The model has no ibias or mode pin. Its ports are `inp inn out vdd vss`, it draws its quiescent current from vdd, and it takes the mode as the instance parameter `mode` (0 slow, 1 fast).
+
+### Model parameters
+
+> Placeholder. The table of the model's parameters in both modes, their fitted values at each corner and the model's figures against the extracted transistors are added here when `model/putrail.va` and its fit are merged.
+
+## Layout
+
+`layout/putrail.py` draws the whole amplifier as one flat cell, `putrail`, and `make layout` writes `build/gds/putrail.gds`. The cell is clean in the kit's KLayout DRC deck and in Magic, and matches its schematic in netgen LVS (`signoff run signoff/putrail_layout.toml`). The N and P input pairs are common-centroid with a dummy at each end. The Miller capacitors and Rz sit at the bottom right.
+
+| Figure | Value |
+|---|---|
+| Area | 18390 um2 |
+| Width and height | 138.0 um x 133.3 um |
+| Pin layer | met2, one 0.6 um slot pitch |
+
+Every pin is a met2 slot that reaches the edge of the cell in the band at the left. Coordinates are from the cell's origin.
+
+| Pin | Edge | x (um) |
+|---|---|---|
+| vss | bottom | 1.0 |
+| ibias | bottom | 1.6 |
+| mode | bottom | 2.2 |
+| inp | bottom | 2.8 |
+| inn | bottom | 3.4 |
+| vdd | top | 4.0 |
+| out | top | 4.6 |
+
+![Layout of putrail](putrail_layout.png)
+
+The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds`.
+
+## Reproducing the figures
+
+You need what the sign-off needs (see `README.md`) and matplotlib, which `requirements.txt` lists. Run:
+
+```
+make datasheet
+```
+
+The target draws the layout, runs `signoff run datasheet/putrail_datasheet.toml -j 2` on the extracted layout, runs the branch currents on the schematic, and then `doc/datasheet_plots.py`, which prints the characteristics and branch tables and writes the PNG files into `doc/`. It took 6 minutes on 2 cores. Set `DATASHEET_JOBS` to use more cores. CI does not run it, because `datasheet/` is outside `signoff/`. The run's own tables are `build/signoff/putrail_datasheet/spec/table.md` and `values.csv`.
