@@ -74,22 +74,22 @@ The specification holds the supply current at tt alone, to at most 8 uA slow and
 
 | Parameter | Mode | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency into the load | slow | 199.7 (ss_hot) | 263.2 | 303.9 (ff_hot) | kHz | extracted, datasheet, loop |
-| | fast | 1333 (ss_hot) | 1693 | 1888 (ff_hot) | kHz | extracted, datasheet, loop |
-| Least unity-gain frequency, input from 0 V to VDD | slow | 192.0 (ss_cold) | 241.2 | 291.9 (ff_hot) | kHz | extracted, datasheet, cmcurve |
-| | fast | 1076 (ss_cold) | 1245 | 1437 (ff_hot) | kHz | extracted, datasheet, cmcurve |
-| Phase margin of the follower | slow | 65.8 (ss_cold) | 69.1 | 76.3 (ff_hot) | deg | extracted, datasheet, loop |
-| | fast | 75.2 (ss_cold) | 76.5 | 83.7 (ff_hot) | deg | extracted, datasheet, loop |
-| Slew rate, rising, 20 % to 80 % of 0.15 V to VDD - 0.15 V | slow | 0.089 (ss_cold) | 0.110 | 0.144 (ff_hot) | V/us | extracted, datasheet, step |
-| | fast | 0.514 (ss_cold) | 0.627 | 0.759 (ff_hot) | V/us | extracted, datasheet, step |
-| Slew rate, falling | slow | 0.089 (ss_cold) | 0.108 | 0.128 (ff_hot) | V/us | extracted, datasheet, step |
-| | fast | 0.541 (ss_cold) | 0.649 | 0.732 (ff_hot) | V/us | extracted, datasheet, step |
-| Overshoot of a 50 mV step above mid-supply | slow | 0 (ff_hot) | 0.98 | 1.73 (ss_cold) | % | extracted, datasheet, step |
-| | fast | 0 (ff_hot) | 0.006 | 0.008 (ss_cold) | % | extracted, datasheet, step |
-| Settling of the sampling capacitor to 1/2 LSB of 12 bits, 0.15 V to VDD - 0.15 V | slow | 2.89 (ss_cold) | 2.94 | 3.50 (ss_hot) | us | extracted, datasheet, sample |
+| Unity-gain frequency into the load | slow | 199.8 (ss_hot) | 263.3 | 304.1 (ff_hot) | kHz | extracted, datasheet, loop |
+| | fast | 1335 (ss_hot) | 1696 | 1893 (ff_hot) | kHz | extracted, datasheet, loop |
+| Least unity-gain frequency, input from 0 V to VDD | slow | 192.2 (ss_cold) | 241.5 | 292.6 (ff_hot) | kHz | extracted, datasheet, cmcurve |
+| | fast | 1077 (ss_cold) | 1246 | 1439 (ff_hot) | kHz | extracted, datasheet, cmcurve |
+| Phase margin of the follower | slow | 66.0 (ss_cold) | 69.3 | 76.6 (ff_hot) | deg | extracted, datasheet, loop |
+| | fast | 75.4 (ss_cold) | 76.8 | 84.0 (ff_hot) | deg | extracted, datasheet, loop |
+| Slew rate, rising, 20 % to 80 % of 0.15 V to VDD - 0.15 V | slow | 0.090 (ss_cold) | 0.111 | 0.146 (ff_hot) | V/us | extracted, datasheet, step |
+| | fast | 0.519 (ss_cold) | 0.635 | 0.769 (ff_hot) | V/us | extracted, datasheet, step |
+| Slew rate, falling | slow | 0.089 (ss_cold) | 0.109 | 0.129 (ff_hot) | V/us | extracted, datasheet, step |
+| | fast | 0.543 (ss_cold) | 0.654 | 0.741 (ff_hot) | V/us | extracted, datasheet, step |
+| Overshoot of a 50 mV step above mid-supply | slow | 0 (ff_hot) | 0.87 | 1.62 (ss_cold) | % | extracted, datasheet, step |
+| | fast | 0 (ff_hot) | 0.011 | 0.011 (tt) | % | extracted, datasheet, step |
+| Settling of the sampling capacitor to 1/2 LSB of 12 bits, 0.15 V to VDD - 0.15 V | slow | 2.92 (ss_cold) | 2.97 | 3.52 (ss_hot) | us | extracted, datasheet, sample |
 | | fast | 0.33 (ss_hot) | 0.46 | 0.46 (tt) | us | extracted, datasheet, sample |
-| Settling of the sampling capacitor, VDD - 0.15 V to 0.15 V | slow | 1.10 (ss_hot) | 2.03 | 2.80 (ff_hot) | us | extracted, datasheet, sample |
-| | fast | 0.29 (tt) | 0.29 | 0.82 (ss_cold) | us | extracted, datasheet, sample |
+| Settling of the sampling capacitor, VDD - 0.15 V to 0.15 V | slow | 1.26 (ss_hot) | 2.36 | 2.88 (ff_hot) | us | extracted, datasheet, sample |
+| | fast | 0.31 (tt) | 0.31 | 0.81 (ss_cold) | us | extracted, datasheet, sample |
 
 ### Accuracy and range
 
@@ -97,8 +97,8 @@ The specification holds the supply current at tt alone, to at most 8 uA slow and
 |---|---|---|---|---|---|---|
 | Tracking error, full-range sine into the load (150 Hz slow, 800 Hz fast) | both | 0.401 | 0.422 slow, 0.459 fast | 0.491 (ss_hot, slow) | mV | extracted, sign-off, buffer |
 | Static follower error at 1.62 V, 0.15 V to VDD - 0.15 V | slow | 0.0100 | | 0.0187 (ff_hot) | mV | extracted, sign-off, follow |
-| Untrimmed input offset, sigma of 30 mismatch samples | slow | | 1.26 | | mV | extracted, datasheet, offset |
-| | fast | | 1.06 | | mV | extracted, datasheet, offset |
+| Untrimmed input offset, sigma of 30 mismatch samples | slow | | 1.36 | | mV | extracted, datasheet, offset |
+| | fast | | 1.19 | | mV | extracted, datasheet, offset |
 | The same over the four corners | both | 1.06 | | 1.29 (ss_hot, slow) | mV | extracted, sign-off, offset |
 | Output swing, overdriven by 200 mV, above vss | both | 0.66 (ss_cold) | 0.70 | 0.89 (ss_hot) | mV | extracted, datasheet, swing |
 | Output swing, overdriven by 200 mV, below vdd | both | 0.36 (ff_hot) | 0.39 | 0.45 (ss_hot) | mV | extracted, datasheet, swing |
@@ -112,14 +112,14 @@ The sign-off table gives the least and greatest figures of the tracking and foll
 | Input noise, 0.5 Hz to 150 Hz, estimated from .noise | slow | 14.3 (ss_cold) | 14.5 | 15.7 (ss_hot) | uVrms | extracted, datasheet, ecgnoise |
 | | fast | 10.9 (ss_cold) | 11.0 | 12.1 (ss_hot) | uVrms | extracted, datasheet, ecgnoise |
 | Input noise density at 1 kHz, estimated from .noise | slow | 289 | | 325 (ss_hot) | nV/rtHz | extracted, sign-off, noise |
-| CMRR at 100 Hz | slow | 106.8 (ss_cold) | 124.9 | 128.9 (ff_hot) | dB | extracted, datasheet, cmrr |
+| CMRR at 100 Hz | slow | 106.8 (ss_cold) | 126.0 | 135.0 (ff_hot) | dB | extracted, datasheet, cmrr |
 | | fast | 90.8 (ss_cold) | 108.8 | 132.5 (ff_hot) | dB | extracted, datasheet, cmrr |
-| CMRR at 100 kHz | slow | 49.5 (ss_cold) | 54.9 | 63.0 (ff_hot) | dB | extracted, datasheet, cmrr |
-| | fast | 65.7 (ss_cold) | 81.3 | 88.0 (ff_hot) | dB | extracted, datasheet, cmrr |
+| CMRR at 100 kHz | slow | 49.3 (ss_cold) | 55.2 | 64.3 (ff_hot) | dB | extracted, datasheet, cmrr |
+| | fast | 65.7 (ss_cold) | 81.1 | 88.0 (ff_hot) | dB | extracted, datasheet, cmrr |
 | PSRR from vdd at 100 Hz | slow | 73.5 (ss_hot) | 75.7 | 76.1 (ff_hot) | dB | extracted, datasheet, psrr |
-| | fast | 86.1 (ff_hot) | 89.3 | 89.3 (tt) | dB | extracted, datasheet, psrr |
-| PSRR from vdd at 100 kHz | slow | 13.6 (ss_hot) | 15.8 | 16.2 (ff_hot) | dB | extracted, datasheet, psrr |
-| | fast | 28.4 (ss_hot) | 30.5 | 30.9 (ff_hot) | dB | extracted, datasheet, psrr |
+| | fast | 86.1 (ff_hot) | 89.4 | 89.4 (tt) | dB | extracted, datasheet, psrr |
+| PSRR from vdd at 100 kHz | slow | 13.6 (ss_hot) | 15.9 | 16.3 (ff_hot) | dB | extracted, datasheet, psrr |
+| | fast | 28.5 (ss_hot) | 30.6 | 30.9 (ff_hot) | dB | extracted, datasheet, psrr |
 
 ngspice's devices are silent in a transient, so every noise figure is an estimate from a .noise analysis of the follower with a noiseless source resistor. The slow-mode density at 1 kHz misses the specification's stretch target of 150 nV/rtHz. Flicker noise dominates the ECG band, and trials with larger device areas point to the bottom mirror, the N pair and the top fold sources as its main sources. Rejection is referred to the input. The supply rejection falls to about 16 dB at 100 kHz in slow mode, so you should keep the supply of a slow-mode buffer clean above a few kHz.
 
@@ -127,10 +127,10 @@ ngspice's devices are silent in a transient, so every noise figure is an estimat
 
 | Parameter | Mode | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Return of out to 1/2 LSB of 12 bits at mid-supply after the input sat at 0 V | slow | 10.8 (ff_hot) | 11.1 | 12.4 (ss_cold) | us | extracted, datasheet, step |
-| | fast | 2.07 (ff_hot) | 2.09 | 2.31 (ss_hot) | us | extracted, datasheet, step |
+| Return of out to 1/2 LSB of 12 bits at mid-supply after the input sat at 0 V | slow | 10.9 (ff_hot) | 11.1 | 12.5 (ss_cold) | us | extracted, datasheet, step |
+| | fast | 2.09 (ff_hot) | 2.10 | 2.31 (ss_hot) | us | extracted, datasheet, step |
 | The same after the input sat at VDD | slow | 10.8 (tt) | 10.8 | 12.0 (ss_cold) | us | extracted, datasheet, step |
-| | fast | 1.89 (ss_cold) | 1.98 | 2.18 (ss_hot) | us | extracted, datasheet, step |
+| | fast | 1.90 (ss_cold) | 1.99 | 2.19 (ss_hot) | us | extracted, datasheet, step |
 | Power-ups, rail inputs and mode changes that leave out stuck | both | 0 | 0 | 0 | events | extracted, sign-off, recover |
 
 A return from a rail takes about as long as a slew of the same size followed by linear settling, so no extra saturation delay is seen. Note that in slow mode out starts to move 2.0 us after the input leaves VDD, against 0.47 us after it leaves 0 V (see the step curves). The recovery events of the sign-off are a power-up in each mode, the input at 0 V and at VDD, and each mode change at mid-supply and with the input at a rail. After each, out is back within 5 mV of the input inside 200 us.
@@ -204,8 +204,8 @@ The model has no ibias or mode pin. Its ports are `inp inn out vdd vss`, it draw
 
 | Figure | Value |
 |---|---|
-| Area | 18390 um2 |
-| Width and height | 138.0 um x 133.3 um |
+| Area | 18718 um2 |
+| Width and height | 138.0 um x 135.6 um |
 | Pin layer | met2, one 0.6 um slot pitch |
 
 Every pin is a met2 slot that reaches the edge of the cell in the band at the left. Coordinates are from the cell's origin.
