@@ -3,11 +3,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
+OPENVAF ?= openvaf
 
 # A start of twice the variable count leaves the uncertainty sampling work to do
 INITIAL ?= 18
 
-.PHONY: check test layout balance signoff crossings datasheet size size-lhs clean
+.PHONY: check test layout balance model signoff crossings datasheet record size size-lhs clean
 
 check: test balance signoff
 
@@ -22,8 +23,14 @@ balance: layout
 	signoff extract signoff/putrail_layout.toml putrail
 	$(PYTHON) layout/balance.py build/extracted/putrail.spice
 
+model: build/model/putrail.osdi
+
+build/model/putrail.osdi: model/putrail.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
 # Run every configuration, print the open items, fail on FAIL or ERROR
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -34,6 +41,11 @@ signoff: layout
 # Corners at the crossings of the specification's ranges, outside CI
 crossings: layout
 	signoff run crossings/putrail_crossings.toml
+
+# ECG record through the SAR sampler on the model, and a piece of it on the transistors, outside CI
+record: layout model
+	$(PYTHON) record/ecg.py build/record/ecg.sp
+	signoff run record/putrail_record.toml
 
 # Datasheet runs on the extracted layout and their curves, outside CI
 # Branch currents need the schematic's device names, so that bench runs on the schematic.

@@ -1,0 +1,1 @@
+"""PutRailBuffer model fit."""

@@ -1,0 +1,198 @@
+"""PutRailBuffer model bench."""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from sizing import ngspice, raw
+
+from . import decks, fit, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "putrail.osdi"
+
+# Figures printed as name = number, with the scale to their unit
+UNITS = {"gm1": ("gm1_us", 1e6), "r1": ("r1_mohm", 1e-6), "c1": ("c1_ff", 1e15), "cc": ("cc_pf", 1e12),
+         "rz": ("rz_kohm", 1e-3), "gm2": ("gm2_us", 1e6), "go2": ("go2_us", 1e6), "imax": ("imax_na", 1e9),
+         "vlow": ("vlow_mv", 1e3), "vhigh": ("vhigh_mv", 1e3), "iq": ("iq_ua", 1e6)}
+
+
+class Bench:
+    def __init__(self, environment):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                     "SIGNOFF_MODE", "SIGNOFF_CORNER") if not environment.get(name)]
+        if missing:
+            raise fit.FitError(f"{', '.join(missing)} not set: run this through signoff's model bench")
+        self.folder = Path(environment["SIGNOFF_DIR"])
+        self.header = Path(environment["SIGNOFF_HEADER"])
+        self.netlist = Path(environment["SIGNOFF_NETLIST"])
+        self.corner = environment["SIGNOFF_CORNER"]
+        self.vdd = float(environment["SIGNOFF_VDD"])
+        self.mode = int(float(environment["SIGNOFF_MODE"]))
+        self.cm = int(float(environment.get("SIGNOFF_CM") or 0))
+        if self.mode not in (0, 1):
+            raise fit.FitError(f"mode is {self.mode}, not 0 or 1")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise fit.FitError(f"{path} does not exist")
+        if not OSDI.is_file():
+            raise fit.FitError(f"{OSDI} does not exist: run make model")
+        self.level = decks.input_level(self.vdd, self.cm)
+        self.started = time.monotonic()
+
+    def say(self, text):
+        print(f"model: {time.monotonic() - self.started:5.1f} s  {text}", flush=True)
+
+    def run(self, name, deck, figures=()):
+        self.say(f"ngspice {name}")
+        return ngspice.run(deck, self.folder / name, figures=figures, timeout=None)
+
+    def title(self, what):
+        return f"PutRailBuffer model bench, {what}, {self.corner} mode={self.mode}"
+
+    def transistors(self, **options):
+        return decks.transistors(self.header, self.netlist, self.vdd, self.mode, **options)
+
+
+def plot_of(result, name):
+    try:
+        return result["raws"][name][0]
+    except (KeyError, IndexError):
+        raise fit.FitError(f"{result['folder']}: no {name}") from None
+
+
+def loop_gain(plot):
+    frequency = np.asarray(raw.vector(plot, "frequency"), dtype=float)
+    return frequency, -raw.vector(plot, "v(out)") / raw.vector(plot, "v(inn)")
+
+
+def miller_capacitance(bench):
+    """Cc from the kit's MIM at this corner, plus the wiring that the
+    extraction adds across each device."""
+    devices, wiring = netlist.miller_capacitors(bench.netlist.read_text())
+    deck = decks.capacitors(bench.title("MIM capacitance"), bench.header, devices)
+    figures = bench.run("mim", deck, figures=[f"mim{index}_ff" for index in range(len(devices))])["figures"]
+    total = sum(figures[f"mim{index}_ff"] for index in range(len(devices))) * 1e-15 + wiring
+    bench.say(f"Cc {total * 1e12:.4f} pF from {len(devices)} MIM devices and {wiring * 1e15:.1f} fF of wiring")
+    return total
+
+
+def step_figures(plot, vdd, mode):
+    """Idle current, slew rates and swing of a follower step run."""
+    time_axis = np.asarray(raw.vector(plot, "time"), dtype=float)
+    out = np.asarray(raw.vector(plot, "v(out)"), dtype=float)
+    middle = np.asarray(raw.vector(plot, "v(mid)"), dtype=float)
+    supply = -np.asarray(raw.vector(plot, "i(vdd)"), dtype=float)
+    scale = 1e-6 * decks.timescale(mode)
+
+    # Idle current less what the output sources into the load
+    early = fit.window_average(time_axis, supply, *(value * scale for value in decks.IDLE_EARLY))
+    late = fit.window_average(time_axis, supply, *(value * scale for value in decks.IDLE_LATE))
+    if abs(late - early) > 0.01 * abs(late) + 10e-9:
+        raise fit.FitError(f"idle current moves from {early * 1e6:.4g} uA to {late * 1e6:.4g} uA")
+    across = fit.window_average(time_axis, out - middle, *(value * scale for value in decks.IDLE_LATE))
+    idle = late - max(across / decks.LOAD, 0.0)
+
+    # Slew rates across the middle half of the range
+    rising = fit.slew_rate(time_axis, out, decks.EDGES["rise"] * scale, decks.EDGES["fall"] * scale)
+    falling = fit.slew_rate(time_axis, out, decks.EDGES["fall"] * scale, decks.EDGES["top"] * scale)
+
+    # Swing at the end of each rail hold, over its last tenth
+    hold = (decks.EDGES["bottom"] - decks.EDGES["top"]) * scale
+    top = fit.window_average(time_axis, out, decks.EDGES["bottom"] * scale - hold / 10, decks.EDGES["bottom"] * scale)
+    bottom = fit.window_average(time_axis, out, decks.STEP_END * scale - hold / 10, decks.STEP_END * scale)
+    return {"iq": idle, "rising": rising, "falling": falling, "vhigh": vdd - top, "vlow": bottom}
+
+
+def output_admittance(plot):
+    frequency = np.asarray(raw.vector(plot, "frequency"), dtype=float)
+    return frequency, 1 / raw.vector(plot, "v(out)")
+
+
+def read_loop(folder):
+    """Loop gain into the load and into 1 MOhm, and the output admittance,
+    from the raw files of a response run."""
+    folder = Path(folder)
+    frequency, gain = loop_gain(raw.plot(folder / "open.raw"))
+    return {"frequency": frequency, "gain": gain, "heavy": fit.flat_gain(frequency, gain),
+            "light": fit.flat_gain(*loop_gain(raw.plot(folder / "light.raw"))),
+            "admittance": output_admittance(raw.plot(folder / "output.raw"))}
+
+
+def response(bench, name, amplifier, osdi=None):
+    result = bench.run(name, decks.response(bench.title(name.replace("_", " ")), amplifier, bench.level, osdi=osdi),
+                       figures=["ugf_khz", "pm_deg"])
+    return read_loop(result["folder"]) | {"ugf_khz": result["figures"]["ugf_khz"],
+                                          "pm_deg": result["figures"]["pm_deg"]}
+
+
+def steps(bench, name, amplifier, osdi=None):
+    result = bench.run(name, decks.step(bench.title(name.replace("_", " ")), amplifier, bench.vdd, bench.mode,
+                                        osdi=osdi))
+    return step_figures(plot_of(result, "step.raw"), bench.vdd, bench.mode)
+
+
+def main():
+    try:
+        bench = Bench(os.environ)
+        bench.say(f"fit at {bench.corner}, mode={bench.mode}, input {bench.level:.3f} V, in {bench.folder}")
+        cc = miller_capacitance(bench)
+
+        # Run the transistors
+        measured = response(bench, "transistor_loop", bench.transistors())
+        large = steps(bench, "transistor_steps", bench.transistors(follower=True, ramp=True))
+        bench.say(f"transistors: UGF {measured['ugf_khz']:.2f} kHz, PM {measured['pm_deg']:.2f} deg,"
+                  f" gain {20 * math.log10(measured['light']):.2f} dB into 1 MOhm and"
+                  f" {20 * math.log10(measured['heavy']):.2f} dB into the load,"
+                  f" slew {large['rising'] / 1e6:.4g} and {large['falling'] / 1e6:.4g} V/us")
+
+        # Fit the small-signal parameters
+        load = 1 / decks.LOAD
+        go2, product = fit.output_conductance(measured["light"], measured["heavy"], 1 / decks.LIGHT_LOAD, load)
+        shape = fit.response((measured["frequency"], measured["gain"]), measured["admittance"], cc, go2, product,
+                             load, decks.LOAD_CAPACITANCE)
+        bench.say(f"fit over {shape['band_start'] / 1e3:.4g} kHz to {shape['band_stop'] / 1e3:.4g} kHz,"
+                  f" residual {shape['rms_db']:.3f} dB and {shape['rms_deg']:.2f} deg rms")
+
+        # Fit the large-signal parameters
+        slew = (large["rising"] + large["falling"]) / 2
+        parameters = fit.check({"gm1": shape["gm1"], "r1": shape["r1"], "c1": shape["c1"], "cc": cc,
+                                "rz": shape["rz"], "gm2": shape["gm2"], "go2": go2,
+                                "imax": fit.slew_current(slew, cc, shape["c1"], shape["gm2"], go2, load),
+                                "vlow": large["vlow"], "vhigh": large["vhigh"], "iq": large["iq"]})
+
+        # Run the model in the same benches
+        model = decks.model(bench.vdd, bench.mode, parameters)
+        modelled = response(bench, "model_loop", model, osdi=OSDI)
+        model_large = steps(bench, "model_steps", decks.model(bench.vdd, bench.mode, parameters, follower=True,
+                                                              ramp=True), osdi=OSDI)
+    except (fit.FitError, ngspice.NgspiceError, raw.RawFileError) as error:
+        print(f"model: failed: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    signed = (modelled["ugf_khz"] - measured["ugf_khz"]) / measured["ugf_khz"] * 100
+    bench.say(f"model: UGF {modelled['ugf_khz']:.2f} kHz ({signed:+.2f} %), PM {modelled['pm_deg']:.2f} deg,"
+              f" slew {model_large['rising'] / 1e6:.4g} and {model_large['falling'] / 1e6:.4g} V/us,"
+              f" idle {model_large['iq'] * 1e6:.4g} uA")
+
+    figures = {"ugf_error_pct": abs(signed), "ugf_offset_pct": signed, "pm_deg": modelled["pm_deg"],
+               "model_ugf_khz": modelled["ugf_khz"], "transistor_ugf_khz": measured["ugf_khz"],
+               "transistor_pm_deg": measured["pm_deg"],
+               "transistor_slew_v_us": slew / 1e6,
+               "model_slew_v_us": (model_large["rising"] + model_large["falling"]) / 2e6,
+               "fit_rms_db": shape["rms_db"], "fit_rms_deg": shape["rms_deg"]}
+    figures |= {UNITS[name][0]: value * UNITS[name][1] for name, value in parameters.items()}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: failed: {name} is {value}", file=sys.stderr, flush=True)
+            return 1
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
