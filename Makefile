@@ -45,7 +45,8 @@ crossings: layout
 # ECG record through the SAR sampler on the model, and a piece of it on the transistors, outside CI
 record: layout model
 	$(PYTHON) record/ecg.py build/record/ecg.sp
-	signoff run record/putrail_record.toml
+	signoff sim record/putrail_record.toml record --corner tt --at mode=0
+	signoff sim record/putrail_record.toml piece --corner tt --at mode=0
 
 # Datasheet runs on the extracted layout and their curves, outside CI
 # Branch currents need the schematic's device names, so that bench runs on the schematic.
