@@ -26,34 +26,43 @@ The subcircuit `putrail` has the port order `inp inn out mode ibias vdd vss`. Ea
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run `signoff run signoff/putrailbuffer.toml` on this revision, which ended SIGNOFF OPEN. Every figure comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The last six rows are the project's own rows, with the input at 0.15 V and at VDD minus 0.15 V and with fast mode as the starting mode of the recovery events.
+The table is `spec/table.md` of the sign-off run `signoff run signoff/putrailbuffer.toml` in CI on a clean clone of revision 4f48d3d, which ended SIGNOFF PASS. Later revisions change documents alone. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The two model rows compare the Verilog-A model, fitted at each corner and mode, with the same extracted transistors. The project's own rows hold the amplifier with the input at 0.15 V and at VDD minus 0.15 V, the recovery events starting from fast mode, and the model's phase margin.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Follower tracking error, full-range sine into the load, typical | at most 5 | 0.4587 | mV | tt mode=1 | 0.42232 | 0.4587 | met, extracted |
-| Follower tracking error, full-range sine into the load | at most 5 | 0.49089 | mV | ss_hot mode=0 | 0.40066 | 0.49089 | met, extracted |
-| Supply current, slow mode, bias input excluded | at most 8 | 4.7794 | uA | tt mode=0 | 4.7794 | 4.7794 | met, extracted |
-| Supply current, fast mode, bias input excluded | at most 40 | 22.766 | uA | tt mode=1 | 22.766 | 22.766 | met, extracted |
-| Unity-gain frequency into the load, slow mode | at least 150 | 199.69 | kHz | ss_hot mode=0 | 199.69 | 303.85 | met, extracted |
-| Unity-gain frequency into the load, fast mode | at least 800 | 1333.3 | kHz | ss_hot mode=1 | 1333.3 | 1887.8 | met, extracted |
-| Follower phase margin, slow mode | at least 55 | 65.812 | deg | ss_cold mode=0 | 65.812 | 76.332 | met, extracted |
-| Follower phase margin, fast mode | at least 55 | 75.238 | deg | ss_cold mode=1 | 75.238 | 83.73 | met, extracted |
-| DC open-loop gain into 1 MOhm, slow mode | at least 75 | 104.12 | dB | ss_hot mode=0 | 104.12 | 108.33 | met, extracted |
-| DC open-loop gain into 1 MOhm, fast mode | at least 75 | 98.247 | dB | ff_hot mode=1 | 98.247 | 107.3 | met, extracted |
-| Follower error at 1.62 V, slow mode, 0.15 V to VDD - 0.15 V | at most 5 | 0.018657 | mV | ff_hot mode=0 vdd=1.62 | 0.0099686 | 0.018657 | met, extracted |
-| Untrimmed input offset, sigma of 30 mismatch samples | at most 3 | 1.2892 | mV | ss_hot mode=0, sigma of 30 samples | 1.064 | 1.2892 | met, extracted |
-| Power-up, rail inputs and mode changes that leave the output stuck | at most 0 | 0 | events | tt | 0 | 0 | met, extracted |
-| Model against transistor unity-gain frequency | at most 15 |  | % |  |  |  | not measured |
-| Fast-mode unity-gain frequency across 0 V to VDD input, from its mid-supply value | at most 20 | 27.54 | % | ss_cold mode=1 | 14.161 | 27.54 | missed, extracted (stretch) |
-| Slow-mode input noise at 1 kHz, estimated from .noise | at most 150 | 325.28 | nV/rtHz | ss_hot mode=0 | 289.33 | 325.28 | missed, extracted (stretch) |
-| Supply current, slow mode, input at 0.15 V and VDD - 0.15 V | at most 8 | 3.9764 | uA | tt cm=-1 mode=0 | 3.7798 | 3.9764 | met, extracted |
-| Supply current, fast mode, input at 0.15 V and VDD - 0.15 V | at most 40 | 20.605 | uA | tt cm=1 mode=1 | 17.754 | 20.605 | met, extracted |
-| Unity-gain frequency, slow mode, input at 0.15 V and VDD - 0.15 V | at least 150 | 242.59 | kHz | ss_hot cm=1 mode=0 | 242.59 | 327.07 | met, extracted |
-| Unity-gain frequency, fast mode, input at 0.15 V and VDD - 0.15 V | at least 800 | 1329.6 | kHz | ss_cold cm=-1 mode=1 | 1329.6 | 1977.1 | met, extracted |
-| Follower phase margin, input at 0.15 V and VDD - 0.15 V | at least 55 | 74.328 | deg | ff_hot cm=1 mode=0 | 74.328 | 99.155 | met, extracted |
-| Power-up, rail inputs and mode changes, starting in fast mode | at most 0 | 0 | events | tt mode=1 | 0 | 0 | met, extracted |
+| Follower tracking error, full-range sine into the load, typical | at most 5 | 0.45892 | mV | tt mode=1 | 0.42207 | 0.45892 | met |
+| Follower tracking error, full-range sine into the load | at most 5 | 0.49066 | mV | ss_hot mode=0 | 0.40036 | 0.49066 | met |
+| Supply current, slow mode, bias input excluded | at most 8 | 4.7794 | uA | tt mode=0 | 4.7794 | 4.7794 | met |
+| Supply current, fast mode, bias input excluded | at most 40 | 22.766 | uA | tt mode=1 | 22.766 | 22.766 | met |
+| Unity-gain frequency into the load, slow mode | at least 150 | 199.75 | kHz | ss_hot mode=0 | 199.75 | 304.09 | met |
+| Unity-gain frequency into the load, fast mode | at least 800 | 1335.2 | kHz | ss_hot mode=1 | 1335.2 | 1892.7 | met |
+| Follower phase margin, slow mode | at least 55 | 66.002 | deg | ss_cold mode=0 | 66.002 | 76.635 | met |
+| Follower phase margin, fast mode | at least 55 | 75.4 | deg | ss_cold mode=1 | 75.4 | 83.97 | met |
+| DC open-loop gain into 1 MOhm, slow mode | at least 75 | 104.12 | dB | ss_hot mode=0 | 104.12 | 108.33 | met |
+| DC open-loop gain into 1 MOhm, fast mode | at least 75 | 98.247 | dB | ff_hot mode=1 | 98.247 | 107.3 | met |
+| Follower error at 1.62 V, slow mode, 0.15 V to VDD - 0.15 V | at most 5 | 0.018654 | mV | ff_hot mode=0 vdd=1.62 | 0.0099605 | 0.018654 | met |
+| Untrimmed input offset, sigma of 30 mismatch samples | at most 3 | 1.3716 | mV | ff_hot mode=0, sigma of 30 samples | 1.1504 | 1.3716 | met |
+| Power-up, rail inputs and mode changes that leave the output stuck | at most 0 | 0 | events | tt | 0 | 0 | met |
+| Model against transistor unity-gain frequency | at most 15 | 0.66783 | % | ff_hot mode=1 | 0.101 | 0.66783 | met |
+| Fast-mode unity-gain frequency across 0 V to VDD input, from its mid-supply value | at most 20 | 27.546 | % | ss_cold mode=1 | 14.205 | 27.546 | missed (stretch) |
+| Slow-mode input noise at 1 kHz, estimated from .noise | at most 150 | 325.28 | nV/rtHz | ss_hot mode=0 | 289.33 | 325.28 | missed (stretch) |
+| Supply current, slow mode, input at 0.15 V and VDD - 0.15 V | at most 8 | 3.9764 | uA | tt cm=-1 mode=0 | 3.7798 | 3.9764 | met |
+| Supply current, fast mode, input at 0.15 V and VDD - 0.15 V | at most 40 | 20.605 | uA | tt cm=1 mode=1 | 17.754 | 20.605 | met |
+| Unity-gain frequency, slow mode, input at 0.15 V and VDD - 0.15 V | at least 150 | 243.01 | kHz | ss_hot cm=1 mode=0 | 243.01 | 328.06 | met |
+| Unity-gain frequency, fast mode, input at 0.15 V and VDD - 0.15 V | at least 800 | 1331.9 | kHz | ss_cold cm=-1 mode=1 | 1331.9 | 1979.2 | met |
+| Follower phase margin, input at 0.15 V and VDD - 0.15 V | at least 55 | 74.587 | deg | ff_hot cm=1 mode=0 | 74.587 | 99.086 | met |
+| Power-up, rail inputs and mode changes, starting in fast mode | at most 0 | 0 | events | tt mode=1 | 0 | 0 | met |
+| Model follower phase margin in the specified load | at least 55 | 66.029 | deg | ss_cold mode=0 | 66.029 | 84.98 | met |
 
-The model row is not measured because the Verilog-A model is not built yet. The two stretch rows are missed and gate nothing. Every open item, with its best figure, is listed in `signoff/pending`. The figures of the schematic, the extracted figures beside them and the runs at the crossings of the specification's ranges are in `doc/design_notes.rst`.
+The two stretch rows are missed and gate nothing, and `signoff/pending` lists them with their best figures. The planted faults are each caught in the same run. The swapped P pair fails `follower_error` (1469.6 mV at every corner), and the strap across Rz fails `model_pm` in fast mode at ss_cold (47.0 deg), tt and ss_hot. The figures of the schematic, the extracted figures beside them and the runs at the crossings of the specification's ranges are in `doc/design_notes.rst`.
+
+The datasheet of both modes, with its curves and the figures that no row covers (slew rate, swing, settling of the sampling capacitor, noise over the ECG band, CMRR, PSRR and the current of each branch), is [`doc/datasheet.md`](doc/datasheet.md).
+
+## Model
+
+`model/putrail.va` is a Verilog-A model of the amplifier for OpenVAF with its own two-stage Miller structure: gm1 with a tanh limit into R1 and C1, Cc in series with Rz to out, gm2 with go2 into whatever load the deck gives it, softplus clamps to the rails and the quiescent current from vdd. `make model` compiles it into `build/model/putrail.osdi`. The instance parameter `mode` selects the parameter set fitted at tt, and every parameter can also be set on the instance. The `model` bench (`python3 -m modelfit`) fits the parameters from runs of the extracted amplifier at the same corner and mode and compares the model's loop with the transistors'. `doc/datasheet.md` gives the fitted values at every corner and shows how to instantiate the model.
+
+`make record` runs 2 s of a seeded ECG-like input through the follower in slow mode and a sampling switch into the SAR's 10 pF capacitor at 1 kS/s, on the model, and a piece of five conversions on the extracted transistors. The worst held sample is 0.439 mV from the input over the 2 s (at 1148 ms, with the input at 1.49 V). The buffer itself is within 20.2 uV of the input at every sampling instant, and the rest is the switch's charge injection. On the piece, the model's held samples agree with the transistors' within 6.3 uV.
 
 ## Layout
 
@@ -61,10 +70,11 @@ The model row is not measured because the Verilog-A model is not built yet. The 
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 18390 um2 (limit 20000), 138.0 um x 133.3 um | `signoff run signoff/putrail_layout.toml` |
+| Area | 18718 um2 (limit 20000), 138.0 um x 135.6 um | `signoff run signoff/putrail_layout.toml` |
 | DRC | zero errors in the kit's KLayout deck and in Magic | same |
 | LVS | match (netgen) | same |
-| Follower phase margin on the extracted cell | 65.8 deg at worst (ss_cold, slow) | same |
+| Follower phase margin on the extracted cell | 66.0 deg at worst (ss_cold, slow) | same |
+| Common-mode coupling onto bl minus br, and onto tl minus tr | +0.07 fF and -0.14 fF (limit 2 fF each) | `make balance` |
 
 ![Layout of putrail](doc/putrail_layout.png)
 

@@ -1,6 +1,6 @@
 # PutRailBuffer datasheet
 
-PutRailBuffer is a rail-to-rail input and output class-AB operational amplifier on SKY130, made to buffer an electrode front end into the 10 pF sampling capacitor of a SAR ADC. It has two speeds, chosen by a static mode pin. Slow mode (mode low) takes 4.8 uA and reaches 263 kHz of unity-gain frequency at tt, for ECG and temperature channels. Fast mode (mode high) takes 22.8 uA and reaches 1.69 MHz, for optical pulse channels. The amplifier is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po alone and needs a 500 nA bias current from the chip's reference.
+PutRailBuffer is a rail-to-rail input and output class-AB operational amplifier on SKY130, made to buffer an electrode front end into the 10 pF sampling capacitor of a SAR ADC. It has two speeds, chosen by a static mode pin. Slow mode (mode low) takes 4.8 uA and reaches 263 kHz of unity-gain frequency at tt, for ECG and temperature channels. Fast mode (mode high) takes 22.8 uA and reaches 1.70 MHz, for optical pulse channels. The amplifier is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po alone and needs a 500 nA bias current from the chip's reference.
 
 Complementary input pairs share one tail. A current switch hands the tail from the P pair to the N pair as the input common mode rises, so the input transconductance stays nearly constant from 0 V to VDD. A folded-cascode stage sums both pairs, a floating class-AB control sets the quiescent current of the common-source output pair, and two Miller capacitors of 1.7 pF with one 15 kOhm zero resistor compensate the loop in both modes. The mode pin switches one leg of the bias mirror, which scales its master current by 6, and the stage currents follow it.
 
@@ -43,7 +43,7 @@ Every figure below was taken with the load above and the input fed through 10 kO
 
 ## Electrical characteristics
 
-Min and Max are the least and greatest figures over the four sign-off corners below, with the corner in parentheses, and Typ is the figure at tt. Every figure comes from ngspice on the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only). None comes from the behavioral model yet.
+Min and Max are the least and greatest figures over the four sign-off corners below, with the corner in parentheses, and Typ is the figure at tt. Every figure comes from ngspice on the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only). The behavioral model's own figures are given in its section below.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ Min and Max are the least and greatest figures over the four sign-off corners be
 The Source column names the run and the bench that made each figure:
 
 - datasheet, BENCH: `signoff run datasheet/putrail_datasheet.toml`, which `make datasheet` runs, bench `bench/BENCH.sp`
-- sign-off, BENCH: `signoff run signoff/putrailbuffer.toml`, the sign-off run whose table is in `README.md`
+- sign-off, BENCH: `signoff run signoff/putrailbuffer.toml`, the sign-off run of revision 4f48d3d whose table is in `README.md`
 
 ### Supply and gain
 
@@ -95,11 +95,11 @@ The specification holds the supply current at tt alone, to at most 8 uA slow and
 
 | Parameter | Mode | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Tracking error, full-range sine into the load (150 Hz slow, 800 Hz fast) | both | 0.401 | 0.422 slow, 0.459 fast | 0.491 (ss_hot, slow) | mV | extracted, sign-off, buffer |
+| Tracking error, full-range sine into the load (150 Hz slow, 800 Hz fast) | both | 0.400 | 0.422 slow, 0.459 fast | 0.491 (ss_hot, slow) | mV | extracted, sign-off, buffer |
 | Static follower error at 1.62 V, 0.15 V to VDD - 0.15 V | slow | 0.0100 | | 0.0187 (ff_hot) | mV | extracted, sign-off, follow |
 | Untrimmed input offset, sigma of 30 mismatch samples | slow | | 1.36 | | mV | extracted, datasheet, offset |
 | | fast | | 1.19 | | mV | extracted, datasheet, offset |
-| The same over the four corners | both | 1.06 | | 1.29 (ss_hot, slow) | mV | extracted, sign-off, offset |
+| The same over the four corners | both | 1.15 | | 1.37 (ff_hot, slow) | mV | extracted, sign-off, offset |
 | Output swing, overdriven by 200 mV, above vss | both | 0.66 (ss_cold) | 0.70 | 0.89 (ss_hot) | mV | extracted, datasheet, swing |
 | Output swing, overdriven by 200 mV, below vdd | both | 0.36 (ff_hot) | 0.39 | 0.45 (ss_hot) | mV | extracted, datasheet, swing |
 
@@ -181,22 +181,80 @@ The 10 pF sampling capacitor, precharged to the opposite level, connected to out
 
 ## Behavioral model
 
-A Verilog-A model for OpenVAF stands in for the transistors in long system runs. It has two poles, smooth slew and rail limits built from continuous functions, and the mode as an instance parameter, and its parameters are fitted from block runs at the same corner as the run that uses it. The sign-off compares the model's unity-gain frequency with the extracted transistors at each corner and in each mode, and requires agreement within 15 %. That row is not measured yet, because the model is still being built.
+`model/putrail.va` stands in for the transistors in long system runs. It is the amplifier's own two-stage Miller structure. The input stage is a transconductance gm1 with a tanh limit at imax, loading an internal node with R1 and C1. Cc in series with Rz joins that node to out, and the output stage is gm2 with its conductance go2, driving whatever load the deck connects. Softplus clamps hold out within vlow of vss and vhigh of vdd, and iq flows from vdd to vss. Every limit is a continuous function, so the model needs no event or timestep control.
 
 ### Instantiating the model
 
-You compile the model with OpenVAF (`make model` writes `build/model/putrail.osdi`) and load it in the deck's first control block with `pre_osdi build/model/putrail.osdi`, or with `osdi build/model/putrail.osdi` in `.spiceinit`. The instance name must start with N. A parameter declared as an instance parameter goes on the instance line, and every other parameter goes on the `.model` card, because ngspice stops with "Error on line N or its substitute" when a model parameter is set on the instance. A unity-gain buffer in fast mode reads:
+You compile the model with OpenVAF (`make model` writes `build/model/putrail.osdi`) and load it with `pre_osdi build/model/putrail.osdi` in the deck's control block, or with `osdi build/model/putrail.osdi` in `.spiceinit`. The instance name must start with N. The ports are `inp inn out vdd vss`. The model has no ibias or mode pin, and `mode` is an instance parameter (0 slow, 1 fast). A unity-gain buffer in fast mode reads:
 
 ```
 .model putrail_model putrail
 nbuffer inp out out vdd vss putrail_model mode=1
 ```
 
-The model has no ibias or mode pin. Its ports are `inp inn out vdd vss`, it draws its quiescent current from vdd, and it takes the mode as the instance parameter `mode` (0 slow, 1 fast).
+Every parameter in the table below is also an instance parameter. One that is left out or set negative takes the value fitted at tt in the selected mode, so a deck at another corner gives that corner's values on the instance line, for example `nbuffer inp out out vdd vss putrail_model mode=0 gm1=7.297u r1=1.386g c1=816.8f cc=3.905p rz=1 gm2=45.33u go2=0.8576u imax=479.1n`. In an AC deck with a loop break of 1 F and 1e12 H, set `.option klu`, because the default sparse solver gave a wrong response with the slow-mode values.
 
-### Model parameters
+### Fitted parameters
 
-> Placeholder. The table of the model's parameters in both modes, their fitted values at each corner and the model's figures against the extracted transistors are added here when `model/putrail.va` and its fit are merged.
+The `model` bench of the sign-off (`signoff run signoff/putrailbuffer.toml`, bench `model`, `python3 -m modelfit`) fits the parameters at each corner and mode from runs of the extracted amplifier. go2 and the product gm1 R1 gm2 come from the DC gain into 1 MOhm and into the specified load, Cc from the kit's MIM capacitors at the corner plus the wiring that the extraction adds, gm1, gm2, C1 and Rz from a least-squares fit of the open-loop gain into the load from |A| = 10 down to 1/2 together with the output admittance, imax from the slew rate, vlow and vhigh from the follower with its input at each rail, and iq from the idle supply current. The values below come from the sign-off run of the README (revision 4f48d3d), on the extracted layout.
+
+| Parameter | Mode | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| `gm1`, input transconductance | slow | 7.17 | 7.30 | 6.16 | 6.80 | uS |
+|  | fast | 38.49 | 39.15 | 33.45 | 36.52 | uS |
+| `r1`, first-stage resistance | slow | 1697 | 1386 | 1178 | 2209 | MOhm |
+|  | fast | 31.58 | 53.67 | 38.83 | 27.5 | MOhm |
+| `c1`, first-stage capacitance | slow | 1 | 816.8 | 1 | 1 | fF |
+|  | fast | 1.045e+04 | 6908 | 1.171e+04 | 9255 | fF |
+| `cc`, Miller capacitance | slow | 3.484 | 3.905 | 3.905 | 3.085 | pF |
+|  | fast | 3.484 | 3.905 | 3.905 | 3.085 | pF |
+| `rz`, zero resistance | slow | 0.001 | 0.001 | 0.001 | 0.001 | kOhm |
+|  | fast | 11.11 | 10.88 | 11.62 | 11.29 | kOhm |
+| `gm2`, output transconductance | slow | 53.2 | 45.3 | 46.9 | 104.0 | uS |
+|  | fast | 928.5 | 551.0 | 914.3 | 1302.0 | uS |
+| `go2`, output conductance | slow | 1.483 | 0.858 | 1.119 | 5.102 | uS |
+|  | fast | 5.992 | 3.999 | 4.723 | 15.000 | uS |
+| `imax`, input-stage current limit | slow | 539 | 479 | 498 | 561 | nA |
+|  | fast | 2641 | 2192 | 2380 | 2990 | nA |
+| `vlow`, swing limit above vss | slow | 4.77 | 5.03 | 5.78 | 5.34 | mV |
+|  | fast | 1.91 | 1.79 | 2.04 | 2.37 | mV |
+| `vhigh`, swing limit below vdd | slow | 1.81 | 1.90 | 2.34 | 1.90 | mV |
+|  | fast | 0.91 | 1.07 | 1.10 | 1.09 | mV |
+| `iq`, quiescent current | slow | 4.78 | 3.84 | 4.50 | 9.54 | uA |
+|  | fast | 22.77 | 19.30 | 22.03 | 35.01 | uA |
+
+Note that the values are effective, not the devices'. The model has no pole of the summing stage, so C1 takes up its phase lag in fast mode. In slow mode Rz (15 kOhm drawn) lies close to 1/gm2, which moves the Miller zero far above the UGF, so the loop hardly depends on Rz. The fit then leaves Rz at its lower bound of 1 Ohm and C1 at or near its own bound of 1 fF, and the small right-half-plane zero stands in for the missing lag. imax is one value for both edges, so the model slews at the mean of the rising and falling rates.
+
+### Model against the transistors
+
+Both come from the same `model` runs, with the specified load (10 pF and 100 kOhm to mid-supply) and the loop broken at inn as in the `loop` bench. The sign-off requires the UGF within 15 % (row `model_ugf`) and the model's phase margin at 55 deg or more (row `model_pm`).
+
+| Figure | Mode | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Transistor UGF | slow | 263.3 | 221.8 | 199.8 | 304.1 | kHz |
+|  | fast | 1696.0 | 1484.0 | 1335.0 | 1893.0 | kHz |
+| Model UGF | slow | 262.5 | 222.0 | 199.6 | 302.8 | kHz |
+|  | fast | 1700.0 | 1491.0 | 1337.0 | 1880.0 | kHz |
+| Model UGF against the transistors | slow | -0.28 | +0.10 | -0.10 | -0.41 | % |
+|  | fast | +0.19 | +0.50 | +0.15 | -0.67 | % |
+| Transistor phase margin | slow | 69.3 | 66.0 | 71.7 | 76.6 | deg |
+|  | fast | 76.8 | 75.4 | 81.3 | 84.0 | deg |
+| Model phase margin | slow | 69.5 | 66.0 | 71.8 | 77.7 | deg |
+|  | fast | 77.5 | 75.8 | 81.8 | 85.0 | deg |
+
+### ECG record on the model
+
+`make record` runs 2 s of a seeded ECG-like input (0.65 V to 1.49 V, seed 1) through 10 kOhm into the follower in slow mode at tt. The follower drives the SAR's 10 pF MIM sampling capacitor through a transmission gate of kit devices, at 1 kS/s with 50 us of acquisition, and the bench compares each held sample with the input at its sampling instant (`record/putrail_record.toml`, bench `record`, on the model). A piece of the same record, conversions 2 to 6, runs on the extracted transistors and on the model (bench `piece`).
+
+| Figure | Value | Run |
+|---|---|---|
+| Worst held sample against the input, 2 s | 0.439 mV (at 1148 ms, input 1.49 V) | record, model |
+| Worst buffer output against the input at the sampling instants, 2 s | 20.2 uV | record, model |
+| Worst held sample against the input, conversions 2 to 6 | 0.133 mV transistors, 0.140 mV model | piece, extracted and model |
+| Model against transistors, held samples of conversions 2 to 6 | 6.3 uV | piece, extracted and model |
+| Buffer output against the input on the piece | 1.91 uV transistors, 2.00 uV model | piece, extracted and model |
+
+The held error is almost all the transmission gate's charge injection, which depends on the signal level (about -0.13 mV at 0.74 V and +0.43 mV at 1.49 V). The buffer contributes tens of microvolts at most, so the record's worst error is set by the switch, not by the amplifier.
 
 ## Layout
 
