@@ -524,11 +524,63 @@ after the P row changed, and were regenerated. The offset sigma moved from
 the seeded draws fall on other devices once the extracted instance order
 changes.
 
+Model fit
+---------
+
+The ``model`` bench fits ``model/putrail.va`` at each corner and mode from
+two runs of the extracted amplifier. An AC run gives the open loop into the
+specified load and into 1 MOhm and the output admittance in the load, and a
+follower step gives the idle current, the slew rates and the swing. The whole
+bench takes 13 s to 18 s a run in CI. The UGF of the model lies within 0.67 % of the
+transistors' at every corner in both modes (ff_hot, fast, at worst), and its
+phase margin within 1.1 deg. The datasheet lists every fitted value.
+
+Three failures were met while the fit was written:
+
+- With C1 free, the fast-mode fit traded gm2 against C1 up to microfarads for
+  a hundredth of a degree of residual. C1 is now bounded at three times Cc.
+- The output admittance enters the fit to hold gm2 near the output pair's
+  own. At a third of the gain's weight its real part, which reads above the
+  gm2 that the loop sees, pulled the model's phase margin up to 8 deg above
+  the transistors' with Rz shorted. It now carries a tenth of the weight.
+- An AC deck of the model with the 1 F and 1e12 H loop break gave a wrong
+  response with the slow-mode values under the default sparse solver. The
+  model's decks set ``.option klu``, as the loop bench does.
+
+The fitted values are effective. In slow mode Rz lies close to 1/gm2 (about
+19 kOhm), so the Miller zero sits far above the UGF and the loop hardly
+depends on Rz. The fit leaves Rz at its bound of 1 Ohm and C1 near 1 fF, and
+the small right-half-plane zero at gm2/Cc (about 2.4 MHz at tt) stands in for
+the phase lag of the summing stage, which the model lacks. In fast mode C1
+takes up that lag, at 7 pF to 12 pF. Shorting Rz in the layout still moves
+the model with the transistors, because the bench refits from the faulted
+extraction. The fast phase margin falls to 47.0 deg at ss_cold, 51.3 deg at tt
+and 54.8 deg at ss_hot, against 46.6, 50.5 and 54.2 deg on the transistors.
+
+ECG record
+----------
+
+``make record`` runs 2 s of a seeded ECG-like record through the follower in
+slow mode on the model, into a transmission gate and the SAR's 10 pF MIM
+capacitor at 1 kS/s, and conversions 2 to 6 of it on the extracted
+transistors. The worst held sample is 0.439 mV from the input, at 1148 ms with
+the input at 1.49 V. The buffer is within 20.2 uV of the input at every
+sampling instant, so the rest is the switch's charge injection, which follows
+the signal level. On the piece the model agrees with the transistors within
+6.3 uV. The record takes 48 s and the piece 8 s at tt.
+
+Two failures were met. With the default trapezoidal rule the held samples
+rang by up to 0.5 mV between time points at the 10 kOhm source and the
+sampling capacitor, so both decks integrate with Gear. The record's rows are
+stretch rows of its own, and ``signoff run`` of a configuration with no binding
+row ends in errors of the Liberty checks, so ``make record`` runs the two
+benches with ``signoff sim``.
+
 Schematic against extracted
 ---------------------------
 
 The extracted figures come from the sign-off run of ``signoff/putrailbuffer.toml``
-on this revision, and the schematic figures from ``signoff sim`` of the same
+of revision 4f48d3d, after the input rows were mirrored, and the schematic figures from ``signoff sim`` of the same
 benches with ``--schematic``. The schematic no longer carries estimated wire
 loads, since the layout replaced them.
 
@@ -550,72 +602,119 @@ loads, since the layout replaced them.
    * - UGF, slow (kHz)
      - tt
      - 268.5
-     - 263.2
+     - 263.3
    * - UGF, slow (kHz)
      - ss_hot
      - 197.3
-     - 199.7
+     - 199.8
    * - UGF, fast (kHz)
      - tt
      - 1726
-     - 1693
+     - 1696
    * - UGF, fast (kHz)
      - ss_hot
      - 1351
-     - 1333
+     - 1335
    * - Phase margin, slow (deg)
      - tt
      - 72.9
-     - 69.1
+     - 69.3
    * - Phase margin, slow (deg)
      - ss_cold
      - 69.5
-     - 65.8
+     - 66.0
    * - Phase margin, fast (deg)
      - tt
      - 82.1
-     - 76.5
+     - 76.8
    * - Phase margin, fast (deg)
      - ss_cold
      - 80.5
-     - 75.2
+     - 75.4
 
 The supply current does not move, because extraction adds only capacitance.
-The phase margin falls by 3.7 deg to 5.6 deg. The wiring capacitance of
+The phase margin falls by 3.5 deg to 5.3 deg. The wiring capacitance of
 ``signoff extract signoff/putrail_layout.toml`` is 131 fF on gp and 91 fF on
 gn, the gates of the output pair, against 15 fF each in the estimate. Both
-lower the output pole. tl and tr carry about 100 fF each and ps 366 fF,
+lower the output pole. tl and tr carry about 97 fF each and ps 416 fF,
 which add a little phase at the input stage. The top plates couple to x by
 22 fF (gp) and 16 fF (gn) through the three met4 straps, about 1 % of each
-Cc. The slow UGF at ss_hot is 199.7 kHz on the extracted netlist, 33 % over
+Cc. The slow UGF at ss_hot is 199.8 kHz on the extracted netlist, 33 % over
 its limit.
 
 CI time
 -------
 
-``.ci/run`` ran in a clean clone with an empty HOME on 8 cores, on the
-revision before this note, and passed in 823 s. An earlier run of the same
-flow on the revision before the last tidying of the layout script took 708 s,
-with the same figures, so about 2 minutes of the spread is the machine. The
-stages of the last run took:
+``.ci/run`` ran in a clean clone of revision 4f48d3d with an empty HOME on
+8 cores and passed in 228 s. Earlier runs, with a DC sweep in the follow
+bench, took from 708 s to 29 minutes. The stages below are the times that
+pytest and the sign-off printed in that run. The Python packages, ``make
+balance`` and ``make model`` took the few seconds that remain.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Time (s)
-   * - Python packages (already installed on this machine)
-     - 3
-   * - pytest, 88 tests
-     - 48
-   * - ``make layout``
-     - 1
+   * - pytest, 124 tests
+     - 17
    * - ``signoff run signoff/putrail_layout.toml`` (DRC, LVS, extraction, the loop rows, the layout fault)
-     - 15
+     - 13
    * - ``signoff run signoff/putrailbuffer.toml``, rows on the extracted netlist
-     - 476
-   * - the same, the P-pair fault
-     - 280
+     - 167
+   * - the same, the P-pair fault and the Rz fault
+     - 31
 
-The P-pair fault takes as long as the rows, because the latched follower
-converges slowly in the DC sweep of the follow bench at every corner.
+Each run of a bench on the extracted netlist took the times below in that CI
+run, with eight runs in parallel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Shortest (s)
+     - Longest (s)
+   * - buffer
+     - 8
+     - 13.4
+     - 21.7
+   * - cmsweep
+     - 4
+     - 12.5
+     - 13.2
+   * - dcgain
+     - 8
+     - 1.8
+     - 2.9
+   * - follow
+     - 4
+     - 2.9
+     - 4.0
+   * - idle
+     - 6
+     - 3.6
+     - 5.9
+   * - loop
+     - 24
+     - 1.9
+     - 6.7
+   * - model
+     - 8
+     - 13.2
+     - 17.7
+   * - noise
+     - 4
+     - 1.2
+     - 1.8
+   * - offset
+     - 240
+     - 1.9
+     - 4.1
+   * - recover
+     - 8
+     - 13.7
+     - 15.1
+
+The offset bench takes the most time in all, 657 s of its 240 runs, because
+it runs 30 mismatch samples at each corner in both modes.

@@ -44,7 +44,7 @@ its run passes in the sign-off.
        the two-pole model.
      - serious
      - The sizing search bounds Rz to 6 kOhm to 15 kOhm and chose 15 kOhm.
-     - ``pm_*`` rows at every corner, ``model_ugf`` (pending)
+     - ``pm_*`` rows at every corner, ``model_ugf``
    * - R5
      - The budget counted the tail once, so the totals were low by about
        1 uA and 6 uA.
@@ -119,7 +119,8 @@ below with the same columns.
      - The P-pair fault patches the layout script and the netlist alike and
        carries ``build = "make layout"``. The layout fault (a dummy gate left
        on inn) sits in the analog configuration with ``fails = "lvs"``. The
-       model fault waits for the model and is listed in ``signoff/pending``.
+       model fault, a strap across Rz, changes the loop's shape and fails the
+       project row ``model_pm``.
      - faults check of ``signoff/putrailbuffer.toml`` and
        ``signoff/putrail_layout.toml``
    * - L2
@@ -146,10 +147,14 @@ below with the same columns.
        and an open-loop sweep that stops below the -3 dB point keeps a stale
        measure.
      - moderate
-     - The model is not built yet. Its fit will read the second pole at the
-       gain-bandwidth estimate, sweep the open loop to 1 kHz and exit non-zero
-       on a missing or negative parameter.
-     - ``model_ugf`` at every corner (pending)
+     - The model reads no pole from the phase. gm1, gm2, C1 and Rz come from
+       a least-squares fit of the open-loop gain in the specified load from
+       |A| = 10 to 1/2, and the DC gain comes from a sweep from 1 mHz to
+       10 mHz that must be flat over its first decade. The bench exits
+       non-zero on a failed run or a missing, negative or non-finite
+       parameter, and ``tests/test_modelfit.py`` holds it to a computed
+       Miller response and to a missing or garbled raw file.
+     - ``model_ugf`` at every corner in both modes, at most 0.67 %
    * - D1
      - The bias mirror's legs were two equal devices on one gate, which is one
        long device, and no PMOS copy was cascoded.
@@ -167,6 +172,38 @@ below with the same columns.
        together, so the loop's ratios hold and the two Vsg fall. XMSK now has
        97 mV in fast mode and 323 mV in slow mode at ss_cold.
      - ``bench/headroom.sp`` at ss_cold, table in the design notes
+   * - M1
+     - A two-pole fit from A0 and the -3 dB point into 1 MOhm reads the
+       slow UGF 11.6 % high at ss_cold and the fast UGF 7.5 % low at ff_hot,
+       because gm2 is only five times the load's conductance and the zero
+       lifts the fast loop.
+     - serious
+     - ``model/putrail.va`` is the Miller structure itself (gm1 into R1 and
+       C1, Cc with Rz, gm2 with go2 into the deck's own load), and the
+       ``model`` bench fits it from runs of the extracted amplifier at the
+       same corner and mode, with nothing read at the UGF. The model's UGF
+       lies within 0.67 % of the transistors' at every corner in both modes.
+     - ``model_ugf`` at every corner in both modes, and
+       ``tests/test_modelfit.py``
+   * - M2
+     - With Rz at 15 kOhm the zero lies at or below the UGF in places, so a
+       second pole fitted from the phase lag turns negative and the bench
+       stops.
+     - serious
+     - Rz sits in the model's Miller branch and is fitted with gm1, gm2 and
+       C1, so no pole is read from the lag. A test fits a computed response
+       whose zero lies below its UGF.
+     - the ``model`` bench at every corner, and ``tests/test_modelfit.py``
+   * - M3
+     - A strap across Rz lowers the fast phase margin at tt from 76.5 deg to
+       50.3 deg but moves the model's UGF error only to about 13 %, so
+       ``model_ugf`` does not catch it.
+     - moderate
+     - The project row ``model_pm`` holds the model's phase margin at 55 deg
+       or more. The fault ``tests/faults/rz_shorted.patch`` draws the strap in
+       the layout script and fails that row in fast mode at ss_cold
+       (47.0 deg), tt (51.3 deg) and ss_hot (54.8 deg).
+     - faults check of ``signoff/putrailbuffer.toml``
    * - L5
      - The P row's tracks were not mirrored, so a common-mode input put
        12.6 fF more onto the bottom fold node bl than onto br, and tl and tr
@@ -186,6 +223,6 @@ below with the same columns.
      - Under ``ngbehavior=hsa`` every DC point restarted with gmin stepping.
        The follow bench now ramps the input up and down slowly with Gear
        integration and pairs the two ramps, which finds the 5 mV sweep's worst
-       figure within 0.75 % at tt and ss_cold in 7 s to 8 s a run. The P-pair
-       fault fails the follow bench itself at tt.
+       figure within 0.75 % at tt and ss_cold in 3 s to 4 s a run in CI. The
+       P-pair fault fails the follow bench itself at every corner.
      - the CI time and the bench times in the design notes
