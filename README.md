@@ -82,7 +82,7 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
 
 ## Running the sign-off
 
-You need ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need ngspice 45, OpenVAF, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 On a fresh machine, install the Python packages and run the tests and the sign-off:
 
@@ -91,7 +91,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest, draws the layout (`make layout`) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), which CI does not run. While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Three targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, and `make record` runs the ECG record on the model. CI took 228 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 
@@ -99,4 +99,4 @@ The first working sizes came from the Gaussian process sizing flow in `sizing/` 
 
 ## Documents
 
-`doc/design_review.rst` keeps the review of the plan and the run that covers each finding. `doc/design_notes.rst` keeps each design failure met, with its cause and fix, the devices that leave saturation at the corners, the crossings, the schematic against the extracted figures and the time of each CI stage.
+`doc/datasheet.md` is the datasheet of both modes. `doc/design_review.rst` keeps the review of the plan and the run that covers each finding. `doc/design_notes.rst` keeps each design failure met, with its cause and fix, the devices that leave saturation at the corners, the crossings, the schematic against the extracted figures and the time of each CI stage.
