@@ -230,8 +230,9 @@ passives, 9.59 uA, which no limit covers. The first run's phase margin miss is
 the entry above.
 
 Once the layout existed, the configuration took the layout key, and the same
-run on the extracted netlist gives the table below. Every row is still met.
-The phase margin at ss, 0 C with low passives falls to 59.2 deg (slow), which
+run on the extracted netlist of the mirrored input rows (revision 4f48d3d)
+gives the table below. Every row is still met.
+The phase margin at ss, 0 C with low passives falls to 59.4 deg (slow), which
 is the least margin of any corner, for the reason given under Schematic
 against extracted. The slow supply current at ff, 1.98 V, 70 C with high
 passives is 9.54 uA.
@@ -260,14 +261,14 @@ passives is 9.54 uA.
      - 241
      - 150
    * - UGF, fast (kHz)
-     - 1674
-     - 1704
-     - 1652
+     - 1678
+     - 1706
+     - 1657
      - 800
    * - Phase margin, slow and fast (deg)
-     - 71.5 and 73.8
-     - 59.2 and 60.5
-     - 81.3 and 97.6
+     - 71.8 and 74.0
+     - 59.4 and 60.7
+     - 81.6 and 97.9
      - 55
    * - Follower error, slow and fast (mV)
      - 0.019 and 0.053
