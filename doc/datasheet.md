@@ -205,15 +205,15 @@ The `model` bench of the sign-off (`signoff run signoff/putrailbuffer.toml`, ben
 | `r1`, first-stage resistance | slow | 1697 | 1386 | 1178 | 2209 | MOhm |
 |  | fast | 31.58 | 53.67 | 38.83 | 27.5 | MOhm |
 | `c1`, first-stage capacitance | slow | 1 | 816.8 | 1 | 1 | fF |
-|  | fast | 1.045e+04 | 6908 | 1.171e+04 | 9255 | fF |
+|  | fast | 10450 | 6908 | 11710 | 9255 | fF |
 | `cc`, Miller capacitance | slow | 3.484 | 3.905 | 3.905 | 3.085 | pF |
 |  | fast | 3.484 | 3.905 | 3.905 | 3.085 | pF |
 | `rz`, zero resistance | slow | 0.001 | 0.001 | 0.001 | 0.001 | kOhm |
 |  | fast | 11.11 | 10.88 | 11.62 | 11.29 | kOhm |
 | `gm2`, output transconductance | slow | 53.2 | 45.3 | 46.9 | 104.0 | uS |
-|  | fast | 928.5 | 551.0 | 914.3 | 1302.0 | uS |
+|  | fast | 928.5 | 551.0 | 914.3 | 1302 | uS |
 | `go2`, output conductance | slow | 1.483 | 0.858 | 1.119 | 5.102 | uS |
-|  | fast | 5.992 | 3.999 | 4.723 | 15.000 | uS |
+|  | fast | 5.992 | 3.999 | 4.723 | 15.00 | uS |
 | `imax`, input-stage current limit | slow | 539 | 479 | 498 | 561 | nA |
 |  | fast | 2641 | 2192 | 2380 | 2990 | nA |
 | `vlow`, swing limit above vss | slow | 4.77 | 5.03 | 5.78 | 5.34 | mV |
@@ -232,9 +232,9 @@ Both come from the same `model` runs, with the specified load (10 pF and 100 kOh
 | Figure | Mode | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
 | Transistor UGF | slow | 263.3 | 221.8 | 199.8 | 304.1 | kHz |
-|  | fast | 1696.0 | 1484.0 | 1335.0 | 1893.0 | kHz |
+|  | fast | 1696 | 1484 | 1335 | 1893 | kHz |
 | Model UGF | slow | 262.5 | 222.0 | 199.6 | 302.8 | kHz |
-|  | fast | 1700.0 | 1491.0 | 1337.0 | 1880.0 | kHz |
+|  | fast | 1700 | 1491 | 1337 | 1880 | kHz |
 | Model UGF against the transistors | slow | -0.28 | +0.10 | -0.10 | -0.41 | % |
 |  | fast | +0.19 | +0.50 | +0.15 | -0.67 | % |
 | Transistor phase margin | slow | 69.3 | 66.0 | 71.7 | 76.6 | deg |
