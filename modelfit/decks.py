@@ -27,31 +27,35 @@ def timescale(mode):
     return 0.5 if mode else 1.0
 
 
+def drive(value, ramp):
+    """A source held at value, or ramped to it over the first 10 us."""
+    return f"pwl(0 0 10u {value:g})" if ramp else f"dc {value:g}"
+
+
+def supplies(vdd, ramp):
+    return f"""\
+* Supplies
+vdd vdd 0 {drive(vdd, ramp)}
+vmid mid 0 {drive(vdd / 2, ramp)}"""
+
+
 def transistors(header, netlist, vdd, mode, follower=False, ramp=False):
     """Amplifier lines of the extracted netlist with its bias and mode pin."""
     inverting = "out" if follower else "inn"
-    if ramp:
-        supply = f"pwl(0 0 10u {vdd:g})"
-        middle = f"pwl(0 0 10u {vdd / 2:g})"
-        pin = f"pwl(0 0 10u {mode * vdd:g})"
-    else:
-        supply, middle, pin = f"dc {vdd:g}", f"dc {vdd / 2:g}", f"dc {mode * vdd:g}"
     return f"""\
 .include {header}
 .include {netlist}
 
 xdut inp {inverting} out mode ibias vdd 0 putrail
 
-* Supplies
-vdd vdd 0 {supply}
-vmid mid 0 {middle}
+{supplies(vdd, ramp)}
 
 * Bias current from its own supply
 vbiassupply biassupply 0 1.8
 ibias biassupply ibias 500n
 
 * Mode pin
-vmode modesource 0 {pin}
+vmode modesource 0 {drive(mode * vdd, ramp)}
 rmode modesource mode 1k
 """
 
@@ -59,19 +63,13 @@ rmode modesource mode 1k
 def model(vdd, mode, parameters, follower=False, ramp=False):
     """Model lines in place of the transistors."""
     inverting = "out" if follower else "inn"
-    if ramp:
-        supply, middle = f"pwl(0 0 10u {vdd:g})", f"pwl(0 0 10u {vdd / 2:g})"
-    else:
-        supply, middle = f"dc {vdd:g}", f"dc {vdd / 2:g}"
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     return f"""\
 .model {MODEL_NAME} putrail
 
 ndut inp {inverting} out vdd 0 {MODEL_NAME} mode={mode} {values}
 
-* Supplies
-vdd vdd 0 {supply}
-vmid mid 0 {middle}
+{supplies(vdd, ramp)}
 """
 
 
