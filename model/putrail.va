@@ -45,17 +45,17 @@ module putrail(inp, inn, out, vdd, vss);
 
     analog begin
         // Pick the mode's set, as the model bench fits it at tt
-        gm1_used = `SLOW_OR_FAST(gm1, 7.184e-6, 38.52e-6);
-        r1_used = `SLOW_OR_FAST(r1, 1.716e9, 31.84e6);
+        gm1_used = `SLOW_OR_FAST(gm1, 7.169e-6, 38.49e-6);
+        r1_used = `SLOW_OR_FAST(r1, 1.697e9, 31.58e6);
         c1_used = `SLOW_OR_FAST(c1, 1e-15, 10.45e-12);
         cc_used = `SLOW_OR_FAST(cc, 3.484e-12, 3.484e-12);
-        rz_used = max(`SLOW_OR_FAST(rz, 1.0, 11.13e3), 1e-3);
-        gm2_used = `SLOW_OR_FAST(gm2, 52.53e-6, 920.5e-6);
+        rz_used = max(`SLOW_OR_FAST(rz, 1.0, 11.11e3), 1e-3);
+        gm2_used = `SLOW_OR_FAST(gm2, 53.23e-6, 928.5e-6);
         go2_used = `SLOW_OR_FAST(go2, 1.483e-6, 5.992e-6);
-        imax_used = max(`SLOW_OR_FAST(imax, 534.0e-9, 2.573e-6), 1e-15);
-        vlow_used = `SLOW_OR_FAST(vlow, 4.773e-3, 1.906e-3);
+        imax_used = max(`SLOW_OR_FAST(imax, 539.3e-9, 2.641e-6), 1e-15);
+        vlow_used = `SLOW_OR_FAST(vlow, 4.770e-3, 1.908e-3);
         vhigh_used = `SLOW_OR_FAST(vhigh, 1.813e-3, 0.906e-3);
-        iq_used = `SLOW_OR_FAST(iq, 4.780e-6, 22.77e-6);
+        iq_used = `SLOW_OR_FAST(iq, 4.779e-6, 22.77e-6);
 
         // Measure from mid-supply
         supply = V(vdd, vss);

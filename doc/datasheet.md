@@ -252,7 +252,7 @@ Both come from the same `model` runs, with the specified load (10 pF and 100 kOh
 | Worst buffer output against the input at the sampling instants, 2 s | 20.2 uV | record, model |
 | Worst held sample against the input, conversions 2 to 6 | 0.133 mV transistors, 0.140 mV model | piece, extracted and model |
 | Model against transistors, held samples of conversions 2 to 6 | 6.3 uV | piece, extracted and model |
-| Buffer output against the input on the piece | 1.91 uV transistors, 2.00 uV model | piece, extracted and model |
+| Buffer output against the input on the piece | 1.91 uV transistors, 2.01 uV model | piece, extracted and model |
 
 The held error is almost all the transmission gate's charge injection, which depends on the signal level (about -0.13 mV at 0.74 V and +0.43 mV at 1.49 V). The buffer contributes tens of microvolts at most, so the record's worst error is set by the switch, not by the amplifier.
 
