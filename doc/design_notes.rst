@@ -230,8 +230,7 @@ passives, 9.59 uA, which no limit covers. The first run's phase margin miss is
 the entry above.
 
 Once the layout existed, the configuration took the layout key, and the same
-run on the extracted netlist of the mirrored input rows (revision 4f48d3d)
-gives the table below. Every row is still met.
+run on the extracted netlist of the mirrored input rows gives the table below. Every row is still met.
 The phase margin at ss, 0 C with low passives falls to 59.4 deg (slow), which
 is the least margin of any corner, for the reason given under Schematic
 against extracted. The slow supply current at ff, 1.98 V, 70 C with high
@@ -532,7 +531,7 @@ The ``model`` bench fits ``model/putrail.va`` at each corner and mode from
 two runs of the extracted amplifier. An AC run gives the open loop into the
 specified load and into 1 MOhm and the output admittance in the load, and a
 follower step gives the idle current, the slew rates and the swing. The whole
-bench takes 13 s to 18 s a run in CI. The UGF of the model lies within 0.67 % of the
+bench takes 11 s to 16 s a run in CI. The UGF of the model lies within 0.67 % of the
 transistors' at every corner in both modes (ff_hot, fast, at worst), and its
 phase margin within 1.1 deg. The datasheet lists every fitted value.
 
@@ -581,7 +580,7 @@ Schematic against extracted
 ---------------------------
 
 The extracted figures come from the sign-off run of ``signoff/putrailbuffer.toml``
-of revision 4f48d3d, after the input rows were mirrored, and the schematic figures from ``signoff sim`` of the same
+of revision 00ffc7b, after the input rows were mirrored, and the schematic figures from ``signoff sim`` of the same
 benches with ``--schematic``. The schematic no longer carries estimated wire
 loads, since the layout replaced them.
 
@@ -646,8 +645,8 @@ its limit.
 CI time
 -------
 
-``.ci/run`` ran in a clean clone of revision 4f48d3d with an empty HOME on
-8 cores and passed in 228 s. Earlier runs, with a DC sweep in the follow
+``.ci/run`` ran in a clean clone of revision 00ffc7b with an empty HOME on
+8 cores and passed in 234 s. Earlier runs, with a DC sweep in the follow
 bench, took from 708 s to 29 minutes. The stages below are the times that
 pytest and the sign-off printed in that run. The Python packages, ``make
 balance`` and ``make model`` took the few seconds that remain.
@@ -658,13 +657,13 @@ balance`` and ``make model`` took the few seconds that remain.
    * - Stage
      - Time (s)
    * - pytest, 124 tests
-     - 17
+     - 18
    * - ``signoff run signoff/putrail_layout.toml`` (DRC, LVS, extraction, the loop rows, the layout fault)
-     - 13
+     - 19
    * - ``signoff run signoff/putrailbuffer.toml``, rows on the extracted netlist
      - 167
    * - the same, the P-pair fault and the Rz fault
-     - 31
+     - 34
 
 Each run of a bench on the extracted netlist took the times below in that CI
 run, with eight runs in parallel.
@@ -678,44 +677,44 @@ run, with eight runs in parallel.
      - Longest (s)
    * - buffer
      - 8
-     - 13.4
-     - 21.7
+     - 15.6
+     - 18.7
    * - cmsweep
      - 4
-     - 12.5
-     - 13.2
+     - 11.4
+     - 14.7
    * - dcgain
      - 8
-     - 1.8
-     - 2.9
+     - 1.6
+     - 3.3
    * - follow
      - 4
-     - 2.9
+     - 3.1
      - 4.0
    * - idle
      - 6
-     - 3.6
-     - 5.9
+     - 4.2
+     - 5.4
    * - loop
      - 24
-     - 1.9
-     - 6.7
+     - 1.8
+     - 6.3
    * - model
      - 8
-     - 13.2
-     - 17.7
+     - 11.2
+     - 15.6
    * - noise
      - 4
-     - 1.2
-     - 1.8
+     - 1.6
+     - 1.9
    * - offset
      - 240
-     - 1.9
-     - 4.1
+     - 1.8
+     - 4.4
    * - recover
      - 8
-     - 13.7
-     - 15.1
+     - 11.0
+     - 14.7
 
-The offset bench takes the most time in all, 657 s of its 240 runs, because
+The offset bench takes the most time in all, 701 s of its 240 runs, because
 it runs 30 mismatch samples at each corner in both modes.

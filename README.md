@@ -26,33 +26,33 @@ The subcircuit `putrail` has the port order `inp inn out mode ibias vdd vss`. Ea
 
 ## Results
 
-The table is `spec/table.md` of the sign-off run `signoff run signoff/putrailbuffer.toml` in CI on a clean clone of revision 4f48d3d, which ended SIGNOFF PASS. Later revisions change documents alone. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The two model rows compare the Verilog-A model, fitted at each corner and mode, with the same extracted transistors. The project's own rows hold the amplifier with the input at 0.15 V and at VDD minus 0.15 V, the recovery events starting from fast mode, and the model's phase margin.
+Every figure in the table comes from one run, the sign-off `signoff run signoff/putrailbuffer.toml` that `.ci/run` made in a clean clone of revision 00ffc7b with an empty HOME, which ended SIGNOFF PASS. The table is that run's `spec/table.md`, with a Source column added that gives the netlist and the bench of each row. Later revisions change documents alone. No figure comes from the schematic. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The two model rows compare the Verilog-A model, fitted at each corner and mode by the `model` bench, with the same extracted transistors. The project's own rows hold the amplifier with the input at 0.15 V and at VDD minus 0.15 V, the recovery events starting from fast mode, and the model's phase margin.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Follower tracking error, full-range sine into the load, typical | at most 5 | 0.45892 | mV | tt mode=1 | 0.42207 | 0.45892 | met |
-| Follower tracking error, full-range sine into the load | at most 5 | 0.49066 | mV | ss_hot mode=0 | 0.40036 | 0.49066 | met |
-| Supply current, slow mode, bias input excluded | at most 8 | 4.7794 | uA | tt mode=0 | 4.7794 | 4.7794 | met |
-| Supply current, fast mode, bias input excluded | at most 40 | 22.766 | uA | tt mode=1 | 22.766 | 22.766 | met |
-| Unity-gain frequency into the load, slow mode | at least 150 | 199.75 | kHz | ss_hot mode=0 | 199.75 | 304.09 | met |
-| Unity-gain frequency into the load, fast mode | at least 800 | 1335.2 | kHz | ss_hot mode=1 | 1335.2 | 1892.7 | met |
-| Follower phase margin, slow mode | at least 55 | 66.002 | deg | ss_cold mode=0 | 66.002 | 76.635 | met |
-| Follower phase margin, fast mode | at least 55 | 75.4 | deg | ss_cold mode=1 | 75.4 | 83.97 | met |
-| DC open-loop gain into 1 MOhm, slow mode | at least 75 | 104.12 | dB | ss_hot mode=0 | 104.12 | 108.33 | met |
-| DC open-loop gain into 1 MOhm, fast mode | at least 75 | 98.247 | dB | ff_hot mode=1 | 98.247 | 107.3 | met |
-| Follower error at 1.62 V, slow mode, 0.15 V to VDD - 0.15 V | at most 5 | 0.018654 | mV | ff_hot mode=0 vdd=1.62 | 0.0099605 | 0.018654 | met |
-| Untrimmed input offset, sigma of 30 mismatch samples | at most 3 | 1.3716 | mV | ff_hot mode=0, sigma of 30 samples | 1.1504 | 1.3716 | met |
-| Power-up, rail inputs and mode changes that leave the output stuck | at most 0 | 0 | events | tt | 0 | 0 | met |
-| Model against transistor unity-gain frequency | at most 15 | 0.66783 | % | ff_hot mode=1 | 0.101 | 0.66783 | met |
-| Fast-mode unity-gain frequency across 0 V to VDD input, from its mid-supply value | at most 20 | 27.546 | % | ss_cold mode=1 | 14.205 | 27.546 | missed (stretch) |
-| Slow-mode input noise at 1 kHz, estimated from .noise | at most 150 | 325.28 | nV/rtHz | ss_hot mode=0 | 289.33 | 325.28 | missed (stretch) |
-| Supply current, slow mode, input at 0.15 V and VDD - 0.15 V | at most 8 | 3.9764 | uA | tt cm=-1 mode=0 | 3.7798 | 3.9764 | met |
-| Supply current, fast mode, input at 0.15 V and VDD - 0.15 V | at most 40 | 20.605 | uA | tt cm=1 mode=1 | 17.754 | 20.605 | met |
-| Unity-gain frequency, slow mode, input at 0.15 V and VDD - 0.15 V | at least 150 | 243.01 | kHz | ss_hot cm=1 mode=0 | 243.01 | 328.06 | met |
-| Unity-gain frequency, fast mode, input at 0.15 V and VDD - 0.15 V | at least 800 | 1331.9 | kHz | ss_cold cm=-1 mode=1 | 1331.9 | 1979.2 | met |
-| Follower phase margin, input at 0.15 V and VDD - 0.15 V | at least 55 | 74.587 | deg | ff_hot cm=1 mode=0 | 74.587 | 99.086 | met |
-| Power-up, rail inputs and mode changes, starting in fast mode | at most 0 | 0 | events | tt mode=1 | 0 | 0 | met |
-| Model follower phase margin in the specified load | at least 55 | 66.029 | deg | ss_cold mode=0 | 66.029 | 84.98 | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Follower tracking error, full-range sine into the load, typical | at most 5 | 0.45892 | mV | tt mode=1 | 0.42207 | 0.45892 | met | extracted, bench `buffer` |
+| Follower tracking error, full-range sine into the load | at most 5 | 0.49066 | mV | ss_hot mode=0 | 0.40036 | 0.49066 | met | extracted, bench `buffer` |
+| Supply current, slow mode, bias input excluded | at most 8 | 4.7794 | uA | tt mode=0 | 4.7794 | 4.7794 | met | extracted, bench `idle` |
+| Supply current, fast mode, bias input excluded | at most 40 | 22.766 | uA | tt mode=1 | 22.766 | 22.766 | met | extracted, bench `idle` |
+| Unity-gain frequency into the load, slow mode | at least 150 | 199.75 | kHz | ss_hot mode=0 | 199.75 | 304.09 | met | extracted, bench `loop` |
+| Unity-gain frequency into the load, fast mode | at least 800 | 1335.2 | kHz | ss_hot mode=1 | 1335.2 | 1892.7 | met | extracted, bench `loop` |
+| Follower phase margin, slow mode | at least 55 | 66.002 | deg | ss_cold mode=0 | 66.002 | 76.635 | met | extracted, bench `loop` |
+| Follower phase margin, fast mode | at least 55 | 75.4 | deg | ss_cold mode=1 | 75.4 | 83.97 | met | extracted, bench `loop` |
+| DC open-loop gain into 1 MOhm, slow mode | at least 75 | 104.12 | dB | ss_hot mode=0 | 104.12 | 108.33 | met | extracted, bench `dcgain` |
+| DC open-loop gain into 1 MOhm, fast mode | at least 75 | 98.247 | dB | ff_hot mode=1 | 98.247 | 107.3 | met | extracted, bench `dcgain` |
+| Follower error at 1.62 V, slow mode, 0.15 V to VDD - 0.15 V | at most 5 | 0.018654 | mV | ff_hot mode=0 vdd=1.62 | 0.0099605 | 0.018654 | met | extracted, bench `follow` |
+| Untrimmed input offset, sigma of 30 mismatch samples | at most 3 | 1.3716 | mV | ff_hot mode=0, sigma of 30 samples | 1.1504 | 1.3716 | met | extracted, bench `offset` |
+| Power-up, rail inputs and mode changes that leave the output stuck | at most 0 | 0 | events | tt | 0 | 0 | met | extracted, bench `recover` |
+| Model against transistor unity-gain frequency | at most 15 | 0.66783 | % | ff_hot mode=1 | 0.101 | 0.66783 | met | model against extracted, bench `model` |
+| Fast-mode unity-gain frequency across 0 V to VDD input, from its mid-supply value | at most 20 | 27.546 | % | ss_cold mode=1 | 14.205 | 27.546 | missed (stretch) | extracted, bench `cmsweep` |
+| Slow-mode input noise at 1 kHz, estimated from .noise | at most 150 | 325.28 | nV/rtHz | ss_hot mode=0 | 289.33 | 325.28 | missed (stretch) | extracted, bench `noise` |
+| Supply current, slow mode, input at 0.15 V and VDD - 0.15 V | at most 8 | 3.9764 | uA | tt cm=-1 mode=0 | 3.7798 | 3.9764 | met | extracted, bench `idle` |
+| Supply current, fast mode, input at 0.15 V and VDD - 0.15 V | at most 40 | 20.605 | uA | tt cm=1 mode=1 | 17.754 | 20.605 | met | extracted, bench `idle` |
+| Unity-gain frequency, slow mode, input at 0.15 V and VDD - 0.15 V | at least 150 | 243.01 | kHz | ss_hot cm=1 mode=0 | 243.01 | 328.06 | met | extracted, bench `loop` |
+| Unity-gain frequency, fast mode, input at 0.15 V and VDD - 0.15 V | at least 800 | 1331.9 | kHz | ss_cold cm=-1 mode=1 | 1331.9 | 1979.2 | met | extracted, bench `loop` |
+| Follower phase margin, input at 0.15 V and VDD - 0.15 V | at least 55 | 74.587 | deg | ff_hot cm=1 mode=0 | 74.587 | 99.086 | met | extracted, bench `loop` |
+| Power-up, rail inputs and mode changes, starting in fast mode | at most 0 | 0 | events | tt mode=1 | 0 | 0 | met | extracted, bench `recover` |
+| Model follower phase margin in the specified load | at least 55 | 66.029 | deg | ss_cold mode=0 | 66.029 | 84.98 | met | model against extracted, bench `model` |
 
 The two stretch rows are missed and gate nothing, and `signoff/pending` lists them with their best figures. The planted faults are each caught in the same run. The swapped P pair fails `follower_error` (1469.6 mV at every corner), and the strap across Rz fails `model_pm` in fast mode at ss_cold (47.0 deg), tt and ss_hot. The figures of the schematic, the extracted figures beside them and the runs at the crossings of the specification's ranges are in `doc/design_notes.rst`.
 
@@ -91,7 +91,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Three targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, and `make record` runs the ECG record on the model. CI took 228 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Three targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, and `make record` runs the ECG record on the model. CI took 234 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 

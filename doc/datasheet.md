@@ -55,7 +55,7 @@ Min and Max are the least and greatest figures over the four sign-off corners be
 The Source column names the run and the bench that made each figure:
 
 - datasheet, BENCH: `signoff run datasheet/putrail_datasheet.toml`, which `make datasheet` runs, bench `bench/BENCH.sp`
-- sign-off, BENCH: `signoff run signoff/putrailbuffer.toml`, the sign-off run of revision 4f48d3d whose table is in `README.md`
+- sign-off, BENCH: `signoff run signoff/putrailbuffer.toml`, the sign-off run of revision 00ffc7b whose table is in `README.md`
 
 ### Supply and gain
 
@@ -196,7 +196,7 @@ Every parameter in the table below is also an instance parameter. One that is le
 
 ### Fitted parameters
 
-The `model` bench of the sign-off (`signoff run signoff/putrailbuffer.toml`, bench `model`, `python3 -m modelfit`) fits the parameters at each corner and mode from runs of the extracted amplifier. go2 and the product gm1 R1 gm2 come from the DC gain into 1 MOhm and into the specified load, Cc from the kit's MIM capacitors at the corner plus the wiring that the extraction adds, gm1, gm2, C1 and Rz from a least-squares fit of the open-loop gain into the load from |A| = 10 down to 1/2 together with the output admittance, imax from the slew rate, vlow and vhigh from the follower with its input at each rail, and iq from the idle supply current. The values below come from the sign-off run of the README (revision 4f48d3d), on the extracted layout.
+The `model` bench of the sign-off (`signoff run signoff/putrailbuffer.toml`, bench `model`, `python3 -m modelfit`) fits the parameters at each corner and mode from runs of the extracted amplifier. go2 and the product gm1 R1 gm2 come from the DC gain into 1 MOhm and into the specified load, Cc from the kit's MIM capacitors at the corner plus the wiring that the extraction adds, gm1, gm2, C1 and Rz from a least-squares fit of the open-loop gain into the load from |A| = 10 down to 1/2 together with the output admittance, imax from the slew rate, vlow and vhigh from the follower with its input at each rail, and iq from the idle supply current. The values below come from the sign-off run of the README (revision 00ffc7b), on the extracted layout.
 
 | Parameter | Mode | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
