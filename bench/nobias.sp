@@ -1,0 +1,70 @@
+PutRailBuffer supply current without bias
+
+.param mode=0
+.param present=1
+.param bias_start={present*500n}
+
+xdut inp out out mode ibias vdd 0 putrail
+
+* Supplies ramped from zero
+vdd vdd 0 pwl(0 0 10u {vdd})
+vmid mid 0 pwl(0 0 10u {vdd/2})
+
+* Bias current from its own supply, removed at 100 us
+vbiassupply biassupply 0 1.8
+ibias biassupply ibias pwl(0 {bias_start} 100u {bias_start} 101u 0)
+
+* Mode pin
+vmode modesource 0 pwl(0 0 10u {mode*vdd})
+rmode modesource mode 1k
+
+* Input at mid-supply
+vin source 0 pwl(0 0 10u {vdd/2})
+rin source inp 10k
+
+* ADC load
+cload out 0 10p
+rload out mid 100k
+
+.control
+set num_threads=1
+save i(vdd)
+set worst = 0
+set round = 1
+echo nobias: supply current in nA, 0.9 ms to 1.5 ms
+
+* Bias removed after power-up, then never present
+foreach figure idd_loss_na idd_unbiased_na
+  if $round > 1
+    alterparam present=0
+    reset
+  end
+  tran 1u 1.5m 0 5u
+  let early = 1e30
+  let late = 1e30
+  meas tran early avg i(vdd) from=0.9m to=1.2m
+  meas tran late avg i(vdd) from=1.2m to=1.5m
+  if early >= 1e30 | late >= 1e30
+    echo nobias: $figure current not measured
+    quit 1
+  end
+
+  * The detector has tripped by 0.6 ms at every corner, so a drift here
+  * means a node is still charging and the figure would be too low.
+  if abs(late - early) > 0.1 * abs(late) + 2n
+    echo nobias: $figure current has not settled
+    quit 1
+  end
+  let idd_na = abs(late) * 1e9
+  echo $figure = $&idd_na
+  if idd_na > $worst
+    set worst = "$&idd_na"
+  end
+  set round = 2
+end
+
+let idd_off_na = $worst
+echo idd_off_na = $&idd_off_na
+.endc
+
+.end
