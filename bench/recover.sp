@@ -3,6 +3,8 @@ PutRailBuffer start-up and recovery
 .param mode=0
 .param start=0
 .param vstart={start < 0 ? 0 : start > 0 ? vdd : vdd/2}
+.param late=0
+.param bias_first={late > 0 ? 0 : 500n}
 .param mode_given={mode*vdd}
 .param mode_other={(1 - mode)*vdd}
 
@@ -12,9 +14,10 @@ xdut inp out out mode ibias vdd 0 putrail
 vdd vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 
-* Bias current from its own supply
+* Bias current from its own supply, removed from 1400 us to 2400 us
 vbiassupply biassupply 0 1.8
-ibias biassupply ibias 500n
+ibias biassupply ibias pwl(0 {bias_first} 200u {bias_first} 201u 500n
++ 1400u 500n 1401u 0 2400u 0 2401u 500n)
 
 * Mode changes at 600, 800, 1050 and 1250 us
 vmode modesource 0 pwl(0 0 10u {mode_given}
@@ -41,10 +44,14 @@ set stuck = 0
 echo recover: error in mV over the last 2 us of each 200 us window
 
 * Power up at mid-supply and run the later events
-tran 0.2u 1400u 0 0.5u
+tran 0.2u 2600u 0 0.5u
 let error = abs(v(out) - v(inp))
 set window = 1
-foreach event powerup input_low input_high mode_change mode_return mode_change_low mode_return_high
+foreach event powerup input_low input_high mode_change mode_return mode_change_low mode_return_high bias_restored
+  * The bias is off for 1 ms, so the last window starts at its return
+  if $window > 7
+    set window = 13
+  end
   let tend = $window * 200u
   let tbegin = tend - 2u
   let worst = 1e30
@@ -83,6 +90,25 @@ foreach event powerup_low powerup_high
     set stuck = "$&count"
   end
   set level = 1
+end
+
+* Power up without bias and apply it 200 us later
+alterparam start=0
+alterparam late=1
+reset
+tran 0.2u 400u 0 0.5u
+let error = abs(v(out) - v(inp))
+let worst = 1e30
+meas tran worst max error from=398u to=400u
+if worst >= 1e30
+  echo recover: bias_late not measured
+  quit 1
+end
+let worst_mv = worst * 1e3
+echo error_bias_late = $&worst_mv
+if worst > 5m
+  let count = $stuck + 1
+  set stuck = "$&count"
 end
 
 let stuck_events = $stuck
