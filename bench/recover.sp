@@ -14,10 +14,10 @@ xdut inp out out mode ibias vdd 0 putrail
 vdd vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 
-* Bias current from its own supply, removed from 1400 us to 2400 us
+* Bias current from its own supply, removed from 1400 us to 3400 us
 vbiassupply biassupply 0 1.8
 ibias biassupply ibias pwl(0 {bias_first} 200u {bias_first} 201u 500n
-+ 1400u 500n 1401u 0 2400u 0 2401u 500n)
++ 1400u 500n 1401u 0 3400u 0 3401u 500n)
 
 * Mode changes at 600, 800, 1050 and 1250 us
 vmode modesource 0 pwl(0 0 10u {mode_given}
@@ -44,13 +44,13 @@ set stuck = 0
 echo recover: error in mV over the last 2 us of each 200 us window
 
 * Power up at mid-supply and run the later events
-tran 0.2u 2600u 0 0.5u
+tran 0.2u 3600u 0 0.5u
 let error = abs(v(out) - v(inp))
 set window = 1
 foreach event powerup input_low input_high mode_change mode_return mode_change_low mode_return_high bias_restored
-  * The bias is off for 1 ms, so the last window starts at its return
+  * The bias is off for 2 ms, so the last window starts at its return
   if $window > 7
-    set window = 13
+    set window = 18
   end
   let tend = $window * 200u
   let tbegin = tend - 2u
