@@ -20,8 +20,8 @@ XMKRC tr kd zkr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1
 XMCL fa vbpc tl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMCR gp vbpc tr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* floating source, holds fa at the level of gp
-XMFP fb vabp fa fa sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* floating source, holds fa at the level of gp as a copy of XMAP at twice its fingers
+XMFP fb vabp fa fa sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
 
 * bottom cascodes
 XMBCL fb vbnc bl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
