@@ -718,3 +718,119 @@ run, with eight runs in parallel.
 
 The offset bench takes the most time in all, 701 s of its 240 runs, because
 it runs 30 mismatch samples at each corner in both modes.
+
+Class-AB current over corners
+-----------------------------
+
+On the signed-off schematic the slow-mode supply current was 4.78 uA at tt
+but 9.59 uA at ff_hot, and 11.68 uA there with the input at 0.15 V. The output
+pair carried 6.65 uA at ff_hot, 38 times the current of its replica XMS1
+against a drawn ratio of 8.67. The cause was drain-induced barrier lowering in
+the floating PMOS. XMAP (L 0.15 um) ran at a Vds of 0.94 V while its diode
+replica XMS2 sat at 0.25 V, so XMAP needed about 80 mV less Vsg for its
+current. XMAP then took most of the floating current, XMAN was starved (19 nA
+against 160 nA in XMT2), and both halves of the loop raised the output
+current.
+
+Single pfet_01v8 devices (16 um in 4 um fingers) show how steeply this falls
+with length. The table gives the Vsg at a Vds of 0.95 V less the Vsg as a
+diode at the same current, at ff, 70 C and 174 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - 0.15
+     - 0.18
+     - 0.2
+     - 0.25
+   * - Vsg change (mV)
+     - 124
+     - 36
+     - 25
+     - 12
+   * - Vsg as a diode at ss, 0 C, 0.81 uA (V)
+     - 0.679
+     - 0.752
+     - 0.784
+     - 0.838
+
+XMAP, its replica XMS2 and the floating source XMFP of the summing stage,
+which copies XMAP, now sit at L 0.18 um. With the lengths alone changed, XMSK
+was left 29 mV above its Vdsat at ss_cold in fast mode, because L 0.18 um adds
+73 mV to the Vsg of XMS2. Doubling the width of XMS2 and XMAP takes 40 mV of
+that back, and XMSK then keeps 66 mV (Vds 0.123 V, Vdsat 0.058 V). L 0.2 um
+would cost another 32 mV of stack headroom for 11 mV less Vsg change, so it was
+not used. Cascoded replicas were not used either, because at ss_cold in fast
+mode vabp sits only 0.12 V above vss, which leaves no room under XMS2, and XMAP
+runs there at a lower Vds than its diode replica (0.22 V against 0.71 V), so
+the sign of the difference changes across the corners. XMAP has nine fingers
+to the eight of XMS2. This raises the output current by an eighth, so the
+slow UGF at ss_hot stays at 197 kHz, where it was before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+   * - XAB.XMAP
+     - W 16 um, L 0.15 um, 4 fingers
+     - W 36 um, L 0.18 um, 9 fingers
+   * - XAB.XMS2
+     - W 16 um, L 0.15 um, 4 fingers
+     - W 32 um, L 0.18 um, 8 fingers
+   * - XSUM.XMFP
+     - W 32 um, L 0.15 um, 8 fingers
+     - W 72 um, L 0.18 um, 18 fingers
+
+The supply current from the idle bench on the schematic, before and after,
+is given below with the input at 0.15 V, mid-supply and VDD minus 0.15 V.
+The three crossings of the specification's ranges share their transistor
+corners with ff_hot or ss_cold, so their currents are those of the same rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slow, before (uA)
+     - Slow, after (uA)
+     - Fast, before (uA)
+     - Fast, after (uA)
+   * - tt
+     - 3.98, 4.78, 3.78
+     - 3.83, 4.60, 3.75
+     - 17.8, 22.8, 20.6
+     - 18.5, 23.1, 20.7
+   * - ss_cold
+     - 2.59, 3.74, 3.44
+     - 2.79, 3.83, 3.44
+     - 13.3, 19.4, 19.0
+     - 14.6, 20.1, 19.2
+   * - ss_hot
+     - 3.40, 4.41, 3.60
+     - 3.46, 4.36, 3.57
+     - 16.6, 22.1, 20.4
+     - 17.5, 22.6, 20.5
+   * - ff_hot
+     - 11.68, 9.59, 4.48
+     - 6.38, 6.07, 4.06
+     - 37.3, 34.7, 25.1
+     - 27.1, 28.0, 22.5
+   * - ff, 1.62 V, 70 C, low passives
+     -
+     - 4.55, 5.07, 3.84
+     -
+     - 20.4, 24.1, 20.9
+
+The worst slow-mode current is now 6.38 uA (ff_hot, input at 0.15 V). At
+mid-supply the output pair carries 1.83 uA at tt and 3.12 uA at ff_hot in slow
+mode, 11.6 and 18.1 times XMS1 against a drawn ratio of 9.75. The rest of the
+spread comes from XMOP and XMS1, which share L 0.2 um but not their Vds (0.99 V
+against 0.43 V at ff_hot). A longer output pair does not fit the stack at
+ss_cold. The least phase margin is 70.3 deg (ss_cold, slow) and 64.4 deg at
+ss, 1.62 V, 0 C with low passives.
+
+With the output at 0.15 V at ff_hot in slow mode, XMOP now takes 4.3 uA instead
+of 9.6 uA, so gp sits higher and the top cascode XMCR is left 36 mV above its
+Vdsat (Vds 0.096 V, Vdsat 0.059 V). It stays saturated.
