@@ -786,8 +786,9 @@ slow UGF at ss_hot stays at 197 kHz, where it was before the change.
 
 The supply current from the idle bench on the schematic, before and after,
 is given below with the input at 0.15 V, mid-supply and VDD minus 0.15 V.
-The three crossings of the specification's ranges share their transistor
-corners with ff_hot or ss_cold, so their currents are those of the same rows.
+Two of the three crossings of the specification's ranges share their
+transistors, supply and temperature with ff_hot and ss_cold, so their currents
+are those of the same rows. The third is given in the last row.
 
 .. list-table::
    :header-rows: 1
@@ -818,9 +819,9 @@ corners with ff_hot or ss_cold, so their currents are those of the same rows.
      - 37.3, 34.7, 25.1
      - 27.1, 28.0, 22.5
    * - ff, 1.62 V, 70 C, low passives
-     -
+     - 5.87, 6.10, 3.98
      - 4.55, 5.07, 3.84
-     -
+     - 21.7, 25.0, 21.4
      - 20.4, 24.1, 20.9
 
 The worst slow-mode current is now 6.38 uA (ff_hot, input at 0.15 V). At
