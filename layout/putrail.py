@@ -281,6 +281,7 @@ class Row:
         position, spans = x, {}
         for entry in strips:
             position += entry.get("gap", 0.0)
+            position = max(position, entry.get("at", position))
             track = {net: self.track[net] for net in set(entry["diffs"]) | set(entry["side"]) | {entry.get("well")}
                      if net is not None}
             end = strip(cell, position, y, kind, entry["wf"], entry["diffs"], entry["fingers"], track,
@@ -406,15 +407,19 @@ def nmos_mirrors(cell, y, gap):
 
 def nmos_classab(cell, y, gap):
     output = ["vss", "out"] * 4 + ["vss", "t1"]
+
+    # Keep XMT1 off the diffusion's end, because the output current follows its ratio to XMON
+    dummy = dict(wf=3.3, diffs=["vss", "vss"], fingers=[("vss", 0.5)], side={}, gap=-0.6)
     return Row(cell, ROW_X, y, gap, "n", tap="vss",
                below=[("t1", "zn"), "gn", "vbnc", "out"],
-               above=["vabn", "vref", "gp"],
-               strips=[dict(wf=3.3, diffs=output, fingers=[("gn", 0.5)] * 8 + [("t1", 0.5)],
-                            side={"gn": -1, "t1": 1}),
+               above=["vabn", "vref", "gp", ("leak", "release"), ("sense", "clamp"), "ibias"],
+               strips=[dict(wf=3.3, diffs=output, fingers=[("gn", 0.5)] * 8 + [("t1", 0.5)], side={"gn": -1, "t1": 1}),
+                       dummy,
                        dict(wf=4, diffs=["t1", "vabn", "t1"], fingers=[("vabn", 0.5)] * 2, side={"vabn": 1}),
                        dict(wf=4, diffs=["gn", "gp", "gn"], fingers=[("vabn", 0.5)] * 2, side={"vabn": 1}),
                        dict(wf=0.42, diffs=["vbnc", "zn", "vss", "vref"],
-                            fingers=[("vbnc", 8.0), ("vbnc", 8.0), ("vref", 6.0)], side={"vbnc": -1, "vref": 1})])
+                            fingers=[("vbnc", 8.0), ("vbnc", 8.0), ("vref", 6.0)], side={"vbnc": -1, "vref": 1})]
+               + detector_nmos())
 
 
 def nmos_pair(cell, y, gap):
@@ -491,21 +496,69 @@ def pmos_output(cell, y, gap):
     diffs = half + ["vdd", "s1"] * 3 + half + ["vdd"]
     gates = ["gp"] * 26 + ["s1"] * 6 + ["gp"] * 26
     return Row(cell, ROW_X, y, gap, "p", tap="vdd",
-               below=["s1", "gp", "vbpc"], above=["out", "zp"],
+               below=["s1", "gp", "vbpc", ("sense", "clamp", "vss"), ("upper", "leak"), "release", "vabp"],
+               above=["out", "zp"],
                strips=[dict(wf=2, diffs=diffs, fingers=[(g, 0.2) for g in gates], side={"gp": 1, "s1": -1}),
-                       dict(wf=0.42, diffs=["vdd", "zp", "vbpc"], fingers=[("vbpc", 8.0)] * 2, side={"vbpc": -1})])
+                       dict(wf=0.42, diffs=["vdd", "zp", "vbpc"], fingers=[("vbpc", 8.0)] * 2, side={"vbpc": -1})]
+               + detector_pmos())
 
 
 def pmos_floating(cell, y, gap):
     """The PMOS devices whose bodies are their sources, each in an n-well of its own."""
     return Row(cell, ROW_X, y, gap, "p", tap=None,
                below=["vabp", "fb", "gn"], above=["s1", "gp", "fa"],
-               strips=[dict(wf=4, diffs=["s1", "vabp", "s1", "vabp", "s1"], fingers=[("vabp", 0.15)] * 4,
+               strips=[dict(wf=4, diffs=["s1", "vabp"] * 4 + ["s1"], fingers=[("vabp", 0.18)] * 8,
                             side={"vabp": -1}, well="s1"),
-                       dict(wf=4, diffs=["gp", "gn", "gp", "gn", "gp"], fingers=[("vabp", 0.15)] * 4,
+                       dict(wf=4, diffs=["gp", "gn"] * 5, fingers=[("vabp", 0.18)] * 9,
                             side={"vabp": -1}, well="gp", gap=WELL_SPACE + 0.6),
-                       dict(wf=4, diffs=["fa", "fb"] * 4 + ["fa"], fingers=[("vabp", 0.15)] * 8,
+                       dict(wf=4, diffs=["fa", "fb"] * 9 + ["fa"], fingers=[("vabp", 0.18)] * 18,
                             side={"vabp": -1}, well="fa", gap=WELL_SPACE + 0.6)])
+
+
+# The bias detector's NMOS strips sit in the class-AB row and its PMOS strips in the output
+# row, each group starting at DETECTOR_X with its columns stacked above one another, so
+# that its own nets join between the two rows on short met2 risers (DETECTOR_NETS).
+DETECTOR_X = 69.0
+DETECTOR_NETS = ["leak", "sense", "vss", "release", "clamp"]
+
+
+def detector_nmos():
+    leaker = ["vss", "leak"] * 13
+    return [dict(wf=4, diffs=leaker, fingers=[("vss", 0.15)] * 25, side={"vss": -1}, at=DETECTOR_X),
+            dict(wf=1, diffs=["sense", "vss"], fingers=[("ibias", 0.5)], side={"ibias": 1}),
+            dict(wf=0.42, diffs=["release", "vss"], fingers=[("sense", 0.15)], side={"sense": 1}),
+            dict(wf=0.42, diffs=["clamp", "vss"], fingers=[("release", 0.15)], side={"release": 1}),
+            dict(wf=1, diffs=["gn", "vss", "vabn"], fingers=[("clamp", 0.5)] * 2, side={"clamp": 1})]
+
+
+def detector_pmos():
+    mirror = ["leak", "vdd", "sense", "vdd", "sense", "vdd"]
+    return [dict(wf=2, diffs=mirror, fingers=[("leak", 1.0)] * 5, side={"leak": -1}, at=DETECTOR_X + 4.6),
+            dict(wf=0.42, diffs=["vdd", "upper", "release"], fingers=[("sense", 1.0)] * 2, side={"sense": -1}),
+            dict(wf=0.42, diffs=["upper", "vss"], fingers=[("release", 0.25)], side={"release": -1}),
+            dict(wf=0.42, diffs=["clamp", "vdd"], fingers=[("release", 0.25)], side={"release": -1}),
+            dict(wf=1, diffs=["gp", "vdd", "vabp"], fingers=[("release", 0.5)] * 2, side={"release": -1})]
+
+
+def risers(cell, lower, upper, nets, pitch=0.7):
+    """Join each net's met1 in the lower row to its met1 in the upper row by a met2 riser,
+    at an x that both reach, each riser at least pitch from the others."""
+    taken = []
+    for net in nets:
+        low = [pin for pin in lower.pins[net]]
+        high = [pin for pin in upper.pins[net]]
+        left = max(min(pin.left for pin in low), min(pin.left for pin in high)) + 0.3
+        right = min(max(pin.right for pin in low), max(pin.right for pin in high)) - 0.3
+        choices = [snap(left + k * 0.05) for k in range(int((right - left) / 0.05) + 1)]
+        free = [x for x in choices if all(abs(x - other) >= pitch for other in taken)]
+        assert free, f"riser {net} finds no x between {left:.2f} and {right:.2f}"
+        x = free[0]
+        y_low = max(pin.center().y for pin in low if pin.left <= x - 0.3 and pin.right >= x + 0.3)
+        y_high = min(pin.center().y for pin in high if pin.left <= x - 0.3 and pin.right >= x + 0.3)
+        via_stack(cell, x, y_low, "met1", "met2")
+        via_stack(cell, x, y_high, "met1", "met2")
+        rect(cell, "met2", x - SLOT_WIDTH / 2, y_low - 0.25, x + SLOT_WIDTH / 2, y_high + 0.25)
+        taken.append(x)
 
 
 def mim(cell, x, y, side, straps=3, tab=1.5):
@@ -580,6 +633,7 @@ def draw():
         rows.append(row)
         top, previous = row.top, well
     beside = max(row.right for row in rows[:BESIDE])
+    risers(cell, rows[0], rows[3], DETECTOR_NETS)
     top += 1.0
 
     # Place the Miller capacitors and the zero resistor beside the short rows

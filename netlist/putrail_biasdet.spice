@@ -6,7 +6,7 @@
 * about 5 ms to move at ss_cold, so its current reaches sense through a
 * small PMOS mirror instead (L 1 um, since L 0.15 um PMOS leak up to 1000
 * times more at ff_hot).
-XMLK leak vss vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMLK leak vss vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
 XMLD leak leak vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLC sense leak vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.87
 
