@@ -16,9 +16,16 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "putrail.osdi"
 
 # Figures printed as name = number, with the scale to their unit
-UNITS = {"gm1": ("gm1_us", 1e6), "r1": ("r1_mohm", 1e-6), "c1": ("c1_ff", 1e15), "cc": ("cc_pf", 1e12),
-         "rz": ("rz_kohm", 1e-3), "gm2": ("gm2_us", 1e6), "go2": ("go2_us", 1e6), "imax": ("imax_na", 1e9),
-         "vlow": ("vlow_mv", 1e3), "vhigh": ("vhigh_mv", 1e3), "iq": ("iq_ua", 1e6)}
+UNITS = {"gm1": ("gm1_us", 1e6), "gm1_low": ("gm1_low_us", 1e6), "gm1_high": ("gm1_high_us", 1e6),
+         "tau": ("tau_ns", 1e9), "tau_low": ("tau_low_ns", 1e9), "tau_high": ("tau_high_ns", 1e9),
+         "r1": ("r1_mohm", 1e-6), "c1": ("c1_ff", 1e15), "c1_low": ("c1_low_ff", 1e15),
+         "c1_high": ("c1_high_ff", 1e15), "knee_low": ("knee_low_mv", 1e3), "knee_high": ("knee_high_mv", 1e3),
+         "cc": ("cc_pf", 1e12), "rz": ("rz_kohm", 1e-3), "gm2": ("gm2_us", 1e6), "go2": ("go2_us", 1e6),
+         "imax": ("imax_na", 1e9), "vlow": ("vlow_mv", 1e3), "vhigh": ("vhigh_mv", 1e3), "iq": ("iq_ua", 1e6)}
+
+# Fit levels in V from each rail, and the edges that the fit leaves out
+FIT_LEVELS = (0.3, 0.45, 0.65)
+EDGE = 0.15
 
 
 class Bench:
@@ -81,6 +88,19 @@ def miller_capacitance(bench):
     return total
 
 
+def zero_resistance(bench):
+    """Rz from the kit's res_high_po at this corner, or zero where the
+    extraction shows both of its terminals on one net."""
+    length = netlist.zero_resistor(bench.netlist.read_text())
+    if length is None:
+        bench.say("Rz has both terminals on one net, so it is taken as 0 Ohm")
+        return 0.0
+    deck = decks.resistor(bench.title("Rz"), bench.header, length, bench.vdd / 2)
+    value = bench.run("rz", deck, figures=["rz_ohm"])["figures"]["rz_ohm"]
+    bench.say(f"Rz {value / 1e3:.4f} kOhm from l = {length:g} um")
+    return value
+
+
 def step_figures(plot, vdd, mode):
     """Idle current, slew rates and swing of a follower step run."""
     time_axis = np.asarray(raw.vector(plot, "time"), dtype=float)
@@ -108,19 +128,18 @@ def step_figures(plot, vdd, mode):
     return {"iq": idle, "rising": rising, "falling": falling, "vhigh": vdd - top, "vlow": bottom}
 
 
-def output_admittance(plot):
-    frequency = np.asarray(raw.vector(plot, "frequency"), dtype=float)
-    return frequency, 1 / raw.vector(plot, "v(out)")
-
-
 def read_loop(folder):
-    """Loop gain into the load and into 1 MOhm, and the output admittance,
-    from the raw files of a response run."""
+    """Loop gain into the load and into 1 MOhm from the raw files of a
+    response run."""
     folder = Path(folder)
     frequency, gain = loop_gain(raw.plot(folder / "open.raw"))
     return {"frequency": frequency, "gain": gain, "heavy": fit.flat_gain(frequency, gain),
-            "light": fit.flat_gain(*loop_gain(raw.plot(folder / "light.raw"))),
-            "admittance": output_admittance(raw.plot(folder / "output.raw"))}
+            "light": fit.flat_gain(*loop_gain(raw.plot(folder / "light.raw")))}
+
+
+def read_levels(folder, inputs):
+    """Loop gain of each level of a levels run, by input level."""
+    return {level: loop_gain(raw.plot(Path(folder) / f"level{index}.raw")) for index, level in enumerate(inputs)}
 
 
 def response(bench, name, amplifier, osdi=None):
@@ -130,10 +149,29 @@ def response(bench, name, amplifier, osdi=None):
                                           "pm_deg": result["figures"]["pm_deg"]}
 
 
+def levels(bench, name, amplifier, inputs, osdi=None):
+    result = bench.run(name, decks.levels(bench.title(name.replace("_", " ")), amplifier, inputs, osdi=osdi))
+    return read_levels(result["folder"], inputs)
+
+
 def steps(bench, name, amplifier, osdi=None):
     result = bench.run(name, decks.step(bench.title(name.replace("_", " ")), amplifier, bench.vdd, bench.mode,
                                         osdi=osdi))
     return step_figures(plot_of(result, "step.raw"), bench.vdd, bench.mode)
+
+
+def edge_errors(bench, measured, modelled):
+    """Signed UGF error of the model at each input edge, in %, with the
+    transistors' and the model's margins."""
+    rows = {}
+    for name, level in (("low", EDGE), ("high", bench.vdd - EDGE)):
+        ugf, margin = fit.margin(*measured[level])
+        model_ugf, model_margin = fit.margin(*modelled[level])
+        rows[name] = {"error": (model_ugf - ugf) / ugf * 100, "ugf": ugf, "pm": margin,
+                      "model_ugf": model_ugf, "model_pm": model_margin}
+        bench.say(f"input at {level:.3f} V: transistors {ugf / 1e3:.2f} kHz {margin:.2f} deg, model"
+                  f" {model_ugf / 1e3:.2f} kHz ({rows[name]['error']:+.2f} %) {model_margin:.2f} deg")
+    return rows
 
 
 def main():
@@ -141,33 +179,43 @@ def main():
         bench = Bench(os.environ)
         bench.say(f"fit at {bench.corner}, mode={bench.mode}, input {bench.level:.3f} V, in {bench.folder}")
         cc = miller_capacitance(bench)
+        rz = zero_resistance(bench)
 
         # Run the transistors
         measured = response(bench, "transistor_loop", bench.transistors())
+        fit_levels = [level for offset in FIT_LEVELS for level in (offset, bench.vdd - offset)]
+        edges = [EDGE, bench.vdd - EDGE]
+        by_level = levels(bench, "transistor_levels", bench.transistors(), fit_levels + edges)
         large = steps(bench, "transistor_steps", bench.transistors(follower=True, ramp=True))
         bench.say(f"transistors: UGF {measured['ugf_khz']:.2f} kHz, PM {measured['pm_deg']:.2f} deg,"
                   f" gain {20 * math.log10(measured['light']):.2f} dB into 1 MOhm and"
                   f" {20 * math.log10(measured['heavy']):.2f} dB into the load,"
                   f" slew {large['rising'] / 1e6:.4g} and {large['falling'] / 1e6:.4g} V/us")
 
-        # Fit the small-signal parameters
+        # Fit the small-signal parameters below |A| = 3, edges left out
         load = 1 / decks.LOAD
         go2, product = fit.output_conductance(measured["light"], measured["heavy"], 1 / decks.LIGHT_LOAD, load)
-        shape = fit.response((measured["frequency"], measured["gain"]), measured["admittance"], cc, go2, product,
-                             load, decks.LOAD_CAPACITANCE)
-        bench.say(f"fit over {shape['band_start'] / 1e3:.4g} kHz to {shape['band_stop'] / 1e3:.4g} kHz,"
+        runs = {level: by_level[level] for level in fit_levels} | {bench.level: (measured["frequency"],
+                                                                                  measured["gain"])}
+        shape = fit.common_mode(runs, bench.vdd, cc, rz, go2, product, load, decks.LOAD_CAPACITANCE)
+        bench.say(f"fit at {len(runs)} input levels below |A| = {fit.BAND_STOP:g},"
                   f" residual {shape['rms_db']:.3f} dB and {shape['rms_deg']:.2f} deg rms")
 
         # Fit the large-signal parameters
         slew = (large["rising"] + large["falling"]) / 2
-        parameters = fit.check({"gm1": shape["gm1"], "r1": shape["r1"], "c1": shape["c1"], "cc": cc,
-                                "rz": shape["rz"], "gm2": shape["gm2"], "go2": go2,
-                                "imax": fit.slew_current(slew, cc, shape["c1"], shape["gm2"], go2, load),
-                                "vlow": large["vlow"], "vhigh": large["vhigh"], "iq": large["iq"]})
+        middle_c1 = float(fit.blend(shape["c1"], shape["c1_low"], shape["c1_high"], bench.level, bench.vdd,
+                                    shape["knee_low"], shape["knee_high"]))
+        small = {name: shape[name] for name in UNITS if name in shape}
+        parameters = fit.check(small | {"cc": cc, "rz": rz, "go2": go2,
+                                        "imax": fit.slew_current(slew, cc, middle_c1, shape["gm2"], go2, load),
+                                        "vlow": large["vlow"], "vhigh": large["vhigh"], "iq": large["iq"]})
 
         # Run the model in the same benches
         model = decks.model(bench.vdd, bench.mode, parameters)
         modelled = response(bench, "model_loop", model, osdi=OSDI)
+        model_levels = levels(bench, "model_levels", model, edges, osdi=OSDI)
+        edge = edge_errors(bench, by_level, model_levels)
+        bench.say(f"model: PM {modelled['pm_deg']:.2f} deg against the transistors' {measured['pm_deg']:.2f} deg")
         model_large = steps(bench, "model_steps", decks.model(bench.vdd, bench.mode, parameters, follower=True,
                                                               ramp=True), osdi=OSDI)
     except (fit.FitError, ngspice.NgspiceError, raw.RawFileError) as error:
@@ -178,10 +226,15 @@ def main():
     bench.say(f"model: UGF {modelled['ugf_khz']:.2f} kHz ({signed:+.2f} %), PM {modelled['pm_deg']:.2f} deg,"
               f" slew {model_large['rising'] / 1e6:.4g} and {model_large['falling'] / 1e6:.4g} V/us,"
               f" idle {model_large['iq'] * 1e6:.4g} uA")
+    bench.say(f"putrail.va mode={bench.mode}: " + ", ".join(f"{name} {value:.4g}" for name, value in parameters.items()))
 
     figures = {"ugf_error_pct": abs(signed), "ugf_offset_pct": signed, "pm_deg": modelled["pm_deg"],
                "model_ugf_khz": modelled["ugf_khz"], "transistor_ugf_khz": measured["ugf_khz"],
                "transistor_pm_deg": measured["pm_deg"],
+               "ugf_edges_error_pct": max(abs(row["error"]) for row in edge.values()),
+               "ugf_low_offset_pct": edge["low"]["error"], "ugf_high_offset_pct": edge["high"]["error"],
+               "pm_low_deg": edge["low"]["model_pm"], "pm_high_deg": edge["high"]["model_pm"],
+               "transistor_pm_low_deg": edge["low"]["pm"], "transistor_pm_high_deg": edge["high"]["pm"],
                "transistor_slew_v_us": slew / 1e6,
                "model_slew_v_us": (model_large["rising"] + model_large["falling"]) / 2e6,
                "fit_rms_db": shape["rms_db"], "fit_rms_deg": shape["rms_deg"]}

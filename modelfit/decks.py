@@ -77,11 +77,10 @@ def loader(osdi):
     return f"pre_osdi {osdi}\n" if osdi else ""
 
 
-def response(title, amplifier, level, osdi=None):
+def response(title, amplifier, level, osdi=None, load_capacitance=LOAD_CAPACITANCE):
     """Open-loop gain into the load, broken at inn as in the loop bench,
-    then the open-loop output impedance in the same load, then the gain at
-    1 mHz to 10 mHz into 1 MOhm as in the gain bench. The 1e12 H break
-    keeps the loop open down to 1 mHz."""
+    then the gain at 1 mHz to 10 mHz into 1 MOhm as in the gain bench. The
+    1e12 H break keeps the loop open down to 1 mHz."""
     return f"""\
 {title}
 
@@ -95,11 +94,8 @@ lbreak out inn 1e12
 cbreak probe inn 1
 vprobe probe 0 dc 0 ac 1
 
-* Test current into the output, off for the gain sweeps
-itest 0 out dc 0 ac 0
-
 * ADC load
-cload out 0 {LOAD_CAPACITANCE:g}
+cload out 0 {load_capacitance:g}
 rload out mid {LOAD:g}
 
 * Use KLU as the loop bench does, against the 1 F break
@@ -134,15 +130,7 @@ let pm_deg = 180 + phase_ugf
 echo ugf_khz = $&ugf_khz
 echo pm_deg = $&pm_deg
 
-* Output impedance with the input held
-alter vprobe acmag=0
-alter itest acmag=1
-ac dec 20 1 100meg
-write output.raw
-
 * Gain into 1 MOhm
-alter itest acmag=0
-alter vprobe acmag=1
 alter rload resistance={LIGHT_LOAD:g}
 ac dec 10 1m 10m
 write light.raw
@@ -210,6 +198,62 @@ def capacitors(title, header, devices):
 set num_threads=1
 ac lin 1 1k 1k
 {prints}
+.endc
+
+.end
+"""
+
+
+def levels(title, amplifier, inputs, osdi=None, load_capacitance=LOAD_CAPACITANCE):
+    """Loop gain into the load at each input level, one raw file a level."""
+    sweeps = "\n".join(f"alter vin dc={level:.9g}\nac dec 20 1 100meg\nwrite level{index}.raw"
+                        for index, level in enumerate(inputs))
+    return f"""\
+{title}
+
+{amplifier}
+* Input level
+vin source 0 dc {inputs[0]:.9g}
+rin source inp {SOURCE:g}
+
+* Loop broken at the inverting input
+lbreak out inn 1e12
+cbreak probe inn 1
+vprobe probe 0 dc 0 ac 1
+
+* ADC load
+cload out 0 {load_capacitance:g}
+rload out mid {LOAD:g}
+
+.option klu
+
+.control
+{loader(osdi)}set num_threads=1
+save inn out
+{sweeps}
+.endc
+
+.end
+"""
+
+
+def resistor(title, header, length, level):
+    """One res_high_po device alone, its terminals at level and its body at
+    0 V, driven by 1 V of AC."""
+    return f"""\
+{title}
+
+.include {header}
+
+xrz top bottom 0 sky130_fd_pr__res_high_po_0p69 l={length:g}
+vtop top 0 dc {level:g} ac 1
+vbottom bottom 0 dc {level:g}
+
+.control
+set num_threads=1
+ac lin 1 1k 1k
+let rz_ohm = 1 / real(i(vbottom))
+echo rz_ohm = $&rz_ohm
 .endc
 
 .end

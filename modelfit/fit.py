@@ -74,91 +74,123 @@ def spectrum(frequency, values, name):
     return frequency, values
 
 
-# Fit band, from a decade below the UGF (|A| = 10) to past it (|A| = 1/2)
-BAND_START = 10.0
-BAND_STOP = 0.5
-FIT_STARTS = ((1.0, 0.03, 0.3), (1.0, 0.3, 1.0), (2.0, 1.0, 3.0), (0.5, 0.1, 0.1))
-MAX_EVALUATIONS = 2000
+# Fit band, from |A| = 100 down to |A| = 3, which the fit never reaches
+BAND_START = 100.0
+BAND_STOP = 3.0
 
-# Weigh the output admittance at a tenth of the gain. Its real part reads
-# above the gm2 that the loop sees, and at a third of the gain's weight the
-# model's phase margin came out up to 8 deg high with Rz shorted.
-ADMITTANCE_WEIGHT = 0.1
+# Logistic width of each knee in V, as in model/putrail.va
+KNEE_WIDTH = 0.1
 
-# Keep C1 below three times Cc. Without the bound, the fast mode trades gm2
-# against C1 up to microfarads for a hundredth of a degree.
+# Keep C1 below three times Cc and the lead below five times the Miller time
 C1_LIMIT = 3.0
+TAU_LIMIT = 5.0
+GM2_STARTS = (0.5, 1.0, 2.0, 4.0)
+MAX_EVALUATIONS = 4000
+
+PLATEAUS = ("gm1", "c1", "tau")
 
 
-def bounds(cc):
-    """Bounds of gm1, gm2, C1 and Rz, in S, S, F and ohm."""
-    return ((1e-10, 1e-1), (1e-9, 1e-1), (1e-15, C1_LIMIT * cc), (1.0, 1e8))
+def logistic(value):
+    return 0.5 * (1.0 + np.tanh(0.5 * np.asarray(value, dtype=float)))
 
 
-def response(gain, admittance, cc, go2, product, load_conductance, load_capacitance):
-    """gm1, gm2, C1 and Rz, and R1 from gm1 R1 gm2, fitted to the open-loop
-    gain into the load and the output admittance in the same load, each as
-    (frequencies, values). The admittance there is mostly go2, the load and
-    gm2 through Cc, so it holds gm2 near the output pair's own. C1 also
-    takes up the phase of the summing stage's poles, which the model lacks."""
-    frequency, measured_gain = spectrum(*gain, "open-loop gain")
-    admittance_frequency, measured_admittance = spectrum(*admittance, "output admittance")
+def blend(middle, low, high, common, vdd, knee_low, knee_high):
+    """A parameter at the input level common: its mid-supply value, moved
+    towards its plateau near each rail past that rail's knee."""
+    near_low = logistic((knee_low - common) / KNEE_WIDTH)
+    near_high = logistic((common - vdd + knee_high) / KNEE_WIDTH)
+    return np.maximum(middle + (low - middle) * near_low + (high - middle) * near_high, 0.0)
+
+
+def band(frequency, gain):
+    """The gain between |A| = 100 and |A| = 3, the second excluded."""
+    frequency, gain = spectrum(frequency, gain, "open-loop gain")
+    start = crossing(frequency, np.abs(gain), BAND_START) if np.abs(gain[0]) > BAND_START else frequency[0]
+    stop = crossing(frequency, np.abs(gain), BAND_STOP)
+    inside = (frequency >= start) & (frequency < stop)
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"only {np.count_nonzero(inside)} gain points between {start:.4g} Hz and {stop:.4g} Hz")
+    return frequency[inside], gain[inside]
+
+
+def common_mode(runs, vdd, cc, rz, go2, product, load_conductance, load_capacitance):
+    """gm2 and R1, and gm1, C1 and the input lead tau as functions of the
+    input level, fitted to the loop gain below |A| = 3 at several levels at
+    once. runs maps each level to (frequencies, gain), and the one nearest
+    mid-supply sets R1 through gm1 R1 gm2."""
     for name, value in (("cc", cc), ("go2", go2), ("product", product)):
         if not (math.isfinite(value) and value > 0):
             raise FitError(f"{name} is {value:.4g}")
+    if not (math.isfinite(rz) and rz >= 0):
+        raise FitError(f"rz is {rz:.4g}")
+    if len(runs) < 5:
+        raise FitError(f"{len(runs)} input levels, at least 5 needed for the knees")
+    levels = sorted(runs)
+    bands = [band(*runs[level]) for level in levels]
+    middle = min(levels, key=lambda level: abs(level - vdd / 2))
 
-    # Band around the crossing
-    start = crossing(frequency, np.abs(measured_gain), BAND_START)
-    stop = crossing(frequency, np.abs(measured_gain), BAND_STOP)
-    band = (frequency >= start) & (frequency <= stop)
-    admittance_band = (admittance_frequency >= start) & (admittance_frequency <= stop)
-    if np.count_nonzero(band) < 20 or np.count_nonzero(admittance_band) < 5:
-        raise FitError(f"only {np.count_nonzero(band)} gain and {np.count_nonzero(admittance_band)} admittance"
-                       f" points between {start:.4g} Hz and {stop:.4g} Hz")
-    frequency, measured_gain = frequency[band], measured_gain[band]
-    admittance_frequency, measured_admittance = (admittance_frequency[admittance_band],
-                                                 measured_admittance[admittance_band])
-
-    # First readings: gm2 from the admittance, gm1 from the Miller gain
-    load = go2 + load_conductance
-    gm2_first = max(float(np.median(measured_admittance.real)) - load, 0.1 * load)
-    gm1_first = abs(measured_gain[0]) * 2 * math.pi * start * cc * (gm2_first + load) / gm2_first
+    # First readings from the Miller gain of the middle run
+    frequency, gain = bands[levels.index(middle)]
+    miller_time = 1 / (2 * math.pi * frequency[0] * abs(gain[0]))
+    gm1_first = cc / miller_time
+    gm2_first = 4 * (go2 + load_conductance)
 
     def unpack(values):
-        gm1, gm2, c1, rz = np.exp(values)
-        return gm1, product / (gm1 * gm2), c1, rz, gm2
+        gm2 = math.exp(values[0])
+        gm1 = np.exp(values[1:4]) * gm1_first
+        c1 = values[4:7] * cc
+        tau = values[7:10] * miller_time
+        return gm2, {"gm1": gm1, "c1": c1, "tau": tau}, values[10], values[11]
 
-    # Magnitude and phase as the log of the ratio, so no unwrapping is needed
+    def at(values, level):
+        gm2, plateaus, knee_low, knee_high = unpack(values)
+        local = {name: float(blend(*plateaus[name], level, vdd, knee_low, knee_high)) for name in PLATEAUS}
+        middle_gm1 = float(blend(*plateaus["gm1"], middle, vdd, knee_low, knee_high))
+        return local | {"gm2": gm2, "r1": product / (middle_gm1 * gm2)}
+
     def residuals(values):
-        gm1, r1, c1, rz, gm2 = unpack(values)
-        fitted_gain = miller.open_loop(frequency, gm1, r1, c1, cc, rz, gm2, go2, load_conductance,
-                                       load_capacitance)
-        fitted_admittance = miller.output_admittance(admittance_frequency, r1, c1, cc, rz, gm2, go2,
-                                                     load_conductance, load_capacitance)
-        ratios = np.concatenate([np.log(fitted_gain / measured_gain),
-                                 ADMITTANCE_WEIGHT * np.log(fitted_admittance / measured_admittance)])
+        parts = []
+        for level, (frequency, gain) in zip(levels, bands):
+            local = at(values, level)
+            fitted = miller.open_loop(frequency, local["gm1"], local["r1"], local["c1"], cc, rz, local["gm2"], go2,
+                                      load_conductance, load_capacitance, local["tau"])
+            parts.append(np.log(fitted / gain))
+        ratios = np.concatenate(parts)
         return np.concatenate([ratios.real, ratios.imag])
 
     # Keep the best of several starts
-    low, high = (np.log([bound[side] for bound in bounds(cc)]) for side in (0, 1))
+    span = (min(levels[0], vdd - levels[-1]), vdd / 2)
+    low = np.array([math.log(1e-9)] + [math.log(0.1)] * 3 + [0.0] * 6 + [span[0]] * 2)
+    high = np.array([math.log(1e-1)] + [math.log(10.0)] * 3 + [C1_LIMIT] * 3 + [TAU_LIMIT] * 3 + [span[1]] * 2)
     best = None
-    for gm2_scale, c1_scale, rz_scale in FIT_STARTS:
-        gm2 = gm2_scale * gm2_first
-        first = np.clip(np.log([gm1_first * gm2_first / gm2, gm2, c1_scale * cc, rz_scale / gm2]),
-                        low + 1e-6, high - 1e-6)
+    for scale in GM2_STARTS:
+        first = np.array([math.log(scale * gm2_first), 0.0, 0.0, 0.0, 0.1, 0.1, 0.1, 0.5, 0.5, 0.5,
+                          sum(span) / 2, sum(span) / 2])
+        first = np.clip(first, low + 1e-6, high - 1e-6)
         result = least_squares(residuals, first, method="trf", bounds=(low, high), max_nfev=MAX_EVALUATIONS)
         if np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
             best = result
     if best is None:
-        raise FitError("least-squares fit of the open-loop gain gave no finite result")
+        raise FitError("least-squares fit of the loop gain gave no finite result")
 
-    # Report the gain residual alone
-    gm1, r1, c1, rz, gm2 = (float(value) for value in unpack(best.x))
-    error = np.log(miller.open_loop(frequency, gm1, r1, c1, cc, rz, gm2, go2, load_conductance, load_capacitance)
-                   / measured_gain)
-    return {"gm1": gm1, "r1": r1, "c1": c1, "rz": rz, "gm2": gm2, "band_start": start, "band_stop": stop,
-            "rms_db": float(20 / math.log(10) * np.sqrt(np.mean(error.real ** 2))),
-            "rms_deg": float(np.degrees(np.sqrt(np.mean(error.imag ** 2))))}
+    gm2, plateaus, knee_low, knee_high = unpack(best.x)
+    error = residuals(best.x)
+    half = error.size // 2
+    fitted = {"gm2": gm2, "r1": at(best.x, middle)["r1"], "knee_low": float(knee_low),
+              "knee_high": float(knee_high)}
+    for name in PLATEAUS:
+        for side, value in zip(("", "_low", "_high"), plateaus[name]):
+            fitted[name + side] = float(value)
+    return fitted | {"rms_db": float(20 / math.log(10) * np.sqrt(np.mean(error[:half] ** 2))),
+                     "rms_deg": float(np.degrees(np.sqrt(np.mean(error[half:] ** 2))))}
+
+
+def margin(frequency, gain):
+    """UGF and phase margin of a loop gain, interpolated on log frequency."""
+    frequency, gain = spectrum(frequency, gain, "loop gain")
+    ugf = crossing(frequency, np.abs(gain), 1.0)
+    phase = np.interp(math.log(ugf), np.log(frequency), np.unwrap(np.angle(gain)))
+    return ugf, 180 + math.degrees(phase)
 
 
 def slew_current(slew, cc, c1, gm2, go2, load_conductance):

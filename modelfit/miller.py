@@ -11,20 +11,16 @@ def admittances(frequency, r1, c1, cc, rz, go2, load_conductance, load_capacitan
     return first, second, miller
 
 
-def open_loop(frequency, gm1, r1, c1, cc, rz, gm2, go2, load_conductance, load_capacitance):
+def open_loop(frequency, gm1, r1, c1, cc, rz, gm2, go2, load_conductance, load_capacitance, tau=0.0):
     """Open-loop gain v(out) / (v(inp) - v(inn)) of the model into a load.
 
-    gm1 drives n1 (R1 parallel C1), Cc in series with Rz joins n1 to out,
-    and gm2 drives out against go2 and the load. The gain is positive real
-    at DC, as the loop gain of the follower broken at inn is."""
+    gm1 drives n1 (R1 parallel C1) from the input led by tau, Cc in series
+    with Rz joins n1 to out, and gm2 drives out against go2 and the load.
+    The gain is positive real at DC, as the loop gain of the follower
+    broken at inn is."""
     first, second, miller = admittances(frequency, r1, c1, cc, rz, go2, load_conductance, load_capacitance)
-    return gm1 * (gm2 - miller) / (first * second + miller * (first + second + gm2))
-
-
-def output_admittance(frequency, r1, c1, cc, rz, gm2, go2, load_conductance, load_capacitance):
-    """Admittance seen at out, load included, with the input held."""
-    first, second, miller = admittances(frequency, r1, c1, cc, rz, go2, load_conductance, load_capacitance)
-    return second + miller * (gm2 + first) / (first + miller)
+    lead = 1.0 + 2j * np.pi * np.asarray(frequency, dtype=float) * tau
+    return gm1 * lead * (gm2 - miller) / (first * second + miller * (first + second + gm2))
 
 
 def dc_gain(gm1, r1, gm2, go2, load_conductance):

@@ -54,3 +54,39 @@ def miller_capacitors(text):
     pairs = {nodes for nodes, _, _ in devices}
     added = sum(value for pair, value in wiring.items() if pair in pairs)
     return [(width, length) for _, width, length in devices], added
+
+
+RESISTOR = "sky130_fd_pr__res_high_po_0p69"
+
+
+def zero_resistor(text):
+    """Length of the res_high_po device between out and the plate that the
+    MIM devices share, or None where its two terminals lie on one net."""
+    plates = []
+    resistors = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 4 or line[:1] in ("*", "+", ".") or not words[0].lower().startswith("x"):
+            continue
+        if MIM in words:
+            plates.append(set(words[1:3]))
+        elif RESISTOR in words:
+            at = words.index(RESISTOR)
+            if at != 4:
+                raise FitError(f"resistor line with {at - 1} nodes: {line.strip()!r}")
+            settings = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
+            if "l" not in settings:
+                raise FitError(f"resistor line without l: {line.strip()!r}")
+            if "m" in settings and number(settings["m"]) != 1:
+                raise FitError(f"resistor line with a multiplier: {line.strip()!r}")
+            resistors.append((words[1], words[2], number(settings["l"])))
+
+    # Keep the ones on the Miller branch
+    if not plates:
+        raise FitError(f"no {MIM} device in the netlist")
+    branch = set.intersection(*plates) | {"out"}
+    found = [None if first == second else length
+             for first, second, length in resistors if {first, second} & branch]
+    if len(found) != 1:
+        raise FitError(f"{len(found)} {RESISTOR} devices on the Miller branch, not one")
+    return found[0]

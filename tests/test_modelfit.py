@@ -10,28 +10,50 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from modelfit import __main__ as bench  # noqa: E402
-from modelfit import fit, miller  # noqa: E402
+from modelfit import fit, miller, netlist  # noqa: E402
 from sizing import raw  # noqa: E402
 
 LOAD = 1e-5
 LIGHT_LOAD = 1e-6
 LOAD_CAPACITANCE = 10e-12
 
+VDD = 1.8
+
 # Slow-mode-like amplifier, zero well above the UGF
-SLOW = {"gm1": 7e-6, "r1": 1.6e9, "c1": 0.4e-12, "cc": 3.5e-12, "rz": 5e3, "gm2": 60e-6, "go2": 1.5e-6}
+SLOW = {"gm1": 7e-6, "r1": 1.6e9, "c1": 0.4e-12, "cc": 3.5e-12, "rz": 5e3, "gm2": 60e-6, "go2": 1.5e-6, "tau": 0.0}
 
 # Zero below the UGF, so the phase margin exceeds 90 deg
-LIFTED = {"gm1": 20e-6, "r1": 30e6, "c1": 0.2e-12, "cc": 3.5e-12, "rz": 50e3, "gm2": 300e-6, "go2": 6e-6}
+LIFTED = {"gm1": 20e-6, "r1": 30e6, "c1": 0.2e-12, "cc": 3.5e-12, "rz": 50e3, "gm2": 300e-6, "go2": 6e-6,
+          "tau": 0.0}
+
+# Common-mode functions of a known amplifier: mid, low and high plateaus
+KNOWN = {"gm1": (8e-6, 6e-6, 10e-6), "c1": (1e-12, 3e-12, 0.5e-12), "tau": (100e-9, 500e-9, 300e-9),
+         "knee_low": 0.6, "knee_high": 0.55}
+KNOWN_FIXED = {"cc": 3.5e-12, "rz": 15e3, "gm2": 30e-6, "go2": 1.5e-6, "r1": 2e9}
+FIT_LEVELS = (0.3, 0.45, 0.65, VDD / 2, VDD - 0.65, VDD - 0.45, VDD - 0.3)
+
+# Extracted lines around the Miller network, and the same with Rz strapped
+EXTRACTED = """\
+* putrail, extracted by Magic
+.subckt putrail inp inn out mode ibias vdd vss
+X18 out xout_x vss sky130_fd_pr__res_high_po_0p69 l=30.7
+X40 xbias_a xbias_b vss sky130_fd_pr__res_high_po_0p69 l=12
+X128 gn xout_x sky130_fd_pr__cap_mim_m3_1 l=29.2 w=29.2
+X286 gp xout_x sky130_fd_pr__cap_mim_m3_1 l=29.2 w=29.2
+C1 gp xout_x 20f
+.ends
+"""
+STRAPPED = EXTRACTED.replace("X18 out xout_x", "X18 out out").replace("xout_x", "out")
 
 
-def nodal(frequency, parameters, load=LOAD, held=False):
-    """Gain from the differential input to out, or with held the impedance
-    at out, by solving the nodes n1, x and out at each frequency."""
+def nodal(frequency, parameters, load=LOAD):
+    """Gain from the differential input to out by solving the nodes n1, x
+    and out at each frequency, the input led by tau."""
     p = parameters
     values = []
     for f in np.atleast_1d(frequency):
         s = 2j * math.pi * f
-        miller_branch, zero_branch = s * p["cc"], 1 / p["rz"]
+        miller_branch, zero_branch = s * p["cc"], 1 / p["rz"] if p["rz"] > 0 else 1e12
         matrix = np.array([
             [1 / p["r1"] + s * p["c1"] + miller_branch, -miller_branch, 0],
             [-miller_branch, miller_branch + zero_branch, -zero_branch],
@@ -39,96 +61,123 @@ def nodal(frequency, parameters, load=LOAD, held=False):
         ])
 
         # Sink gm1 from n1 for a positive input, so that gm2 sources into out
-        source = np.array([0, 0, 1]) if held else np.array([-p["gm1"], 0, 0])
+        source = np.array([-p["gm1"] * (1 + s * p["tau"]), 0, 0])
         values.append(np.linalg.solve(matrix, source)[2])
     return np.array(values)
 
 
-def measurements(parameters):
-    frequency = np.logspace(-3, 9, 601)
-    light = np.logspace(-3, -2, 11)
-    admittance_frequency = np.logspace(0, 8, 161)
-    return {"frequency": frequency, "gain": nodal(frequency, parameters),
-            "light": (light, nodal(light, parameters, load=LIGHT_LOAD)),
-            "admittance": (admittance_frequency, 1 / nodal(admittance_frequency, parameters, held=True))}
+def at_level(level, known=KNOWN):
+    local = {name: float(fit.blend(*known[name], level, VDD, known["knee_low"], known["knee_high"]))
+             for name in fit.PLATEAUS}
+    return local | KNOWN_FIXED
 
 
-def fitted(parameters):
-    data = measurements(parameters)
-    heavy = fit.flat_gain(data["frequency"], data["gain"])
-    light = fit.flat_gain(*data["light"])
-    go2, product = fit.output_conductance(light, heavy, LIGHT_LOAD, LOAD)
-    shape = fit.response((data["frequency"], data["gain"]), data["admittance"], parameters["cc"], go2, product,
-                         LOAD, LOAD_CAPACITANCE)
-    print(f"fitted: go2 {go2:.4g} S, " + ", ".join(f"{name} {shape[name]:.4g}"
-                                                  for name in ("gm1", "r1", "c1", "rz", "gm2")))
-    return shape | {"go2": go2, "cc": parameters["cc"]}
+def known_runs(known=KNOWN, levels=FIT_LEVELS):
+    frequency = np.logspace(0, 8, 321)
+    return {level: (frequency, nodal(frequency, at_level(level, known))) for level in levels}
+
+
+def fitted(known=KNOWN):
+    middle = at_level(VDD / 2, known)
+    product = middle["gm1"] * middle["r1"] * middle["gm2"]
+    result = fit.common_mode(known_runs(known), VDD, KNOWN_FIXED["cc"], KNOWN_FIXED["rz"], KNOWN_FIXED["go2"],
+                             product, LOAD, LOAD_CAPACITANCE)
+    print("fitted: " + ", ".join(f"{name} {value:.4g}" for name, value in result.items()))
+    return result
+
+
+def fitted_at(result, level):
+    plateaus = {name: (result[name], result[name + "_low"], result[name + "_high"]) for name in fit.PLATEAUS}
+    return {name: float(fit.blend(*plateaus[name], level, VDD, result["knee_low"], result["knee_high"]))
+            for name in fit.PLATEAUS} | {"gm2": result["gm2"], "r1": result["r1"]}
 
 
 def margin(parameters):
     """UGF and phase margin of the closed form, on a fine grid."""
     frequency = np.logspace(3, 8, 5001)
     gain = miller.open_loop(frequency, *(parameters[name] for name in ("gm1", "r1", "c1", "cc", "rz", "gm2", "go2")),
-                            LOAD, LOAD_CAPACITANCE)
-    ugf = fit.crossing(frequency, np.abs(gain), 1.0)
-    phase = np.interp(math.log(ugf), np.log(frequency), np.unwrap(np.angle(gain)))
-    return ugf, 180 + math.degrees(phase)
+                            LOAD, LOAD_CAPACITANCE, parameters["tau"])
+    return fit.margin(frequency, gain)
 
 
-@pytest.mark.parametrize("parameters", [SLOW, LIFTED], ids=["slow", "lifted"])
+@pytest.mark.parametrize("parameters", [SLOW, LIFTED, at_level(0.15)], ids=["slow", "lifted", "led"])
 def test_closed_form_matches_nodes(parameters):
     frequency = np.logspace(-2, 8, 41)
     names = ("gm1", "r1", "c1", "cc", "rz", "gm2", "go2")
-    gain = miller.open_loop(frequency, *(parameters[name] for name in names), LOAD, LOAD_CAPACITANCE)
-    admittance = miller.output_admittance(frequency, *(parameters[name] for name in names[1:]),
-                                          LOAD, LOAD_CAPACITANCE)
+    gain = miller.open_loop(frequency, *(parameters[name] for name in names), LOAD, LOAD_CAPACITANCE,
+                            parameters["tau"])
     assert np.allclose(gain, nodal(frequency, parameters), rtol=1e-9)
-    assert np.allclose(admittance, 1 / nodal(frequency, parameters, held=True), rtol=1e-9)
     assert gain[0].real > 0 and abs(np.angle(gain[0], deg=True)) < 1
     assert gain[0].real == pytest.approx(miller.dc_gain(parameters["gm1"], parameters["r1"], parameters["gm2"],
                                                         parameters["go2"], LOAD), rel=1e-3)
 
 
-@pytest.mark.parametrize("parameters", [SLOW, LIFTED], ids=["slow", "lifted"])
-def test_fit_recovers_miller_parameters(parameters):
-    result = fitted(parameters)
-    for name in ("gm1", "r1", "gm2", "go2", "rz"):
-        assert result[name] == pytest.approx(parameters[name], rel=0.05), name
-    assert result["c1"] == pytest.approx(parameters["c1"], rel=0.25)
-    assert result["rms_db"] < 0.05 and result["rms_deg"] < 0.5
+def test_blend_reaches_each_plateau():
+    middle, low, high = KNOWN["gm1"]
+    assert fit.blend(middle, low, high, 0.0, VDD, 0.6, 0.55) == pytest.approx(low, rel=0.01)
+    assert fit.blend(middle, low, high, VDD, VDD, 0.6, 0.55) == pytest.approx(high, rel=0.01)
+    assert fit.blend(middle, low, high, VDD / 2, VDD, 0.6, 0.55) == pytest.approx(middle, rel=0.05)
+    assert fit.blend(middle, low, high, 0.6, VDD, 0.6, 0.55) == pytest.approx((middle + low) / 2, rel=0.01)
 
-    # Check the fitted loop against the true one
-    true_ugf, true_margin = margin(parameters)
-    ugf, phase_margin = margin(result)
-    print(f"UGF {true_ugf / 1e3:.2f} kHz fitted {ugf / 1e3:.2f} kHz, margin {true_margin:.2f} deg"
-          f" fitted {phase_margin:.2f} deg")
-    assert ugf == pytest.approx(true_ugf, rel=0.01)
-    assert phase_margin == pytest.approx(true_margin, abs=0.5)
+
+def test_common_mode_function_is_recovered():
+    result = fitted()
+    assert result["rms_db"] < 0.01 and result["rms_deg"] < 0.1
+    assert result["gm2"] == pytest.approx(KNOWN_FIXED["gm2"], rel=0.05)
+
+    # The edges lie outside the fit levels, so these are predictions
+    for level in (0.15, VDD - 0.15):
+        true, model = at_level(level), fitted_at(result, level) | {
+            name: KNOWN_FIXED[name] for name in ("cc", "rz", "go2")}
+        assert model["gm1"] == pytest.approx(true["gm1"], rel=0.1), level
+        true_ugf, true_margin = margin(true)
+        ugf, phase_margin = margin(model)
+        print(f"input {level:.2f} V: UGF {true_ugf / 1e3:.2f} kHz fitted {ugf / 1e3:.2f} kHz,"
+              f" margin {true_margin:.2f} deg fitted {phase_margin:.2f} deg")
+        assert ugf == pytest.approx(true_ugf, rel=0.02)
+        assert phase_margin == pytest.approx(true_margin, abs=1.0)
+
+
+def test_halved_plateau_is_seen():
+    halved = KNOWN | {"gm1": (KNOWN["gm1"][0], KNOWN["gm1"][1] / 2, KNOWN["gm1"][2])}
+    low = fitted_at(fitted(halved), 0.15)["gm1"]
+    assert low == pytest.approx(at_level(0.15, halved)["gm1"], rel=0.1)
+    assert low < 0.7 * at_level(0.15)["gm1"]
 
 
 def test_zero_below_ugf_fits():
-    ugf, phase_margin = margin(LIFTED)
-    zero = 1 / (2 * math.pi * LIFTED["cc"] * (LIFTED["rz"] - 1 / LIFTED["gm2"]))
+    lifted = KNOWN | {"tau": (0.0, 0.0, 0.0)}
+    parameters = at_level(VDD / 2, lifted) | {"gm2": 300e-6, "rz": 50e3, "gm1": 20e-6}
+    ugf, phase_margin = margin(parameters)
+    zero = 1 / (2 * math.pi * parameters["cc"] * (parameters["rz"] - 1 / parameters["gm2"]))
     print(f"zero {zero / 1e3:.1f} kHz, UGF {ugf / 1e3:.1f} kHz, margin {phase_margin:.1f} deg")
     assert zero < ugf and phase_margin > 90
-    result = fitted(LIFTED)
-    assert all(math.isfinite(result[name]) and result[name] > 0 for name in ("gm1", "r1", "c1", "rz", "gm2"))
-    assert margin(result)[1] > 90
+    frequency = np.logspace(0, 8, 321)
+    runs = {level: (frequency, nodal(frequency, parameters)) for level in FIT_LEVELS}
+    result = fit.common_mode(runs, VDD, parameters["cc"], parameters["rz"], parameters["go2"],
+                             parameters["gm1"] * parameters["r1"] * parameters["gm2"], LOAD, LOAD_CAPACITANCE)
+    assert all(math.isfinite(value) and value >= 0 for value in result.values())
+    model = fitted_at(result, VDD / 2) | {name: parameters[name] for name in ("cc", "rz", "go2")}
+    assert margin(model)[1] > 90
 
 
-def test_scaled_or_flipped_response_is_not_recovered():
-    data = measurements(SLOW)
-    go2, product = fit.output_conductance(fit.flat_gain(*data["light"]),
-                                          fit.flat_gain(data["frequency"], data["gain"]), LIGHT_LOAD, LOAD)
+def test_fit_stops_at_a_gain_of_three():
+    frequency = np.logspace(0, 8, 321)
+    gain = nodal(frequency, at_level(VDD / 2))
+    inside, _ = fit.band(frequency, gain)
+    assert np.all(np.abs(nodal(inside, at_level(VDD / 2))) > fit.BAND_STOP)
+    assert inside[-1] < fit.crossing(frequency, np.abs(gain), fit.BAND_STOP)
 
-    # Twice the Miller capacitance halves the fitted gm1 and R1 gm2 stays
-    shape = fit.response((data["frequency"], data["gain"]), data["admittance"], 2 * SLOW["cc"], go2, product,
-                         LOAD, LOAD_CAPACITANCE)
-    assert shape["gm1"] > 1.5 * SLOW["gm1"]
 
-    # A loop of the wrong sign is refused
-    with pytest.raises(fit.FitError, match="not positive real"):
-        fit.flat_gain(data["frequency"], -data["gain"])
+def test_zero_resistor_is_read():
+    assert netlist.zero_resistor(EXTRACTED) == pytest.approx(30.7)
+    assert netlist.zero_resistor(STRAPPED) is None
+    with pytest.raises(fit.FitError, match="Miller branch"):
+        netlist.zero_resistor(EXTRACTED.replace("X18 out xout_x", "X18 xa xb"))
+    with pytest.raises(fit.FitError, match="without l"):
+        netlist.zero_resistor(EXTRACTED.replace("l=30.7", "w=0.69"))
+    with pytest.raises(fit.FitError, match="no sky130_fd_pr__cap_mim_m3_1"):
+        netlist.zero_resistor("X18 out x vss sky130_fd_pr__res_high_po_0p69 l=30.7\n")
 
 
 def test_output_conductance():
@@ -138,6 +187,12 @@ def test_output_conductance():
     assert product == pytest.approx(SLOW["gm1"] * SLOW["r1"] * SLOW["gm2"], rel=1e-9)
     with pytest.raises(fit.FitError):
         fit.output_conductance(gain(LOAD), gain(LIGHT_LOAD), LIGHT_LOAD, LOAD)
+
+
+def test_loop_of_the_wrong_sign_is_refused():
+    frequency = np.logspace(-3, 8, 221)
+    with pytest.raises(fit.FitError, match="not positive real"):
+        fit.flat_gain(frequency, -nodal(frequency, SLOW))
 
 
 def write_raw(path, names, table):
@@ -151,15 +206,13 @@ def write_raw(path, names, table):
 
 def write_response(folder, parameters):
     """The raw files of a response run, with the loop driven by 1 V at inn."""
-    data = measurements(parameters)
-    write_raw(folder / "open.raw", ["frequency", "v(inn)", "v(out)"],
-              [data["frequency"], np.ones_like(data["gain"]), -data["gain"]])
-    light_frequency, light_gain = data["light"]
+    frequency = np.logspace(-3, 9, 601)
+    gain = nodal(frequency, parameters)
+    write_raw(folder / "open.raw", ["frequency", "v(inn)", "v(out)"], [frequency, np.ones_like(gain), -gain])
+    light_frequency = np.logspace(-3, -2, 11)
+    light_gain = nodal(light_frequency, parameters, load=LIGHT_LOAD)
     write_raw(folder / "light.raw", ["frequency", "v(inn)", "v(out)"],
               [light_frequency, np.ones_like(light_gain), -light_gain])
-    admittance_frequency, admittance = data["admittance"]
-    write_raw(folder / "output.raw", ["frequency", "v(inn)", "v(out)"],
-              [admittance_frequency, np.zeros_like(admittance), 1 / admittance])
 
 
 def test_raw_files_are_read(tmp_path):
@@ -168,10 +221,10 @@ def test_raw_files_are_read(tmp_path):
     print(f"gain {loop['heavy']:.6g} into the load and {loop['light']:.6g} into 1 MOhm")
     assert loop["heavy"] == pytest.approx(miller.dc_gain(SLOW["gm1"], SLOW["r1"], SLOW["gm2"], SLOW["go2"], LOAD),
                                           rel=1e-3)
-    assert np.allclose(loop["admittance"][1], measurements(SLOW)["admittance"][1])
+    assert np.allclose(loop["gain"], nodal(loop["frequency"], SLOW))
 
 
-@pytest.mark.parametrize("name", ["open.raw", "light.raw", "output.raw"])
+@pytest.mark.parametrize("name", ["open.raw", "light.raw"])
 def test_missing_raw_file_fails(tmp_path, name):
     write_response(tmp_path, SLOW)
     (tmp_path / name).unlink()
@@ -179,7 +232,7 @@ def test_missing_raw_file_fails(tmp_path, name):
         bench.read_loop(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["open.raw", "output.raw"])
+@pytest.mark.parametrize("name", ["open.raw", "light.raw"])
 def test_garbled_raw_file_fails(tmp_path, name):
     write_response(tmp_path, SLOW)
     path = tmp_path / name
@@ -191,16 +244,25 @@ def test_garbled_raw_file_fails(tmp_path, name):
 
 def test_gain_with_nan_fails(tmp_path):
     write_response(tmp_path, SLOW)
-    data = measurements(SLOW)
-    gain = data["gain"].copy()
+    frequency = np.logspace(-3, 9, 601)
+    gain = nodal(frequency, SLOW)
     gain[300] = np.nan
-    write_raw(tmp_path / "open.raw", ["frequency", "v(inn)", "v(out)"],
-              [data["frequency"], np.ones_like(gain), -gain])
+    write_raw(tmp_path / "open.raw", ["frequency", "v(inn)", "v(out)"], [frequency, np.ones_like(gain), -gain])
     with pytest.raises(fit.FitError, match="NaN"):
         bench.read_loop(tmp_path)
+    runs = known_runs()
+    runs[VDD / 2] = (frequency, gain)
     with pytest.raises(fit.FitError, match="NaN"):
-        fit.response((data["frequency"], gain), data["admittance"], SLOW["cc"], SLOW["go2"], 0.5,
-                     LOAD, LOAD_CAPACITANCE)
+        fit.common_mode(runs, VDD, SLOW["cc"], SLOW["rz"], SLOW["go2"], 0.5, LOAD, LOAD_CAPACITANCE)
+
+
+def test_missing_level_fails(tmp_path):
+    frequency = np.logspace(0, 8, 321)
+    gain = nodal(frequency, SLOW)
+    write_raw(tmp_path / "level0.raw", ["frequency", "v(inn)", "v(out)"], [frequency, np.ones_like(gain), -gain])
+    assert set(bench.read_levels(tmp_path, [0.3])) == {0.3}
+    with pytest.raises(raw.RawFileError, match="level1.raw"):
+        bench.read_levels(tmp_path, [0.3, 0.45])
 
 
 def test_bad_parameters_stop_the_bench():
