@@ -8,7 +8,7 @@ OPENVAF ?= openvaf
 # A start of twice the variable count leaves the uncertainty sampling work to do
 INITIAL ?= 18
 
-.PHONY: check test layout balance model signoff crossings datasheet record size size-lhs clean
+.PHONY: check test layout balance model signoff crossings datasheet record model-cases size size-lhs clean
 
 check: test balance signoff
 
@@ -47,6 +47,11 @@ record: layout model
 	$(PYTHON) record/ecg.py build/record/ecg.sp
 	signoff sim record/putrail_record.toml record --corner tt --at mode=0
 	signoff sim record/putrail_record.toml piece --corner tt --at mode=0
+
+# Model against the transistors in loads and at inputs its fit never saw, outside CI
+model-cases: layout model
+	signoff sim datasheet/putrail_model_cases.toml cases --corner tt --at mode=0,1 -j 2 --out build/signoff/model_cases
+	@cat build/signoff/model_cases/spec/cases/*/command.log | grep '^|'
 
 # Datasheet runs on the extracted layout and their curves, outside CI
 # Branch currents need the schematic's device names, so that bench runs on the schematic.

@@ -527,35 +527,102 @@ changes.
 Model fit
 ---------
 
-The ``model`` bench fits ``model/putrail.va`` at each corner and mode from
-two runs of the extracted amplifier. An AC run gives the open loop into the
-specified load and into 1 MOhm and the output admittance in the load, and a
-follower step gives the idle current, the slew rates and the swing. The whole
-bench takes 11 s to 16 s a run in CI. The UGF of the model lies within 0.67 % of the
-transistors' at every corner in both modes (ff_hot, fast, at worst), and its
-phase margin within 1.1 deg. The datasheet lists every fitted value.
+The ``model`` bench predicts the loop of ``model/putrail.va`` at each corner
+and mode rather than fitting it. Cc is the kit's MIM capacitance at the
+corner plus the extracted wiring across the plates, and Rz is the kit's
+res_high_po at the corner, simulated alone with its terminals at mid-supply
+(14.98 kOhm at tt, 13.29 kOhm at ff_hot, 16.58 kOhm at ss_cold, 17.18 kOhm at
+ss_hot). One Rz serves both modes. Where the extraction shows both terminals
+of the resistor on one net, as the strap of the Rz fault leaves it, Rz is
+0 Ohm.
 
-Three failures were met while the fit was written:
+The small-signal parameters are fitted to the transistors' loop gain between
+|A| = 100 and |A| = 3 only, at seven input levels (0.3 V, 0.45 V, 0.65 V from
+each rail and mid-supply) at once. The UGF, the phase margin and every figure
+at 0.15 V and VDD - 0.15 V are therefore predictions. gm2 and R1 are shared
+by the levels. gm1, C1 and an input lead tau each have a mid-supply value and
+a plateau near each rail, blended by a logistic of width 0.1 V at a fitted
+knee from each rail. The lead is a feed-forward capacitance gm1 tau from the
+input to n1, and stands for the zero that the transistors show near the
+lower rail, where the P pair works alone and the loop gain rises by 22 %
+between |A| = 3 and the UGF. The bench takes about 30 s a run, of which the
+eight input levels take 19 s.
 
-- With C1 free, the fast-mode fit traded gm2 against C1 up to microfarads for
-  a hundredth of a degree of residual. C1 is now bounded at three times Cc.
-- The output admittance enters the fit to hold gm2 near the output pair's
-  own. At a third of the gain's weight its real part, which reads above the
-  gm2 that the loop sees, pulled the model's phase margin up to 8 deg above
-  the transistors' with Rz shorted. It now carries a tenth of the weight.
-- An AC deck of the model with the 1 F and 1e12 H loop break gave a wrong
-  response with the slow-mode values under the default sparse solver. The
-  model's decks set ``.option klu``, as the loop bench does.
+.. list-table::
+   :header-rows: 1
 
-The fitted values are effective. In slow mode Rz lies close to 1/gm2 (about
-19 kOhm), so the Miller zero sits far above the UGF and the loop hardly
-depends on Rz. The fit leaves Rz at its bound of 1 Ohm and C1 near 1 fF, and
-the small right-half-plane zero at gm2/Cc (about 2.4 MHz at tt) stands in for
-the phase lag of the summing stage, which the model lacks. In fast mode C1
-takes up that lag, at 7 pF to 12 pF. Shorting Rz in the layout still moves
-the model with the transistors, because the bench refits from the faulted
-extraction. The fast phase margin falls to 47.0 deg at ss_cold, 51.3 deg at tt
-and 54.8 deg at ss_hot, against 46.6, 50.5 and 54.2 deg on the transistors.
+   * - Corner, mode
+     - UGF error, mid-supply (%)
+     - PM, model and transistors (deg)
+     - UGF error, 0.15 V (%)
+     - UGF error, VDD - 0.15 V (%)
+   * - tt, slow
+     - -1.7
+     - 73.3, 69.3
+     - +14.0
+     - +0.4
+   * - tt, fast
+     - -4.2
+     - 77.5, 76.8
+     - -10.8
+     - -9.7
+   * - ss_cold, slow
+     - -2.7
+     - 70.2, 66.0
+     - +9.2
+     - +1.2
+   * - ss_cold, fast
+     - -3.2
+     - 77.9, 75.4
+     - -11.8
+     - -12.7
+   * - ss_hot, slow
+     - -4.0
+     - 74.7, 71.7
+     - +1.7
+     - -4.5
+   * - ss_hot, fast
+     - -5.3
+     - 82.0, 81.3
+     - -13.0
+     - -8.3
+   * - ff_hot, slow
+     - -0.2
+     - 77.2, 76.6
+     - +8.0
+     - -2.7
+   * - ff_hot, fast
+     - -2.1
+     - 83.8, 84.0
+     - -4.8
+     - -1.5
+
+Failures met while the fit was rewritten:
+
+- With Rz fixed at the resistor's value, the earlier structure (one node n1,
+  gm1, C1, gm2) missed the UGF at 0.15 V by -16 % to -18 % even when fitted at
+  that level, because the loop gain there rises past |A| = 3. The input lead
+  tau brought the same per-level fit within 3 %.
+- The output admittance pulled gm2 towards the output pair's own value, which
+  the effective single-node model cannot use, so it no longer enters the fit.
+  With gm2 free per level, its value depended on the common mode through the
+  load current, and a common-mode factor on gm2 would couple the common mode
+  into out through the DC offset of n1. gm2 is shared by the levels instead.
+- A common-mode factor inside ddt turns into a coupling of the common mode
+  through the DC voltage it multiplies. C1 and the lead multiply ddt from
+  outside, which OpenVAF builds as an implicit differentiator node, so the
+  model's step deck integrates with Gear.
+- A lead written as its own internal node stopped the model's step run with
+  Rz at 0 Ohm (timestep too small). It is now a feed-forward capacitance.
+- Each AC analysis of the extracted amplifier spends about 1.7 s on the
+  operating point (gmin stepping) and about 1 ms a frequency point, so the
+  levels share one deck and the output admittance run was dropped.
+
+The model's tt defaults in ``model/putrail.va`` are the bench's fits at tt.
+After the netlist changes, ``python3 -m modelfit.defaults`` with the two
+command logs of a tt run in both modes rewrites them. ``make model-cases``
+prints the model against the transistors in 20 pF and 50 pF loads and at
+both input edges.
 
 ECG record
 ----------

@@ -142,8 +142,9 @@ def read_levels(folder, inputs):
     return {level: loop_gain(raw.plot(Path(folder) / f"level{index}.raw")) for index, level in enumerate(inputs)}
 
 
-def response(bench, name, amplifier, osdi=None):
-    result = bench.run(name, decks.response(bench.title(name.replace("_", " ")), amplifier, bench.level, osdi=osdi),
+def response(bench, name, amplifier, osdi=None, load_capacitance=decks.LOAD_CAPACITANCE):
+    result = bench.run(name, decks.response(bench.title(name.replace("_", " ")), amplifier, bench.level, osdi=osdi,
+                                            load_capacitance=load_capacitance),
                        figures=["ugf_khz", "pm_deg"])
     return read_loop(result["folder"]) | {"ugf_khz": result["figures"]["ugf_khz"],
                                           "pm_deg": result["figures"]["pm_deg"]}
@@ -174,47 +175,58 @@ def edge_errors(bench, measured, modelled):
     return rows
 
 
+def fit_model(bench):
+    """Cc, Rz and the fit from the transistors' runs, as model parameters,
+    with the runs they came from."""
+    bench.say(f"fit at {bench.corner}, mode={bench.mode}, input {bench.level:.3f} V, in {bench.folder}")
+    cc = miller_capacitance(bench)
+    rz = zero_resistance(bench)
+
+    # Run the transistors
+    measured = response(bench, "transistor_loop", bench.transistors())
+    fit_levels = [level for offset in FIT_LEVELS for level in (offset, bench.vdd - offset)]
+    edges = [EDGE, bench.vdd - EDGE]
+    by_level = levels(bench, "transistor_levels", bench.transistors(), fit_levels + edges)
+    large = steps(bench, "transistor_steps", bench.transistors(follower=True, ramp=True))
+    bench.say(f"transistors: UGF {measured['ugf_khz']:.2f} kHz, PM {measured['pm_deg']:.2f} deg,"
+              f" gain {20 * math.log10(measured['light']):.2f} dB into 1 MOhm and"
+              f" {20 * math.log10(measured['heavy']):.2f} dB into the load,"
+              f" slew {large['rising'] / 1e6:.4g} and {large['falling'] / 1e6:.4g} V/us")
+
+    # Fit the small-signal parameters below |A| = 3, edges left out
+    load = 1 / decks.LOAD
+    go2, product = fit.output_conductance(measured["light"], measured["heavy"], 1 / decks.LIGHT_LOAD, load)
+    runs = {level: by_level[level] for level in fit_levels} | {bench.level: (measured["frequency"],
+                                                                              measured["gain"])}
+    shape = fit.common_mode(runs, bench.vdd, cc, rz, go2, product, load, decks.LOAD_CAPACITANCE)
+    bench.say(f"fit at {len(runs)} input levels below |A| = {fit.BAND_STOP:g},"
+              f" residual {shape['rms_db']:.3f} dB and {shape['rms_deg']:.2f} deg rms")
+
+    # Fit the large-signal parameters
+    slew = (large["rising"] + large["falling"]) / 2
+    middle_c1 = float(fit.blend(shape["c1"], shape["c1_low"], shape["c1_high"], bench.level, bench.vdd,
+                                shape["knee_low"], shape["knee_high"]))
+    small = {name: shape[name] for name in UNITS if name in shape}
+    parameters = fit.check(small | {"cc": cc, "rz": rz, "go2": go2,
+                                    "imax": fit.slew_current(slew, cc, middle_c1, shape["gm2"], go2, load),
+                                    "vlow": large["vlow"], "vhigh": large["vhigh"], "iq": large["iq"]})
+    bench.say(f"putrail.va mode={bench.mode}: " + ", ".join(f"{name} {value:.4g}"
+                                                             for name, value in parameters.items()))
+    return {"parameters": parameters, "shape": shape, "measured": measured, "by_level": by_level,
+            "edges": edges, "slew": slew}
+
+
 def main():
     try:
         bench = Bench(os.environ)
-        bench.say(f"fit at {bench.corner}, mode={bench.mode}, input {bench.level:.3f} V, in {bench.folder}")
-        cc = miller_capacitance(bench)
-        rz = zero_resistance(bench)
-
-        # Run the transistors
-        measured = response(bench, "transistor_loop", bench.transistors())
-        fit_levels = [level for offset in FIT_LEVELS for level in (offset, bench.vdd - offset)]
-        edges = [EDGE, bench.vdd - EDGE]
-        by_level = levels(bench, "transistor_levels", bench.transistors(), fit_levels + edges)
-        large = steps(bench, "transistor_steps", bench.transistors(follower=True, ramp=True))
-        bench.say(f"transistors: UGF {measured['ugf_khz']:.2f} kHz, PM {measured['pm_deg']:.2f} deg,"
-                  f" gain {20 * math.log10(measured['light']):.2f} dB into 1 MOhm and"
-                  f" {20 * math.log10(measured['heavy']):.2f} dB into the load,"
-                  f" slew {large['rising'] / 1e6:.4g} and {large['falling'] / 1e6:.4g} V/us")
-
-        # Fit the small-signal parameters below |A| = 3, edges left out
-        load = 1 / decks.LOAD
-        go2, product = fit.output_conductance(measured["light"], measured["heavy"], 1 / decks.LIGHT_LOAD, load)
-        runs = {level: by_level[level] for level in fit_levels} | {bench.level: (measured["frequency"],
-                                                                                  measured["gain"])}
-        shape = fit.common_mode(runs, bench.vdd, cc, rz, go2, product, load, decks.LOAD_CAPACITANCE)
-        bench.say(f"fit at {len(runs)} input levels below |A| = {fit.BAND_STOP:g},"
-                  f" residual {shape['rms_db']:.3f} dB and {shape['rms_deg']:.2f} deg rms")
-
-        # Fit the large-signal parameters
-        slew = (large["rising"] + large["falling"]) / 2
-        middle_c1 = float(fit.blend(shape["c1"], shape["c1_low"], shape["c1_high"], bench.level, bench.vdd,
-                                    shape["knee_low"], shape["knee_high"]))
-        small = {name: shape[name] for name in UNITS if name in shape}
-        parameters = fit.check(small | {"cc": cc, "rz": rz, "go2": go2,
-                                        "imax": fit.slew_current(slew, cc, middle_c1, shape["gm2"], go2, load),
-                                        "vlow": large["vlow"], "vhigh": large["vhigh"], "iq": large["iq"]})
+        fitted = fit_model(bench)
+        parameters, shape, measured, slew = (fitted[name] for name in ("parameters", "shape", "measured", "slew"))
 
         # Run the model in the same benches
         model = decks.model(bench.vdd, bench.mode, parameters)
         modelled = response(bench, "model_loop", model, osdi=OSDI)
-        model_levels = levels(bench, "model_levels", model, edges, osdi=OSDI)
-        edge = edge_errors(bench, by_level, model_levels)
+        model_levels = levels(bench, "model_levels", model, fitted["edges"], osdi=OSDI)
+        edge = edge_errors(bench, fitted["by_level"], model_levels)
         bench.say(f"model: PM {modelled['pm_deg']:.2f} deg against the transistors' {measured['pm_deg']:.2f} deg")
         model_large = steps(bench, "model_steps", decks.model(bench.vdd, bench.mode, parameters, follower=True,
                                                               ramp=True), osdi=OSDI)
@@ -226,7 +238,6 @@ def main():
     bench.say(f"model: UGF {modelled['ugf_khz']:.2f} kHz ({signed:+.2f} %), PM {modelled['pm_deg']:.2f} deg,"
               f" slew {model_large['rising'] / 1e6:.4g} and {model_large['falling'] / 1e6:.4g} V/us,"
               f" idle {model_large['iq'] * 1e6:.4g} uA")
-    bench.say(f"putrail.va mode={bench.mode}: " + ", ".join(f"{name} {value:.4g}" for name, value in parameters.items()))
 
     figures = {"ugf_error_pct": abs(signed), "ugf_offset_pct": signed, "pm_deg": modelled["pm_deg"],
                "model_ugf_khz": modelled["ugf_khz"], "transistor_ugf_khz": measured["ugf_khz"],

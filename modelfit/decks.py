@@ -73,6 +73,12 @@ ndut inp {inverting} out vdd 0 {MODEL_NAME} mode={mode} {values}
 """
 
 
+def integration(osdi):
+    """Gear for the model, whose common-mode factors on ddt become
+    differentiator nodes that ring under the trapezoidal rule."""
+    return ".option method=gear\n" if osdi else ""
+
+
 def loader(osdi):
     return f"pre_osdi {osdi}\n" if osdi else ""
 
@@ -166,7 +172,7 @@ cload out 0 {LOAD_CAPACITANCE:g}
 rload out mid {LOAD:g}
 
 .tran 10n {STEP_END * scale:g}u 0 {tmax}n
-
+{integration(osdi)}
 .control
 {loader(osdi)}set num_threads=1
 save i(vdd) out mid
