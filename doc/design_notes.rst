@@ -618,6 +618,13 @@ Failures met while the fit was rewritten:
   operating point (gmin stepping) and about 1 ms a frequency point, so the
   levels share one deck and the output admittance run was dropped.
 
+The fitted gm2 is effective and low (21.6 uS slow and 66 uS fast at tt), so
+the model follows a heavier load poorly. At tt its UGF is 20.6 % low in
+20 pF and 36.3 % low in 50 pF in slow mode, and 32.7 % and 48.1 % low in fast
+mode, against -6.3 % and -3.7 % in 50 pF before the rewrite. The model's
+fast-mode slew rate (0.23 V/us to 0.28 V/us against 0.64 V/us to 0.78 V/us)
+is also off since the lead became a feed-forward capacitance.
+
 The model's tt defaults in ``model/putrail.va`` are the bench's fits at tt.
 After the netlist changes, ``python3 -m modelfit.defaults`` with the two
 command logs of a tt run in both modes rewrites them. ``make model-cases``
