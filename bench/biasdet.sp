@@ -38,7 +38,7 @@ rload out mid 100k
 set num_threads=1
 save i(vmeter) i(vdd) vdd inp out xdut.xdet.clamp
 + @m.xdut.xdet.xmld.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdet.xmlc.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xdet.xmsp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdet.xmip.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xdet.xmsp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdet.xmip.msky130_fd_pr__pfet_01v8[id]
 
 * Detection and release times from the step
 tran 0.2u 3m 0 2u
@@ -62,7 +62,7 @@ meas tran reference find @m.xdut.xdet.xmld.msky130_fd_pr__pfet_01v8[id] at=990u
 let mirror = 1e30
 meas tran mirror find @m.xdut.xdet.xmlc.msky130_fd_pr__pfet_01v8[id] at=990u
 let trigger = 1e30
-meas tran trigger find @m.xdut.xdet.xmsp1.msky130_fd_pr__pfet_01v8[id] at=990u
+meas tran trigger find @m.xdut.xdet.xmsp.msky130_fd_pr__pfet_01v8[id] at=990u
 let inverter = 1e30
 meas tran inverter find @m.xdut.xdet.xmip.msky130_fd_pr__pfet_01v8[id] at=990u
 if reference >= 1e30 | mirror >= 1e30 | trigger >= 1e30 | inverter >= 1e30

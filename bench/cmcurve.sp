@@ -25,15 +25,13 @@ rin source inp 10k
 * mid-supply, so the supply current carries no load current
 vshift shifted out {level*vdd - vdd/2}
 lbreak shifted inn 1e9
-cbreak probe inn 1
+cbreak probe inn 1m
 vprobe probe 0 dc 0 ac 1
 
 * ADC load
 cload out 0 10p
 rload out mid 100k
 
-* Use KLU here because the sparse solver loses precision against the 1 F break at some corners.
-.option klu
 
 .control
 set num_threads=1

@@ -23,16 +23,16 @@ vin source 0 {vin}
 rin source inp 10k
 
 * Loop broken at the inverting input
+* Use 1 mF and the default solver here. KLU failed to find the operating point
+* at some corners, and the sparse solver lost precision against a 1 F break.
 lbreak out inn 1e9
-cbreak probe inn 1
+cbreak probe inn 1m
 vprobe probe 0 dc 0 ac 1
 
 * ADC load
 cload out 0 10p
 rload out mid 100k
 
-* Use KLU here because the sparse solver loses precision against the 1 F break at some corners.
-.option klu
 
 .control
 set num_threads=1

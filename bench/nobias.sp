@@ -10,9 +10,9 @@ xdut inp out out mode ibias vdd 0 putrail
 vdd vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 
-* Bias current from its own supply, removed at 500 us
+* Bias current from its own supply, removed at 300 us
 vbiassupply biassupply 0 1.8
-ibias biassupply ibias pwl(0 {bias_start} 500u {bias_start} 501u 0)
+ibias biassupply ibias pwl(0 {bias_start} 300u {bias_start} 301u 0)
 
 * Mode pin
 vmode modesource 0 pwl(0 0 10u {mode*vdd})
@@ -31,7 +31,7 @@ set num_threads=1
 save i(vdd)
 set worst = 0
 set round = 1
-echo nobias: supply current in nA, 1.6 ms to 2.4 ms
+echo nobias: supply current in nA, 2.0 ms to 2.8 ms
 
 * Bias removed after power-up, then never present
 foreach figure idd_loss_na idd_unbiased_na
@@ -39,17 +39,17 @@ foreach figure idd_loss_na idd_unbiased_na
     alterparam present=0
     reset
   end
-  tran 1u 2.4m 0 5u
+  tran 1u 2.8m 0 5u
   let early = 1e30
   let late = 1e30
-  meas tran early avg i(vdd) from=1.6m to=2m
-  meas tran late avg i(vdd) from=2m to=2.4m
+  meas tran early avg i(vdd) from=2m to=2.4m
+  meas tran late avg i(vdd) from=2.4m to=2.8m
   if early >= 1e30 | late >= 1e30
     echo nobias: $figure current not measured
     quit 1
   end
 
-  * The detector trips within 0.9 ms of the loss at every corner, so a drift
+  * The detector trips within 1 ms of the loss at every corner, so a drift
   * here means that a node is still charging and the figure is not final.
   if abs(late - early) > 0.1 * abs(late) + 2n
     echo nobias: $figure current has not settled

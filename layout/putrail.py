@@ -496,7 +496,7 @@ def pmos_output(cell, y, gap):
     diffs = half + ["vdd", "s1"] * 3 + half + ["vdd"]
     gates = ["gp"] * 26 + ["s1"] * 6 + ["gp"] * 26
     return Row(cell, ROW_X, y, gap, "p", tap="vdd",
-               below=["s1", "gp", "vbpc", ("sense", "clamp", "vss"), ("upper", "leak"), "release", "vabp"],
+               below=["s1", "gp", "vbpc", ("sense", "clamp"), ("leak", "release"), "vabp"],
                above=["out", "zp"],
                strips=[dict(wf=2, diffs=diffs, fingers=[(g, 0.2) for g in gates], side={"gp": 1, "s1": -1}),
                        dict(wf=0.42, diffs=["vdd", "zp", "vbpc"], fingers=[("vbpc", 8.0)] * 2, side={"vbpc": -1})]
@@ -519,7 +519,7 @@ def pmos_floating(cell, y, gap):
 # row, each group starting at DETECTOR_X with its columns stacked above one another, so
 # that its own nets join between the two rows on short met2 risers (DETECTOR_NETS).
 DETECTOR_X = 69.0
-DETECTOR_NETS = ["leak", "sense", "vss", "release", "clamp"]
+DETECTOR_NETS = ["leak", "sense", "release", "clamp"]
 
 
 def detector_nmos():
@@ -534,8 +534,7 @@ def detector_nmos():
 def detector_pmos():
     mirror = ["leak", "vdd", "sense", "vdd", "sense", "vdd"]
     return [dict(wf=2, diffs=mirror, fingers=[("leak", 1.0)] * 5, side={"leak": -1}, at=DETECTOR_X + 4.6),
-            dict(wf=0.42, diffs=["vdd", "upper", "release"], fingers=[("sense", 1.0)] * 2, side={"sense": -1}),
-            dict(wf=0.42, diffs=["upper", "vss"], fingers=[("release", 0.25)], side={"release": -1}),
+            dict(wf=0.42, diffs=["vdd", "release"], fingers=[("sense", 2.0)], side={"sense": -1}),
             dict(wf=0.42, diffs=["clamp", "vdd"], fingers=[("release", 0.25)], side={"release": -1}),
             dict(wf=1, diffs=["gp", "vdd", "vabp"], fingers=[("release", 0.5)] * 2, side={"release": -1})]
 

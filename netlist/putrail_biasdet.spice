@@ -14,15 +14,14 @@ XMLC sense leak vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=
 * It sits in triode while the bias flows, so it draws only the leakage.
 XMCN sense ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Schmitt trigger, release high while the bias flows
-* Only the PMOS side has feedback, so sense trips near 0.6 V on a loss and
-* must fall well below that before release.
-XMSP1 upper sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSP2 release sense upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* first inverter, release high while the bias flows
+* The long PMOS puts the trip near 0.5 V, so a loss is seen early. It has no
+* hysteresis, because a latch here made the operating point fail at ff_hot
+* and fall back to a transient one with the amplifier clamped.
+XMSP release sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSN release sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMFB upper release vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* clamp, high while the bias is absent
+* second inverter, clamp high while the bias is absent
 XMIP clamp release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN clamp release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
