@@ -88,6 +88,20 @@ loop, cmsweep and sizing decks use KLU, which agrees with the sparse solver
 on a 1 mF break within 0.4 %. The noise bench keeps the sparse solver,
 because ngspice refuses .noise under KLU.
 
+KLU later failed the other way. After the class-AB loop lengths changed and
+the bias detector was drawn, the operating point of the extracted amplifier
+under KLU failed at ss_cold in both modes (dynamic and true gmin stepping and
+source stepping all failed). ngspice then fell back to a transient operating
+point, in which the 1e9 H break holds the loop open, and the loop bench read a
+UGF of 27 Hz. Plain Newton had never converged for this amplifier (every loop
+run of the signed-off schematic needed gmin stepping), so the margin was thin.
+The sparse solver finds the same operating points with gmin stepping. The
+loop, cmsweep and cmcurve benches now use it with a 1 mF break capacitor,
+which gives the KLU figures within 0.1 % where KLU converges (320.69 kHz and
+97.38 deg against 320.70 kHz and 97.37 deg at tt in slow mode with the input
+at 0.15 V). With a 1 F break the sparse solver was off by up to 3.6 deg in
+phase margin at the 0.15 V edge.
+
 Common-mode sweep at the rails
 ------------------------------
 
@@ -273,6 +287,62 @@ passives is 9.54 uA.
      - 0.019 and 0.053
      - 0.010 and 0.036
      - 0.027 and 0.026
+     - 5
+   * - Stuck events, slow and fast
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0
+
+After the class-AB repair and the bias detector, the supply current is held
+at every corner as well, so the crossings' current rows became binding, with
+the input at 0.15 V, mid-supply and VDD minus 0.15 V, and a row for the
+supply current without bias joined them. The run of ``make crossings`` on the
+extracted layout of this revision passed every row (SIGNOFF PASS, 112 s on
+5 cores). The current rows give the worst of the three input levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.62 V, 70 C, low passives
+     - ss, 1.62 V, 0 C, low passives
+     - ff, 1.98 V, 70 C, high passives
+     - Limit
+   * - Supply current, slow (uA)
+     - 4.97
+     - 3.94
+     - 6.29
+     - 8
+   * - Supply current, fast (uA)
+     - 24.2
+     - 20.0
+     - 28.2
+     - 40
+   * - Supply current without bias, slow and fast (nA)
+     - 4.69 and 4.83
+     - 0.88 and 1.04
+     - 6.42 and 6.57
+     - 100
+   * - UGF, slow (kHz)
+     - 260
+     - 280
+     - 228
+     - 150
+   * - UGF, fast (kHz)
+     - 1644
+     - 1770
+     - 1579
+     - 800
+   * - Phase margin, slow and fast (deg)
+     - 67.7 and 71.3
+     - 60.1 and 62.8
+     - 76.4 and 91.4
+     - 55
+   * - Follower error, slow and fast (mV)
+     - 0.017 and 0.060
+     - 0.010 and 0.032
+     - 0.022 and 0.027
      - 5
    * - Stuck events, slow and fast
      - 0 and 0
@@ -792,6 +862,89 @@ run, with eight runs in parallel.
 
 The offset bench takes the most time in all, 701 s of its 240 runs, because
 it runs 30 mismatch samples at each corner in both modes.
+
+Bias-presence detector
+----------------------
+
+With no current into ibias, every bias node died and the output pair
+conducted from vdd to vss, 248 uA at tt, 776 uA at ff_hot and 31 uA at
+ss_cold on the schematic. ``netlist/putrail_biasdet.spice`` now holds gp and
+vabp at vdd and gn and vabn at vss while the bias is absent, so the output
+pair and the floating pair are both off and out is released to the load.
+An NMOS leaker with its gate on its source (XMLK, W 100 um, L 0.15 um)
+conducts without any bias. Its current is mirrored four times onto the sense
+node (XMLD, XMLC), against XMCN, a small NMOS on the ibias net, which sinks
+124 nA to 320 nA while the bias flows and holds sense low. Two inverters
+drive the clamps. With the bias present, XMCN sits in triode, so the detector
+draws only the leakage of the mirror, 0.27 nA at tt and 12.2 nA at ff_hot.
+
+These failures were met on the way:
+
+- A PMOS copy of vbp against the leaker did not trip within 5 ms at tt or
+  ss_cold. vbp carries about 2 pF of gates, so after a loss its diode current
+  falls only as C nUt / t. The detector senses the ibias net instead, whose
+  diode current falls to about 12 pA within 1 ms.
+- The leaker was seven times weaker than planned, 4.8 pA at ss_cold, and
+  carries about 45 fF of its own. Hung directly on the sense node, it took
+  5.3 ms to move sense by 0.5 V at ss_cold. The 1:4 mirror leaves sense at
+  about 8 fF.
+- A PMOS at L 0.15 um leaks up to 1.7 uA (W 100 um) at ff_hot, so every PMOS
+  of the detector is at L 0.25 um or longer.
+- With the clamps on, the floating PMOS XMAP at L 0.15 um leaked 311 nA at
+  ff_hot across the whole supply. At L 0.18 um, which the class-AB repair
+  below chose for its own reason, it leaks about 6 nA.
+- The first inverter was a Schmitt trigger. Its latch made the operating
+  point of the loop bench fail at ff_hot, and ngspice's transient operating
+  point then left the amplifier clamped (a UGF of a few Hz). The hysteresis
+  was removed. Sense is pulled down within a microsecond when the bias
+  returns, and it rises slowly only on a loss, while the amplifier is being
+  powered down, so the hysteresis bought nothing.
+- The leaker first had fingers of 5 um, which made the class-AB row 1 um
+  taller. It now has 25 fingers of 4 um, the row's width.
+
+The table gives the schematic's figures (``signoff sim
+datasheet/putrail_datasheet.toml biasdet --schematic``, ``nobias``
+on the extracted layout). The release and clamp levels come from a slow
+logarithmic ramp of ibias, so part of their difference at ss_cold is the
+ramp's lag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Releases at ibias (nA)
+     - Clamps at ibias (nA)
+     - Loss seen after (us)
+     - Release after return (us)
+     - Supply current without bias, slow and fast (nA)
+   * - tt
+     - 0.86
+     - 0.66
+     - 75
+     - 0.73
+     - 1.09 and 1.27
+   * - ss_cold
+     - 0.094
+     - 0.014
+     - 989
+     - 0.72
+     - 0.88 and 1.04
+   * - ss_hot
+     - 3.9
+     - 3.6
+     - 19
+     - 0.94
+     - 1.44 and 1.64
+   * - ff_hot
+     - 30.8
+     - 30.5
+     - 3.3
+     - 0.94
+     - 6.42 and 6.56
+
+The no-bias bench removes the bias at 300 us and averages the supply current
+from 2.0 ms to 2.8 ms, 1.7 ms after the loss, which leaves room for the
+989 us at ss_cold. The recovery bench keeps the bias off for 2 ms.
 
 Class-AB current over corners
 -----------------------------

@@ -226,3 +226,83 @@ below with the same columns.
        figure within 0.75 % at tt and ss_cold in 3 s to 4 s a run in CI. The
        P-pair fault fails the follow bench itself at every corner.
      - the CI time and the bench times in the design notes
+
+A review of the signed-off amplifier found four faults that no locked row
+showed, and a later review of the repairs added two points to them (V2 and
+V4). The rows below use the numbers of that review, so R1 to R4 here are not
+the plan's R1 to R4 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With no current into ibias every bias node dies, gp and gn float near
+       mid-supply and the output pair conducts from vdd to vss: 248 uA at tt,
+       776 uA at ff_hot and 31 uA at ss_cold on the schematic.
+     - serious
+     - ``putrail_biasdet`` senses the ibias net with a small NMOS copy
+       against a mirrored leakage current, and two inverters drive clamps
+       that hold gp and vabp at vdd and gn and vabn at vss while the bias is
+       absent. Removing ibias is the power-down. The recovery bench gains a
+       bias arriving 200 us after vdd and a bias removed for 2 ms while the
+       amplifier runs.
+     - project row ``idd_off`` in both modes at every corner, and the late-bias
+       and bias-restored events of ``recovery`` and ``recovery_from_fast``
+   * - V2
+     - An NMOS with its gate at vdd is no leaker (microamps even at W 0.42 um
+       L 8 um), so a detector built on it never releases.
+     - serious
+     - The leaker is an NMOS with its gate on its source (W 100 um,
+       L 0.15 um), whose current reaches the sense node through a 1:4 PMOS
+       mirror. With the bias flowing, the ibias copy can sink 124 nA to
+       320 nA against at most 9.6 nA from the mirror (schematic, every
+       corner).
+     - ``idd_off`` and the recovery events above, and ``bench/biasdet.sp``
+       for the release level and the detection time
+   * - R2
+     - The slow-mode current reached 9.54 uA at ff_hot (11.6 uA with the
+       input at 0.15 V), because the floating PMOS XMAP (L 0.15 um, Vds
+       0.94 V) needed 80 mV less Vsg than its diode replica XMS2.
+     - serious
+     - XMAP, XMS2 and the floating source XMFP are at L 0.18 um, where the
+       drain bias moves Vsg by a fifth as much, with XMS2 and XMAP widened to
+       keep the PMOS stack's headroom at ss_cold. XMT1 has a dummy beside it
+       in the layout.
+     - project rows ``idd_slow_corners`` and ``idd_fast_corners`` at every
+       corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V, the
+       crossings, and the datasheet's branch table
+   * - R3
+     - Slow-mode PSRR from vdd is about 16 dB at 100 kHz, because Ccp holds gp
+       to out and the supply ripple appears across the Vsg of the output
+       PMOS.
+     - moderate
+     - None. Miller compensation through a cascode would remove the path,
+       but it replaces the Miller compensation that the specification names.
+       The datasheet states the figure and its cause and asks for a clean
+       supply above a few kHz.
+     - the datasheet's PSRR rows (``bench/psrr.sp``)
+   * - R4
+     - ``model_ugf`` was a fit residual, since the fit band contained the
+       UGF, and the model had no dependence on the input common mode, so its
+       UGF was 14 % to 19 % off with the input near a rail.
+     - serious
+     - The model bench takes Rz and Cc from the kit's devices in the netlist
+       under test, the output stage from the output admittance, and gm1 and
+       the summing stage's lag from the loop gain above |A| = 3 at seven
+       input levels, so the UGF and the phase margin are predictions.
+     - ``model_ugf``, ``model_pm`` and the project row ``model_ugf_edges`` at
+       every corner in both modes, ``make model-cases``, and
+       ``tests/test_modelfit.py``
+   * - V4
+     - A strap across Rz leaves the resistor in the extracted netlist with
+       both terminals on out, so a model that reads Rz from its length alone
+       misses the fault.
+     - moderate
+     - Rz is zero where the extraction shows both terminals on one net.
+     - the Rz fault (``tests/faults/rz_shorted.patch``) failing ``model_pm``
