@@ -54,7 +54,8 @@ model-cases: layout model
 	@cat build/signoff/model_cases/spec/cases/*/command.log | grep '^|'
 
 # Datasheet runs on the extracted layout and their curves, outside CI
-# Branch currents need the schematic's device names, so that bench runs on the schematic.
+# Branch currents and the bias detector's nodes need the schematic's names, so those
+# benches run on the schematic.
 DATASHEET_RUN = build/signoff/putrail_datasheet
 DATASHEET_JOBS ?= 2
 
@@ -62,6 +63,8 @@ datasheet: layout
 	signoff run datasheet/putrail_datasheet.toml -j $(DATASHEET_JOBS)
 	signoff sim datasheet/putrail_datasheet.toml branches --schematic --at mode=0,1 \
 	  -j $(DATASHEET_JOBS) --out $(DATASHEET_RUN)_branches
+	signoff sim datasheet/putrail_datasheet.toml biasdet --schematic --at mode=0,1 \
+	  -j $(DATASHEET_JOBS) --out $(DATASHEET_RUN)_biasdet
 	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_RUN) --branches $(DATASHEET_RUN)_branches --out doc
 
 SIZING = $(PYTHON) -m sizing --initial $(INITIAL) --jobs $(JOBS) --out sizing/records

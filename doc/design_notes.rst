@@ -502,6 +502,19 @@ signoff/putrail_layout.toml --only drc,lvs``:
   signoff needs a row that a bench measures on a drawn block. The follower's
   phase margin on the loop bench is that row.
 
+The bias detector and the repaired class-AB loop went into the same script.
+The detector's NMOS strips follow the class-AB devices in the bottom row and
+its PMOS strips follow the output PMOS in the row above the input rows, both
+starting at x = 69 um, so that each of its four own nets (leak, sense,
+release, clamp) joins its other half on a met2 riser between the two rows
+and needs no slot in the band. ibias, gn, gp, vabp and vabn reach the rows on
+tracks that the existing slots take. The floating row draws XMS2, XMAP and
+XMFP at L 0.18 um with 8, 9 and 18 fingers, and a poly dummy now sits beside
+XMT1 at the end of the output NMOS strip, as the input pairs' dummies do. The
+cell grew from 18718 um2 to 19255 um2 (138.0 um x 139.5 um), because the two
+rows took three and three more track levels. DRC and LVS passed at the first
+run of ``signoff run signoff/putrail_layout.toml --only drc,lvs``.
+
 Symmetric input rows
 --------------------
 
