@@ -1,8 +1,8 @@
 # PutRailBuffer datasheet
 
-PutRailBuffer is a rail-to-rail input and output class-AB operational amplifier on SKY130, made to buffer an electrode front end into the 10 pF sampling capacitor of a SAR ADC. It has two speeds, chosen by a static mode pin. Slow mode (mode low) takes 4.8 uA and reaches 263 kHz of unity-gain frequency at tt, for ECG and temperature channels. Fast mode (mode high) takes 22.8 uA and reaches 1.70 MHz, for optical pulse channels. The amplifier is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po alone and needs a 500 nA bias current from the chip's reference.
+PutRailBuffer is a rail-to-rail input and output class-AB operational amplifier on SKY130, made to buffer an electrode front end into the 10 pF sampling capacitor of a SAR ADC. It has two speeds, chosen by a static mode pin. Slow mode (mode low) takes 4.6 uA and reaches 258 kHz of unity-gain frequency at tt, for ECG and temperature channels. Fast mode (mode high) takes 23.1 uA and reaches 1.71 MHz, for optical pulse channels. The amplifier is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po alone and needs a 500 nA bias current from the chip's reference. Removing that current powers it down to a few nanoamps.
 
-Complementary input pairs share one tail. A current switch hands the tail from the P pair to the N pair as the input common mode rises, so the input transconductance stays nearly constant from 0 V to VDD. A folded-cascode stage sums both pairs, a floating class-AB control sets the quiescent current of the common-source output pair, and two Miller capacitors of 1.7 pF with one 15 kOhm zero resistor compensate the loop in both modes. The mode pin switches one leg of the bias mirror, which scales its master current by 6, and the stage currents follow it.
+Complementary input pairs share one tail. A current switch hands the tail from the P pair to the N pair as the input common mode rises, so the input transconductance stays nearly constant from 0 V to VDD. A folded-cascode stage sums both pairs, a floating class-AB control sets the quiescent current of the common-source output pair, and two Miller capacitors of 1.7 pF with one 15 kOhm zero resistor compensate the loop in both modes. The mode pin switches one leg of the bias mirror, which scales its master current by 6, and the stage currents follow it. A bias-presence detector watches the ibias pin and holds both output devices and the floating class-AB pair off while no bias current flows.
 
 ```
  ibias --->+--------------+  vbp vbpc vbn vbnc vref
@@ -11,7 +11,10 @@ Complementary input pairs share one tail. A current switch hands the tail from t
  inp --->+---------------+ fold +---v-------------+ gp,gn +--------------v--+ gp,gn +----------------+
  inn --->| putrail_input |----->| putrail_summing |<----->| putrail_classab |------>| putrail_output |---> out
          +---------------+ nsw  +-----------------+       +-----------------+       +----------------+
-                                                                                     Ccp, Ccn, Rz to out
+                                                            ^ gp gn vabp vabn        Ccp, Ccn, Rz to out
+ ibias --->+-----------------+  holds them off without bias |
+           | putrail_biasdet |------------------------------+
+           +-----------------+
 ```
 
 ## Ports
@@ -24,7 +27,7 @@ The subcircuit is `putrail`, with the port order `inp inn out mode ibias vdd vss
 | inn | input | Inverting input, 0 V to VDD. Tie it to out for a unity-gain buffer |
 | out | output | Class-AB output |
 | mode | input | Static digital level. Low (vss) selects slow mode and high (vdd) selects fast mode |
-| ibias | input | Bias current of 500 nA, sunk into the IP from a reference outside VDD's supply |
+| ibias | input | Bias current of 500 nA, sunk into the IP from a reference outside VDD's supply. With no current the amplifier is powered down |
 | vdd | supply | Positive supply |
 | vss | supply | Ground and substrate |
 
@@ -34,7 +37,8 @@ The subcircuit is `putrail`, with the port order `inp inn out mode ibias vdd vss
 |---|---|---|---|---|
 | Supply voltage VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | 0 | 27 | 70 | C |
-| Bias current into ibias | | 500 | | nA |
+| Bias current into ibias, running | | 500 | | nA |
+| Bias current into ibias, powered down | 0 | | | nA |
 | Input voltage, inp and inn | 0 | | VDD | V |
 | Load capacitance at out | | 10 | | pF |
 | Load resistance at out, to mid-supply | | 100 | | kOhm |
@@ -61,45 +65,47 @@ The Source column names the run and the bench that made each figure:
 
 | Parameter | Mode | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply current, input at mid-supply, ibias excluded | slow | 3.84 (ss_cold) | 4.78 | 9.54 (ff_hot) | uA | extracted, datasheet, idle |
-| | fast | 19.3 (ss_cold) | 22.8 | 35.0 (ff_hot) | uA | extracted, datasheet, idle |
-| Greatest supply current, input from 0 V to VDD | slow | 3.94 (ss_cold) | 4.89 | 9.91 (ff_hot) | uA | extracted, datasheet, cmcurve |
-| | fast | 19.8 (ss_cold) | 23.1 | 35.7 (ff_hot) | uA | extracted, datasheet, cmcurve |
-| DC open-loop gain into 1 MOhm | slow | 104.1 (ss_hot) | 108.3 | 108.3 (tt) | dB | extracted, datasheet, dcgain |
-| | fast | 98.2 (ff_hot) | 104.2 | 107.3 (ss_cold) | dB | extracted, datasheet, dcgain |
+| Supply current, input at mid-supply, ibias excluded | slow | 3.94 (ss_cold) | 4.60 | 5.97 (ff_hot) | uA | extracted, datasheet, idle |
+| | fast | 20.0 (ss_cold) | 23.1 | 28.2 (ff_hot) | uA | extracted, datasheet, idle |
+| Greatest supply current, input from 0 V to VDD | slow | 4.04 (ss_cold) | 4.70 | 6.14 (ff_hot) | uA | extracted, datasheet, cmcurve |
+| | fast | 20.5 (ss_cold) | 23.5 | 28.6 (ff_hot) | uA | extracted, datasheet, cmcurve |
+| Supply current with no current into ibias | slow | IDDOFF_SLOW | extracted, sign-off, nobias |
+| | fast | IDDOFF_FAST | extracted, sign-off, nobias |
+| DC open-loop gain into 1 MOhm | slow | 102.4 (ff_hot) | 107.9 | 108.3 (ss_cold) | dB | extracted, datasheet, dcgain |
+| | fast | 98.6 (ff_hot) | 104.0 | 107.1 (ss_cold) | dB | extracted, datasheet, dcgain |
 
-The specification holds the supply current at tt alone, to at most 8 uA slow and 40 uA fast. At ff_hot the slow mode takes 9.54 uA, because the quiescent current of the output pair rises to 6.6 uA there (see Branch currents).
+The specification holds the supply current at tt alone, to at most 8 uA slow and 40 uA fast. The sign-off also holds it at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V (project rows `idd_slow_corners` and `idd_fast_corners`), where the most is IDDMAX_SLOW slow and IDDMAX_FAST fast. In slow mode the output pair's quiescent current rises from 1.83 uA at tt to 3.12 uA at ff_hot (see Branch currents).
 
 ### Follower dynamics
 
 | Parameter | Mode | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Unity-gain frequency into the load | slow | 199.8 (ss_hot) | 263.3 | 304.1 (ff_hot) | kHz | extracted, datasheet, loop |
-| | fast | 1335 (ss_hot) | 1696 | 1893 (ff_hot) | kHz | extracted, datasheet, loop |
-| Least unity-gain frequency, input from 0 V to VDD | slow | 192.2 (ss_cold) | 241.5 | 292.6 (ff_hot) | kHz | extracted, datasheet, cmcurve |
-| | fast | 1077 (ss_cold) | 1246 | 1439 (ff_hot) | kHz | extracted, datasheet, cmcurve |
-| Phase margin of the follower | slow | 66.0 (ss_cold) | 69.3 | 76.6 (ff_hot) | deg | extracted, datasheet, loop |
-| | fast | 75.4 (ss_cold) | 76.8 | 84.0 (ff_hot) | deg | extracted, datasheet, loop |
-| Slew rate, rising, 20 % to 80 % of 0.15 V to VDD - 0.15 V | slow | 0.090 (ss_cold) | 0.111 | 0.146 (ff_hot) | V/us | extracted, datasheet, step |
-| | fast | 0.519 (ss_cold) | 0.635 | 0.769 (ff_hot) | V/us | extracted, datasheet, step |
-| Slew rate, falling | slow | 0.089 (ss_cold) | 0.109 | 0.129 (ff_hot) | V/us | extracted, datasheet, step |
-| | fast | 0.543 (ss_cold) | 0.654 | 0.741 (ff_hot) | V/us | extracted, datasheet, step |
-| Overshoot of a 50 mV step above mid-supply | slow | 0 (ff_hot) | 0.87 | 1.62 (ss_cold) | % | extracted, datasheet, step |
-| | fast | 0 (ff_hot) | 0.011 | 0.011 (tt) | % | extracted, datasheet, step |
-| Settling of the sampling capacitor to 1/2 LSB of 12 bits, 0.15 V to VDD - 0.15 V | slow | 2.92 (ss_cold) | 2.97 | 3.52 (ss_hot) | us | extracted, datasheet, sample |
-| | fast | 0.33 (ss_hot) | 0.46 | 0.46 (tt) | us | extracted, datasheet, sample |
-| Settling of the sampling capacitor, VDD - 0.15 V to 0.15 V | slow | 1.26 (ss_hot) | 2.36 | 2.88 (ff_hot) | us | extracted, datasheet, sample |
-| | fast | 0.31 (tt) | 0.31 | 0.81 (ss_cold) | us | extracted, datasheet, sample |
+| Unity-gain frequency into the load | slow | 198.9 (ss_hot) | 258.2 | 286.3 (ff_hot) | kHz | extracted, datasheet, loop |
+| | fast | 1356 (ss_hot) | 1714 | 1812 (ff_hot) | kHz | extracted, datasheet, loop |
+| Least unity-gain frequency, input from 0 V to VDD | slow | 194.8 (ss_hot) | 237.1 | 274.7 (ff_hot) | kHz | extracted, datasheet, cmcurve |
+| | fast | 1107 (ss_cold) | 1260 | 1411 (ff_hot) | kHz | extracted, datasheet, cmcurve |
+| Phase margin of the follower | slow | 66.7 (ss_cold) | 67.9 | 71.2 (ss_hot) | deg | extracted, datasheet, loop |
+| | fast | 77.0 (ff_hot) | 77.0 | 82.0 (ss_hot) | deg | extracted, datasheet, loop |
+| Slew rate, rising, 20 % to 80 % of 0.15 V to VDD - 0.15 V | slow | 0.091 (ss_cold) | 0.110 | 0.144 (ff_hot) | V/us | extracted, datasheet, step |
+| | fast | 0.519 (ss_cold) | 0.636 | 0.766 (ff_hot) | V/us | extracted, datasheet, step |
+| Slew rate, falling | slow | 0.090 (ss_cold) | 0.109 | 0.126 (ff_hot) | V/us | extracted, datasheet, step |
+| | fast | 0.544 (ss_cold) | 0.654 | 0.741 (ff_hot) | V/us | extracted, datasheet, step |
+| Overshoot of a 50 mV step above mid-supply | slow | 0.19 (ss_hot) | 1.56 | 1.56 (tt) | % | extracted, datasheet, step |
+| | fast | 0 (ss_hot) | 0 | 0.012 (ff_hot) | % | extracted, datasheet, step |
+| Settling of the sampling capacitor to 1/2 LSB of 12 bits, 0.15 V to VDD - 0.15 V | slow | 2.92 (ss_cold) | 2.96 | 3.51 (ss_hot) | us | extracted, datasheet, sample |
+| | fast | 0.33 (ss_cold) | 0.46 | 0.46 (tt) | us | extracted, datasheet, sample |
+| Settling of the sampling capacitor, VDD - 0.15 V to 0.15 V | slow | 1.95 (ss_hot) | 2.48 | 2.95 (ff_hot) | us | extracted, datasheet, sample |
+| | fast | 0.33 (ss_hot) | 0.34 | 0.70 (ff_hot) | us | extracted, datasheet, sample |
 
 ### Accuracy and range
 
 | Parameter | Mode | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Tracking error, full-range sine into the load (150 Hz slow, 800 Hz fast) | both | 0.400 | 0.422 slow, 0.459 fast | 0.491 (ss_hot, slow) | mV | extracted, sign-off, buffer |
-| Static follower error at 1.62 V, 0.15 V to VDD - 0.15 V | slow | 0.0100 | | 0.0187 (ff_hot) | mV | extracted, sign-off, follow |
-| Untrimmed input offset, sigma of 30 mismatch samples | slow | | 1.36 | | mV | extracted, datasheet, offset |
-| | fast | | 1.19 | | mV | extracted, datasheet, offset |
-| The same over the four corners | both | 1.15 | | 1.37 (ff_hot, slow) | mV | extracted, sign-off, offset |
+| Tracking error, full-range sine into the load (150 Hz slow, 800 Hz fast) | both | BUFFER_ROW | mV | extracted, sign-off, buffer |
+| Static follower error at 1.62 V, 0.15 V to VDD - 0.15 V | slow | FOLLOW_ROW | mV | extracted, sign-off, follow |
+| Untrimmed input offset, sigma of 30 mismatch samples | slow | | 1.20 | | mV | extracted, datasheet, offset |
+| | fast | | 1.00 | | mV | extracted, datasheet, offset |
+| The same over the four corners | both | OFFSET_ROW | mV | extracted, sign-off, offset |
 | Output swing, overdriven by 200 mV, above vss | both | 0.66 (ss_cold) | 0.70 | 0.89 (ss_hot) | mV | extracted, datasheet, swing |
 | Output swing, overdriven by 200 mV, below vdd | both | 0.36 (ff_hot) | 0.39 | 0.45 (ss_hot) | mV | extracted, datasheet, swing |
 
@@ -111,33 +117,52 @@ The sign-off table gives the least and greatest figures of the tracking and foll
 |---|---|---|---|---|---|---|
 | Input noise, 0.5 Hz to 150 Hz, estimated from .noise | slow | 14.3 (ss_cold) | 14.5 | 15.7 (ss_hot) | uVrms | extracted, datasheet, ecgnoise |
 | | fast | 10.9 (ss_cold) | 11.0 | 12.1 (ss_hot) | uVrms | extracted, datasheet, ecgnoise |
-| Input noise density at 1 kHz, estimated from .noise | slow | 289 | | 325 (ss_hot) | nV/rtHz | extracted, sign-off, noise |
-| CMRR at 100 Hz | slow | 106.8 (ss_cold) | 126.0 | 135.0 (ff_hot) | dB | extracted, datasheet, cmrr |
-| | fast | 90.8 (ss_cold) | 108.8 | 132.5 (ff_hot) | dB | extracted, datasheet, cmrr |
-| CMRR at 100 kHz | slow | 49.3 (ss_cold) | 55.2 | 64.3 (ff_hot) | dB | extracted, datasheet, cmrr |
-| | fast | 65.7 (ss_cold) | 81.1 | 88.0 (ff_hot) | dB | extracted, datasheet, cmrr |
-| PSRR from vdd at 100 Hz | slow | 73.5 (ss_hot) | 75.7 | 76.1 (ff_hot) | dB | extracted, datasheet, psrr |
-| | fast | 86.1 (ff_hot) | 89.4 | 89.4 (tt) | dB | extracted, datasheet, psrr |
-| PSRR from vdd at 100 kHz | slow | 13.6 (ss_hot) | 15.9 | 16.3 (ff_hot) | dB | extracted, datasheet, psrr |
-| | fast | 28.5 (ss_hot) | 30.6 | 30.9 (ff_hot) | dB | extracted, datasheet, psrr |
+| Input noise density at 1 kHz, estimated from .noise | slow | NOISE_ROW | nV/rtHz | extracted, sign-off, noise |
+| CMRR at 100 Hz | slow | 107.1 (ss_cold) | 125.7 | 126.7 (ff_hot) | dB | extracted, datasheet, cmrr |
+| | fast | 91.1 (ss_cold) | 109.2 | 113.0 (ff_hot) | dB | extracted, datasheet, cmrr |
+| CMRR at 100 kHz | slow | 49.9 (ss_cold) | 54.3 | 58.3 (ff_hot) | dB | extracted, datasheet, cmrr |
+| | fast | 65.6 (ss_cold) | 81.4 | 84.7 (ff_hot) | dB | extracted, datasheet, cmrr |
+| PSRR from vdd at 100 Hz | slow | 73.4 (ss_hot) | 75.6 | 75.9 (ff_hot) | dB | extracted, datasheet, psrr |
+| | fast | 88.2 (ss_hot) | 90.0 | 90.0 (tt) | dB | extracted, datasheet, psrr |
+| PSRR from vdd at 100 kHz | slow | 13.5 (ss_hot) | 15.7 | 16.0 (ff_hot) | dB | extracted, datasheet, psrr |
+| | fast | 28.4 (ss_hot) | 30.5 | 30.8 (ff_hot) | dB | extracted, datasheet, psrr |
 
-ngspice's devices are silent in a transient, so every noise figure is an estimate from a .noise analysis of the follower with a noiseless source resistor. The slow-mode density at 1 kHz misses the specification's stretch target of 150 nV/rtHz. Flicker noise dominates the ECG band, and trials with larger device areas point to the bottom mirror, the N pair and the top fold sources as its main sources. Rejection is referred to the input. The supply rejection falls to about 16 dB at 100 kHz in slow mode, so you should keep the supply of a slow-mode buffer clean above a few kHz.
+ngspice's devices are silent in a transient, so every noise figure is an estimate from a .noise analysis of the follower with a noiseless source resistor. The slow-mode density at 1 kHz misses the specification's stretch target of 150 nV/rtHz. Flicker noise dominates the ECG band, and trials with larger device areas point to the bottom mirror, the N pair and the top fold sources as its main sources. Rejection is referred to the input.
 
-### Recovery from the rails and from mode changes
+The supply rejection falls to about 16 dB at 100 kHz in slow mode, and you should keep the supply of a slow-mode buffer clean above a few kHz. The cause is the Miller capacitor Ccp, which holds gp to out. A ripple on vdd then appears across the source-gate voltage of the output PMOS and drives out directly (at tt, the output PMOS's own source accounts for 0.136 of the 0.159 that reaches out from vdd at 100 kHz), while the loop gain there is only about 8 dB. Miller compensation through a cascode would remove the path, but it would replace the Miller compensation of the specification, so the design keeps it and states the figure.
+
+### Recovery from the rails, from mode changes and from a bias loss
 
 | Parameter | Mode | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Return of out to 1/2 LSB of 12 bits at mid-supply after the input sat at 0 V | slow | 10.9 (ff_hot) | 11.1 | 12.5 (ss_cold) | us | extracted, datasheet, step |
-| | fast | 2.09 (ff_hot) | 2.10 | 2.31 (ss_hot) | us | extracted, datasheet, step |
-| The same after the input sat at VDD | slow | 10.8 (tt) | 10.8 | 12.0 (ss_cold) | us | extracted, datasheet, step |
-| | fast | 1.90 (ss_cold) | 1.99 | 2.19 (ss_hot) | us | extracted, datasheet, step |
-| Power-ups, rail inputs and mode changes that leave out stuck | both | 0 | 0 | 0 | events | extracted, sign-off, recover |
+| Return of out to 1/2 LSB of 12 bits at mid-supply after the input sat at 0 V | slow | 10.0 (ff_hot) | 11.3 | 12.4 (ss_cold) | us | extracted, datasheet, step |
+| | fast | 2.11 (tt) | 2.11 | 2.33 (ss_hot) | us | extracted, datasheet, step |
+| The same after the input sat at VDD | slow | 11.3 (tt) | 11.3 | 11.9 (ss_cold) | us | extracted, datasheet, step |
+| | fast | 2.00 (tt) | 2.00 | 2.22 (ss_hot) | us | extracted, datasheet, step |
+| Power-ups, rail inputs, mode changes and bias events that leave out stuck | both | 0 | 0 | 0 | events | extracted, sign-off, recover |
 
-A return from a rail takes about as long as a slew of the same size followed by linear settling, so no extra saturation delay is seen. Note that in slow mode out starts to move 2.0 us after the input leaves VDD, against 0.47 us after it leaves 0 V (see the step curves). The recovery events of the sign-off are a power-up in each mode, the input at 0 V and at VDD, and each mode change at mid-supply and with the input at a rail. After each, out is back within 5 mV of the input inside 200 us.
+A return from a rail takes about as long as a slew of the same size followed by linear settling, so no extra saturation delay is seen. Note that in slow mode out starts to move later after the input leaves VDD than after it leaves 0 V (see the step curves). The recovery events of the sign-off are a power-up in each mode, the input at 0 V and at VDD, each mode change at mid-supply and with the input at a rail, a bias that arrives 200 us after vdd, and a bias removed for 2 ms while the amplifier runs. After each, out is back within 5 mV of the input inside 200 us.
+
+## Power-down
+
+With no current into ibias the amplifier is powered down. The bias-presence detector holds gp and the floating pair's PMOS gate at vdd and gn and the NMOS gate at vss, so both output devices are off and out is released (high impedance), and the load's resistor takes it to mid-supply. When the bias returns, the amplifier starts as it does at power-up. The release and clamp levels come from a slow logarithmic ramp of ibias from 1 pA to 500 nA and back over 20 ms each way, so part of their difference is the ramp's lag. The detection and release times are taken from a step of the full 500 nA off and on again, as the clamp signal crosses mid-supply.
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Supply current with no current into ibias, both modes | IDDOFF_BOTH | nA | extracted, sign-off, nobias |
+| ibias at which the amplifier releases | 0.094 (ss_cold) | 0.86 | 30.8 (ff_hot) | nA | schematic, datasheet, biasdet |
+| ibias below which it clamps again | 0.014 (ss_cold) | 0.66 | 30.5 (ff_hot) | nA | schematic, datasheet, biasdet |
+| Time from a bias loss to the clamps | 3.2 (ff_hot) | 75 | 989 (ss_cold) | us | schematic, datasheet, biasdet |
+| Time from the bias's return to the release | 0.72 (ss_cold) | 0.73 | 0.94 (ff_hot) | us | schematic, datasheet, biasdet |
+| Time from the bias's return until out is within 5 mV of the input, slow mode | 12.1 (tt) | 12.1 | 13.3 (ss_hot) | us | schematic, datasheet, biasdet |
+| The same in fast mode | 3.61 (tt) | 3.61 | 3.92 (ss_hot) | us | schematic, datasheet, biasdet |
+| Detector current with the bias present | 0.02 (ss_cold) | 0.27 | 12.2 (ff_hot) | nA | schematic, datasheet, biasdet |
+
+The detector's own figures come from the schematic, because the bench reads its internal nodes by their schematic names (`signoff sim datasheet/putrail_datasheet.toml biasdet --schematic`, which `make datasheet` runs). Note that the amplifier stays biased down to about 1 nA into ibias at tt, so a reference that is switched off must sink no current at all, not merely little. Until a loss is seen, the amplifier draws the current of an unbiased output pair, which reached 0.78 mA at ff_hot on the schematic without the detector.
 
 ## Branch currents
 
-The table gives the current that each branch takes from vdd with the input at mid-supply, after a power-up transient (bench `branches`, `signoff sim datasheet/putrail_datasheet.toml branches --schematic --at mode=0,1`, which `make datasheet` runs). These figures come from the schematic, because device currents need the schematic's device names. At tt the totals agree with the extracted supply current above within 0.1 %. At the other corners the schematic and the extracted layout differ by up to 2.8 % in total current (3.74 uA against 3.84 uA at ss_cold in slow mode), so take the split there as approximate. The 500 nA into ibias is not included.
+The table gives the current that each branch takes from vdd with the input at mid-supply, after a power-up transient (bench `branches`, `signoff sim datasheet/putrail_datasheet.toml branches --schematic --at mode=0,1`, which `make datasheet` runs). These figures come from the schematic, because device currents need the schematic's device names. At tt the totals agree with the extracted supply current above within 0.1 %, and at the other corners within 3 %. The Rest row is what the listed branches leave of the total, and is mostly the bias detector's leakage (12 nA at ff_hot). The 500 nA into ibias is not included.
 
 | Branch | Devices | Slow, tt | Fast, tt | Slow, ff_hot | Fast, ff_hot | Unit |
 |---|---|---|---|---|---|---|
@@ -145,11 +170,12 @@ The table gives the current that each branch takes from vdd with the input at mi
 | P tail | XIN.XMPT | 0.51 | 3.03 | 0.53 | 3.10 | uA |
 | Top fold sources | XSUM.XMTL, XMTR | 0.56 | 3.33 | 0.59 | 3.40 | uA |
 | N-tail tracking | XSUM.XMKD, XMKL, XMKR | 0.78 | 4.54 | 0.85 | 4.75 | uA |
-| Class-AB stacks | XAB.XMS1, XMTK | 0.31 | 1.82 | 0.34 | 1.90 | uA |
-| Output pair, quiescent | XOUT.XMOP | 2.01 | 8.42 | 6.65 | 19.86 | uA |
-| Total from vdd | | 4.78 | 22.77 | 9.59 | 34.66 | uA |
+| Class-AB stacks | XAB.XMS1, XMTK | 0.31 | 1.82 | 0.33 | 1.89 | uA |
+| Output pair, quiescent | XOUT.XMOP | 1.83 | 8.79 | 3.12 | 13.19 | uA |
+| Rest | | 0.00 | 0.00 | 0.01 | 0.01 | uA |
+| Total from vdd | | 4.60 | 23.14 | 6.08 | 28.00 | uA |
 
-The P tail flows through the P pair or, through the current switch and its mirror, as the N tail, so the N pair takes no current of its own from vdd. At ss_cold the totals are 3.74 uA slow and 19.4 uA fast.
+The P tail flows through the P pair or, through the current switch and its mirror, as the N tail, so the N pair takes no current of its own from vdd. At ss_cold the totals are 3.83 uA slow and 20.1 uA fast.
 
 ## Curves
 
@@ -258,12 +284,12 @@ The held error is almost all the transmission gate's charge injection, which dep
 
 ## Layout
 
-`layout/putrail.py` draws the whole amplifier as one flat cell, `putrail`, and `make layout` writes `build/gds/putrail.gds`. The cell is clean in the kit's KLayout DRC deck and in Magic, and matches its schematic in netgen LVS (`signoff run signoff/putrail_layout.toml`). The N and P input pairs are common-centroid with a dummy at each end. The Miller capacitors and Rz sit at the bottom right.
+`layout/putrail.py` draws the whole amplifier as one flat cell, `putrail`, and `make layout` writes `build/gds/putrail.gds`. The cell is clean in the kit's KLayout DRC deck and in Magic, and matches its schematic in netgen LVS (`signoff run signoff/putrail_layout.toml`). The N and P input pairs are common-centroid with a dummy at each end. The Miller capacitors and Rz sit at the bottom right, and the bias detector sits to their left, in the class-AB row and the output PMOS row.
 
 | Figure | Value |
 |---|---|
-| Area | 18718 um2 |
-| Width and height | 138.0 um x 135.6 um |
+| Area | 19255 um2 |
+| Width and height | 138.0 um x 139.5 um |
 | Pin layer | met2, one 0.6 um slot pitch |
 
 Every pin is a met2 slot that reaches the edge of the cell in the band at the left. Coordinates are from the cell's origin.
@@ -290,4 +316,4 @@ You need what the sign-off needs (see `README.md`) and matplotlib, which `requir
 make datasheet
 ```
 
-The target draws the layout, runs `signoff run datasheet/putrail_datasheet.toml -j 2` on the extracted layout, runs the branch currents on the schematic, and then `doc/datasheet_plots.py`, which prints the characteristics and branch tables and writes the PNG files into `doc/`. It took 6 minutes on 2 cores. Set `DATASHEET_JOBS` to use more cores. CI does not run it, because `datasheet/` is outside `signoff/`. The run's own tables are `build/signoff/putrail_datasheet/spec/table.md` and `values.csv`.
+The target draws the layout, runs `signoff run datasheet/putrail_datasheet.toml -j 2` on the extracted layout, runs the branch currents and the bias detector's bench on the schematic, and then `doc/datasheet_plots.py`, which prints the characteristics and branch tables and writes the PNG files into `doc/`. The detector's figures are read from the printed output of its bench. The run of this datasheet took 5.6 minutes with `DATASHEET_JOBS=5`. Set `DATASHEET_JOBS` to use more cores. CI does not run it, because `datasheet/` is outside `signoff/`. The run's own tables are `build/signoff/putrail_datasheet/spec/table.md` and `values.csv`.
