@@ -2,7 +2,7 @@
 
 PutRailBuffer is a rail-to-rail input and output class-AB operational amplifier on SKY130 for a wearable biosignal chip. It buffers the electrode front end into the 10 pF sampling capacitor of a SAR ADC, in a slow mode (8 uA, 150 kHz) for ECG and temperature channels and a fast mode (40 uA, 0.8 MHz) for optical pulse channels. It is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po and is specified from 1.62 V to 1.98 V over 0 C to 70 C.
 
-Complementary input pairs share one tail, and a current switch hands the tail from the P pair to the N pair as the common mode rises, so the input transconductance stays nearly constant. A folded-cascode stage sums both pairs into one branch that holds a floating class-AB control, which drives a common-source output pair with Miller compensation and one zero resistor. Every device runs in weak or moderate inversion, so the UGF follows the bias current, and the mode pin scales the master current by 6 through one switched leg of the bias mirror, so every stage current follows it. The topology follows "A Compact Power-Efficient 3 V CMOS Rail-to-Rail Input/Output Operational Amplifier for VLSI Cell Libraries" (IEEE Journal of Solid-State Circuits, 1994) and the class-AB control of "A Quad CMOS Single-Supply Op Amp with Rail-to-Rail Output Swing" (IEEE Journal of Solid-State Circuits, 1986).
+Complementary input pairs share one tail, and a current switch hands the tail from the P pair to the N pair as the common mode rises, so the input transconductance stays nearly constant. A folded-cascode stage sums both pairs into one branch that holds a floating class-AB control, which drives a common-source output pair with Miller compensation and one zero resistor. Every device runs in weak or moderate inversion, so the UGF follows the bias current, and the mode pin scales the master current by 6 through one switched leg of the bias mirror, so every stage current follows it. A bias-presence detector holds both output devices and the floating class-AB pair off while no current flows into ibias, so removing the bias powers the amplifier down to a few nanoamps, and it starts again when the bias returns. The topology follows "A Compact Power-Efficient 3 V CMOS Rail-to-Rail Input/Output Operational Amplifier for VLSI Cell Libraries" (IEEE Journal of Solid-State Circuits, 1994) and the class-AB control of "A Quad CMOS Single-Supply Op Amp with Rail-to-Rail Output Swing" (IEEE Journal of Solid-State Circuits, 1986).
 
 ```
  ibias --->+--------------+  vbp vbpc vbn vbnc vref
@@ -11,7 +11,10 @@ Complementary input pairs share one tail, and a current switch hands the tail fr
  inp --->+---------------+ fold +---v-------------+ gp,gn +--------------v--+ gp,gn +----------------+
  inn --->| putrail_input |----->| putrail_summing |<----->| putrail_classab |------>| putrail_output |---> out
          +---------------+ nsw  +-----------------+       +-----------------+       +----------------+
-                                                                                     Ccp, Ccn, Rz to out
+                                                            ^ gp gn vabp vabn        Ccp, Ccn, Rz to out
+ ibias --->+-----------------+  holds them off without bias |
+           | putrail_biasdet |------------------------------+
+           +-----------------+
 ```
 
 | Port | Direction | Description |
@@ -19,7 +22,7 @@ Complementary input pairs share one tail, and a current switch hands the tail fr
 | inp, inn | input | Non-inverting and inverting inputs, 0 V to VDD |
 | out | output | Class-AB output into 10 pF with 100 kOhm to mid-supply |
 | mode | input | Static, low for slow mode, high for fast mode |
-| ibias | input | 500 nA sunk into the IP from the chip's reference, outside VDD's current |
+| ibias | input | 500 nA sunk into the IP from the chip's reference, outside VDD's current. No current powers the amplifier down |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 The subcircuit `putrail` has the port order `inp inn out mode ibias vdd vss`. Each block is one hand-written SPICE file under `netlist/`.
@@ -66,11 +69,11 @@ The datasheet of both modes, with its curves and the figures that no row covers 
 
 ## Layout
 
-`layout/putrail.py` draws the whole amplifier as one flat cell, `putrail`, and `make layout` writes `build/gds/putrail.gds`. Each row holds finger strips of one device type, with every net of the row on a met1 track and the body tap outside the tracks. The N pair and the P pair are common-centroid (AABBBBAA units) with a dummy at each end, the mirrors share one finger width, and the class-AB replicas sit in the strips of the output devices they copy. The nets that leave a row run on met2 slots in the band at the left. The Miller capacitors and Rz sit beside the short rows at the bottom right.
+`layout/putrail.py` draws the whole amplifier as one flat cell, `putrail`, and `make layout` writes `build/gds/putrail.gds`. Each row holds finger strips of one device type, with every net of the row on a met1 track and the body tap outside the tracks. The N pair and the P pair are common-centroid (AABBBBAA units) with a dummy at each end, the mirrors share one finger width, and the class-AB replicas sit in the strips of the output devices they copy. The nets that leave a row run on met2 slots in the band at the left. The Miller capacitors and Rz sit beside the short rows at the bottom right. The bias detector's NMOS strips end the class-AB row and its PMOS strips end the output PMOS row, one above the other, and its own nets join between the two rows on met2 risers.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 18718 um2 (limit 20000), 138.0 um x 135.6 um | `signoff run signoff/putrail_layout.toml` |
+| Area | 19255 um2 (limit 20000), 138.0 um x 139.5 um | `signoff run signoff/putrail_layout.toml` |
 | DRC | zero errors in the kit's KLayout deck and in Magic | same |
 | LVS | match (netgen) | same |
 | Follower phase margin on the extracted cell | 66.0 deg at worst (ss_cold, slow) | same |
@@ -91,7 +94,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Three targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, and `make record` runs the ECG record on the model. CI took 234 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Four targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 234 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 
@@ -99,4 +102,4 @@ The first working sizes came from the Gaussian process sizing flow in `sizing/` 
 
 ## Documents
 
-`doc/datasheet.md` is the datasheet of both modes. `doc/design_review.rst` keeps the review of the plan and the run that covers each finding. `doc/design_notes.rst` keeps each design failure met, with its cause and fix, the devices that leave saturation at the corners, the crossings, the schematic against the extracted figures and the time of each CI stage.
+`doc/datasheet.md` is the datasheet of both modes. `doc/design_review.rst` keeps the review of the plan and the run that covers each finding. `doc/design_notes.rst` keeps each design failure met, with its cause and fix, the devices that leave saturation at the corners, the crossings, the bias detector's levels and times, the schematic against the extracted figures and the time of each CI stage.
