@@ -531,99 +531,109 @@ The ``model`` bench predicts the loop of ``model/putrail.va`` at each corner
 and mode rather than fitting it. Cc is the kit's MIM capacitance at the
 corner plus the extracted wiring across the plates, and Rz is the kit's
 res_high_po at the corner, simulated alone with its terminals at mid-supply
-(14.98 kOhm at tt, 13.29 kOhm at ff_hot, 16.58 kOhm at ss_cold, 17.18 kOhm at
-ss_hot). One Rz serves both modes. Where the extraction shows both terminals
-of the resistor on one net, as the strap of the Rz fault leaves it, Rz is
-0 Ohm.
+(14.98 kOhm at tt). One Rz serves both modes. Where the extraction shows both
+terminals of the resistor on one net, as the strap of the Rz fault leaves it,
+Rz is 0 Ohm.
 
-The small-signal parameters are fitted to the transistors' loop gain between
+The output stage comes from the output admittance, which is run with 1 A of
+AC into out and the input held, right after the loop gain in the same deck.
+The break at inn still returns a little of out at the lowest frequencies, so
+the loop gain of the same level takes that share out. go2 is the admittance's
+real part at 1 mHz. gm2, C1 and the output's own capacitance Cout are fitted
+to the admittance between |A| = 30 and a hundred times the frequency of
+|A| = 3. The band must reach that far because in slow mode gm2 Rz is close to
+1, so C1 cancels from the admittance's slope and shows only as the roll-off
+near 10 MHz. The admittance at 0.3 V from each rail gives gm2 while the output
+sinks or sources the load's current there, and from it the class-AB current
+(isink, isource) at which gm2 has grown by the square root of 2. The model's
+output stage follows gm2 sqrt(1 + (I / isink)^2), as a class-AB pair in weak
+inversion does, and is limited at about 200 times isink.
+
+gm1 and a lag of the summing stage (a pole in the gm1 path, an internal RC
+node of the model) are then fitted to the transistors' loop gain between
 |A| = 100 and |A| = 3 only, at seven input levels (0.3 V, 0.45 V, 0.65 V from
-each rail and mid-supply) at once. The UGF, the phase margin and every figure
-at 0.15 V and VDD - 0.15 V are therefore predictions. gm2 and R1 are shared
-by the levels. gm1, C1 and an input lead tau each have a mid-supply value and
-a plateau near each rail, blended by a logistic of width 0.1 V at a fitted
-knee from each rail. The lead is a feed-forward capacitance gm1 tau from the
-input to n1, and stands for the zero that the transistors show near the
-lower rail, where the P pair works alone and the loop gain rises by 22 %
-between |A| = 3 and the UGF. The bench takes about 30 s a run, of which the
-eight input levels take 19 s.
+each rail and mid-supply) at once. Each has a mid-supply value and a plateau
+near each rail, blended by a logistic of width 0.1 V at a fitted knee from
+each rail. The UGF, the phase margin, the figures at 0.15 V and
+VDD - 0.15 V and every heavier load are predictions.
 
-.. list-table::
+.. list-table:: Model at tt against the extracted transistors
    :header-rows: 1
 
-   * - Corner, mode
-     - UGF error, mid-supply (%)
-     - PM, model and transistors (deg)
-     - UGF error, 0.15 V (%)
-     - UGF error, VDD - 0.15 V (%)
-   * - tt, slow
-     - -1.7
-     - 73.3, 69.3
-     - +14.0
-     - +0.4
-   * - tt, fast
-     - -4.2
-     - 77.5, 76.8
-     - -10.8
-     - -9.7
-   * - ss_cold, slow
-     - -2.7
-     - 70.2, 66.0
-     - +9.2
-     - +1.2
-   * - ss_cold, fast
-     - -3.2
-     - 77.9, 75.4
-     - -11.8
-     - -12.7
-   * - ss_hot, slow
-     - -4.0
-     - 74.7, 71.7
-     - +1.7
-     - -4.5
-   * - ss_hot, fast
-     - -5.3
-     - 82.0, 81.3
-     - -13.0
-     - -8.3
-   * - ff_hot, slow
+   * - Case
+     - UGF, transistors and model (kHz)
+     - PM, transistors and model (deg)
+     - UGF error (%)
+   * - slow, 10 pF, 0.9 V
+     - 258.3, 257.5
+     - 67.8, 70.8
+     - -0.3
+   * - slow, 20 pF, 0.9 V
+     - 244.1, 243.6
+     - 58.3, 61.0
      - -0.2
-     - 77.2, 76.6
-     - +8.0
-     - -2.7
-   * - ff_hot, fast
-     - -2.1
-     - 83.8, 84.0
-     - -4.8
-     - -1.5
+   * - slow, 50 pF, 0.9 V
+     - 201.0, 201.0
+     - 42.0, 44.2
+     - 0.0
+   * - slow, 10 pF, 0.15 V
+     - 320.8, 261.2
+     - 97.4, 89.5
+     - -18.6
+   * - slow, 10 pF, 1.65 V
+     - 324.0, 309.3
+     - 76.8, 75.9
+     - -4.5
+   * - fast, 10 pF, 0.9 V
+     - 1713.8, 1660.0
+     - 76.9, 78.4
+     - -3.1
+   * - fast, 20 pF, 0.9 V
+     - 1508.7, 1478.8
+     - 63.4, 64.7
+     - -2.0
+   * - fast, 50 pF, 0.9 V
+     - 1114.3, 1106.1
+     - 44.7, 45.3
+     - -0.7
+   * - fast, 10 pF, 0.15 V
+     - 1486.0, 1237.0
+     - 97.7, 98.9
+     - -16.8
+   * - fast, 10 pF, 1.65 V
+     - 1977.4, 1827.0
+     - 79.3, 82.0
+     - -7.6
+
+The slew rate is now predicted in fast mode (0.72 V/us against 0.71 V/us at
+tt) and in slow mode (0.13 V/us against 0.13 V/us).
 
 Failures met while the fit was rewritten:
 
-- With Rz fixed at the resistor's value, the earlier structure (one node n1,
-  gm1, C1, gm2) missed the UGF at 0.15 V by -16 % to -18 % even when fitted at
-  that level, because the loop gain there rises past |A| = 3. The input lead
-  tau brought the same per-level fit within 3 %.
-- The output admittance pulled gm2 towards the output pair's own value, which
-  the effective single-node model cannot use, so it no longer enters the fit.
-  With gm2 free per level, its value depended on the common mode through the
-  load current, and a common-mode factor on gm2 would couple the common mode
-  into out through the DC offset of n1. gm2 is shared by the levels instead.
-- A common-mode factor inside ddt turns into a coupling of the common mode
-  through the DC voltage it multiplies. C1 and the lead multiply ddt from
-  outside, which OpenVAF builds as an implicit differentiator node, so the
-  model's step deck integrates with Gear.
-- A lead written as its own internal node stopped the model's step run with
-  Rz at 0 Ohm (timestep too small). It is now a feed-forward capacitance.
-- Each AC analysis of the extracted amplifier spends about 1.7 s on the
-  operating point (gmin stepping) and about 1 ms a frequency point, so the
-  levels share one deck and the output admittance run was dropped.
+- The loop gain alone gave an effective gm2 (21.6 uS slow, 66 uS fast at tt)
+  and an input lead that stood in for the output stage, so the model's UGF
+  was 20.6 % to 48.1 % low in 20 pF and 50 pF. gm2 from the output admittance
+  (89 uS slow, 313 uS fast at tt) puts the output pole where the load puts
+  it, and the lead was dropped.
+- The admittance fitted up to ten times the frequency of |A| = 3 gave C1 of
+  7.3 pF in slow mode, because C1 cancels from its slope where gm2 Rz is
+  near 1. The band now reaches a hundred times that frequency.
+- gm2 grows by 2.4 to 4.2 times between mid-supply and 0.3 V from a rail,
+  because the output then carries 6.8 uA of load current. A gm2 fixed at
+  its mid-supply value missed that, so the output stage now follows the
+  class-AB law.
+- The model's step run with the lead and a common-mode C1 stopped with
+  "timestep too small" at tt in slow mode. The lag node is a plain RC node
+  and the run now finishes.
+- An admittance deck per level would add an operating point per level, about
+  1.7 s each, so only the two growth levels run it, inside the levels deck.
 
-The fitted gm2 is effective and low (21.6 uS slow and 66 uS fast at tt), so
-the model follows a heavier load poorly. At tt its UGF is 20.6 % low in
-20 pF and 36.3 % low in 50 pF in slow mode, and 32.7 % and 48.1 % low in fast
-mode, against -6.3 % and -3.7 % in 50 pF before the rewrite. The model's
-fast-mode slew rate (0.23 V/us to 0.28 V/us against 0.64 V/us to 0.78 V/us)
-is also off since the lead became a feed-forward capacitance.
+The low input edge is still missed by 16.8 % to 18.6 % at tt, which exceeds
+the model_ugf_edges limit. The transistors' loop at 0.3 V already shows it
+(96 deg of margin, the UGF 25 % above mid-supply in slow mode), and their
+output admittance there rolls off near 1 MHz (a time constant of about
+150 ns in slow mode), which lifts the loop near the UGF. The model has no
+lag in its output stage, so it cannot follow.
 
 The model's tt defaults in ``model/putrail.va`` are the bench's fits at tt.
 After the netlist changes, ``python3 -m modelfit.defaults`` with the two

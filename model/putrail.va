@@ -7,26 +7,27 @@
 module putrail(inp, inn, out, vdd, vss);
     inout inp, inn, out, vdd, vss;
     electrical inp, inn, out, vdd, vss;
-    electrical n1, x;
+    electrical n1, x, lagged;
 
     // Leave a parameter negative to take the mode's own value
     (* type="instance" *) parameter integer mode = 0 from [0:1];
     (* type="instance" *) parameter real gm1 = -1;
     (* type="instance" *) parameter real gm1_low = -1;
     (* type="instance" *) parameter real gm1_high = -1;
-    (* type="instance" *) parameter real tau = -1;
-    (* type="instance" *) parameter real tau_low = -1;
-    (* type="instance" *) parameter real tau_high = -1;
+    (* type="instance" *) parameter real lag = -1;
+    (* type="instance" *) parameter real lag_low = -1;
+    (* type="instance" *) parameter real lag_high = -1;
     (* type="instance" *) parameter real r1 = -1;
     (* type="instance" *) parameter real c1 = -1;
-    (* type="instance" *) parameter real c1_low = -1;
-    (* type="instance" *) parameter real c1_high = -1;
     (* type="instance" *) parameter real knee_low = -1;
     (* type="instance" *) parameter real knee_high = -1;
     (* type="instance" *) parameter real cc = -1;
     (* type="instance" *) parameter real rz = -1;
     (* type="instance" *) parameter real gm2 = -1;
     (* type="instance" *) parameter real go2 = -1;
+    (* type="instance" *) parameter real cout = -1;
+    (* type="instance" *) parameter real isink = -1;
+    (* type="instance" *) parameter real isource = -1;
     (* type="instance" *) parameter real imax = -1;
     (* type="instance" *) parameter real vlow = -1;
     (* type="instance" *) parameter real vhigh = -1;
@@ -41,9 +42,13 @@ module putrail(inp, inn, out, vdd, vss);
     localparam real split_width = 1e-9;
     localparam real knee_width = 0.1;
 
-    real gm1_used, r1_used, c1_used, cc_used, rz_used, gm2_used, go2_used;
-    real imax_used, vlow_used, vhigh_used, iq_used, tau_used;
-    real supply, first, second, drive, sink, common, near_low, near_high;
+    // The lagged node carries the input stage's current as 1 V per uA
+    localparam real lag_scale = 1e6;
+    localparam real stage_limit = 6.0;
+
+    real gm1_used, r1_used, c1_used, cc_used, rz_used, gm2_used, go2_used, cout_used;
+    real imax_used, vlow_used, vhigh_used, iq_used, lag_used, knee_current;
+    real supply, first, second, drive, sink, common, near_low, near_high, stage;
 
     analog function real softplus;
         input value;
@@ -72,42 +77,41 @@ module putrail(inp, inn, out, vdd, vss);
 
     analog begin
         // Pick the mode's set, as the model bench fits it at tt
-        gm1_used = `SLOW_OR_FAST(gm1, 1.249e-05, 5.323e-05);
-        r1_used = `SLOW_OR_FAST(r1, 2.444e+09, 3.303e+08);
-        c1_used = `SLOW_OR_FAST(c1, 3.821e-12, 3.065e-12);
+        gm1_used = `SLOW_OR_FAST(gm1, 6.88e-06, 3.879e-05);
+        r1_used = `SLOW_OR_FAST(r1, 9.541e+08, 9.655e+07);
+        c1_used = `SLOW_OR_FAST(c1, 1.454e-12, 4.29e-13);
         cc_used = `SLOW_OR_FAST(cc, 3.484e-12, 3.484e-12);
         rz_used = max(`SLOW_OR_FAST(rz, 1.498e+04, 1.498e+04), 1e-3);
-        gm2_used = `SLOW_OR_FAST(gm2, 2.162e-05, 6.603e-05);
-        go2_used = `SLOW_OR_FAST(go2, 1.483e-06, 5.992e-06);
-        imax_used = max(`SLOW_OR_FAST(imax, 9.166e-07, 3.555e-06), 1e-15);
-        vlow_used = `SLOW_OR_FAST(vlow, 0.00477, 0.001907);
-        vhigh_used = `SLOW_OR_FAST(vhigh, 0.001813, 0.0009063);
-        iq_used = `SLOW_OR_FAST(iq, 4.779e-06, 2.277e-05);
+        gm2_used = `SLOW_OR_FAST(gm2, 8.898e-05, 0.0003126);
+        go2_used = `SLOW_OR_FAST(go2, 1.353e-06, 6.239e-06);
+        cout_used = `SLOW_OR_FAST(cout, 8.574e-14, 1.52e-13);
+        imax_used = max(`SLOW_OR_FAST(imax, 5.2e-07, 2.613e-06), 1e-15);
+        vlow_used = `SLOW_OR_FAST(vlow, 0.004713, 0.00197);
+        vhigh_used = `SLOW_OR_FAST(vhigh, 0.00183, 0.0009139);
+        iq_used = `SLOW_OR_FAST(iq, 4.599e-06, 2.314e-05);
 
         // Measure from mid-supply
         supply = V(vdd, vss);
 
         // Weigh the input common mode against the knee at each rail
         common = (V(inp, vss) + V(inn, vss)) / 2;
-        near_low = logistic((`SLOW_OR_FAST(knee_low, 0.6316, 0.6361) - common) / knee_width);
-        near_high = logistic((common - supply + `SLOW_OR_FAST(knee_high, 0.5754, 0.5097)) / knee_width);
-        gm1_used = plateaus(gm1_used, `SLOW_OR_FAST(gm1_low, 8.759e-06, 3.166e-05),
-                            `SLOW_OR_FAST(gm1_high, 1.271e-05, 5.167e-05), near_low, near_high);
-        c1_used = plateaus(c1_used, `SLOW_OR_FAST(c1_low, 1.019e-24, 1.099e-21),
-                           `SLOW_OR_FAST(c1_high, 2.062e-12, 1.472e-12), near_low, near_high);
-        tau_used = plateaus(`SLOW_OR_FAST(tau, 4.312e-07, 2.142e-07), `SLOW_OR_FAST(tau_low, 5.712e-07, 1.486e-07),
-                            `SLOW_OR_FAST(tau_high, 4.53e-07, 1.733e-07), near_low, near_high);
+        near_low = logistic((`SLOW_OR_FAST(knee_low, 0.5788, 0.6143) - common) / knee_width);
+        near_high = logistic((common - supply + `SLOW_OR_FAST(knee_high, 0.5557, 0.4772)) / knee_width);
+        gm1_used = plateaus(gm1_used, `SLOW_OR_FAST(gm1_low, 5.977e-06, 2.66e-05),
+                            `SLOW_OR_FAST(gm1_high, 7.388e-06, 4.047e-05), near_low, near_high);
+        lag_used = plateaus(`SLOW_OR_FAST(lag, 7.276e-08, 2.475e-08), `SLOW_OR_FAST(lag_low, 1.925e-44, 2.904e-28),
+                            `SLOW_OR_FAST(lag_high, 1.033e-07, 2.224e-08), near_low, near_high);
         first = V(n1, vss) - supply / 2;
         second = V(out, vss) - supply / 2;
 
-        // Sink the input stage's current from n1, so that out follows inp
-        I(n1, vss) <+ imax_used * tanh(gm1_used * V(inp, inn) / imax_used);
+        // Pass the input stage's current through the summing stage's lag.
+        // The lag multiplies ddt from outside, so the common mode couples
+        // nothing through it.
+        I(lagged, vss) <+ (V(lagged, vss) + lag_used * ddt(V(lagged, vss))) / lag_scale
+            - imax_used * tanh(gm1_used * V(inp, inn) / imax_used);
 
-        // Lead it by tau through a feed-forward capacitance. Its factor
-        // multiplies ddt rather than sitting inside it, so the common mode
-        // couples nothing through it, and it stays outside the tanh, so a
-        // fast edge meets a capacitor and not a differentiator node.
-        I(n1, vss) <+ gm1_used * tau_used * ddt(V(inp, inn));
+        // Sink it from n1, so that out follows inp
+        I(n1, vss) <+ V(lagged, vss) / lag_scale;
 
         // Load n1 with R1, C1 and a clamp to the rails
         I(n1, vss) <+ first / r1_used + c1_used * ddt(first);
@@ -119,11 +123,18 @@ module putrail(inp, inn, out, vdd, vss);
         I(n1, x) <+ cc_used * ddt(V(n1, x));
         I(x, out) <+ V(x, out) / rz_used;
 
-        // Drive out with gm2 and go2, clamped near the rails
-        drive = gm2_used * first + go2_used * second
+        // Grow gm2 with the output current as a class-AB pair does, up to
+        // sinh of the stage limit, so that n1 near a rail draws no runaway
+        // current
+        knee_current = first >= 0 ? `SLOW_OR_FAST(isink, 2.061e-06, 9.383e-06) : `SLOW_OR_FAST(isource, 3.08e-06, 1.842e-05);
+        stage = knee_current * sinh(stage_limit * tanh(gm2_used * first / (knee_current * stage_limit)));
+
+        // Drive out with the stage and go2, clamped near the rails
+        drive = stage + go2_used * second
             + clamp_conductance * clamp_width
               * (softplus((V(out, vss) - supply + vhigh_used) / clamp_width)
                  - softplus((vlow_used - V(out, vss)) / clamp_width));
+        I(out, vss) <+ cout_used * ddt(V(out, vss));
 
         // Split the drive into a source from vdd and a sink to vss
         sink = (drive + sqrt(drive * drive + split_width * split_width)) / 2;

@@ -17,15 +17,19 @@ OSDI = ROOT / "build" / "model" / "putrail.osdi"
 
 # Figures printed as name = number, with the scale to their unit
 UNITS = {"gm1": ("gm1_us", 1e6), "gm1_low": ("gm1_low_us", 1e6), "gm1_high": ("gm1_high_us", 1e6),
-         "tau": ("tau_ns", 1e9), "tau_low": ("tau_low_ns", 1e9), "tau_high": ("tau_high_ns", 1e9),
-         "r1": ("r1_mohm", 1e-6), "c1": ("c1_ff", 1e15), "c1_low": ("c1_low_ff", 1e15),
-         "c1_high": ("c1_high_ff", 1e15), "knee_low": ("knee_low_mv", 1e3), "knee_high": ("knee_high_mv", 1e3),
+         "lag": ("lag_ns", 1e9), "lag_low": ("lag_low_ns", 1e9), "lag_high": ("lag_high_ns", 1e9),
+         "r1": ("r1_mohm", 1e-6), "c1": ("c1_ff", 1e15), "cout": ("cout_ff", 1e15),
+         "knee_low": ("knee_low_mv", 1e3), "knee_high": ("knee_high_mv", 1e3),
          "cc": ("cc_pf", 1e12), "rz": ("rz_kohm", 1e-3), "gm2": ("gm2_us", 1e6), "go2": ("go2_us", 1e6),
+         "isink": ("isink_ua", 1e6), "isource": ("isource_ua", 1e6),
          "imax": ("imax_na", 1e9), "vlow": ("vlow_mv", 1e3), "vhigh": ("vhigh_mv", 1e3), "iq": ("iq_ua", 1e6)}
 
 # Fit levels in V from each rail, and the edges that the fit leaves out
 FIT_LEVELS = (0.3, 0.45, 0.65)
 EDGE = 0.15
+
+# Level in V from each rail where the output admittance gives the class-AB growth of gm2
+GROWTH_LEVEL = 0.3
 
 
 class Bench:
@@ -128,31 +132,46 @@ def step_figures(plot, vdd, mode):
     return {"iq": idle, "rising": rising, "falling": falling, "vhigh": vdd - top, "vlow": bottom}
 
 
-def read_loop(folder):
-    """Loop gain into the load and into 1 MOhm from the raw files of a
-    response run."""
+def admittance_of(plot, frequency, gain):
+    out = raw.vector(plot, "v(out)")
+    inn = raw.vector(plot, "v(inn)")
+    return fit.amplifier_admittance(frequency, gain, out, inn, 1 / decks.LOAD, decks.LOAD_CAPACITANCE)
+
+
+def read_loop(folder, load_capacitance=decks.LOAD_CAPACITANCE):
+    """Loop gain into the load and the output admittance from the raw files
+    of a response run."""
     folder = Path(folder)
     frequency, gain = loop_gain(raw.plot(folder / "open.raw"))
+    admittance = fit.amplifier_admittance(frequency, gain, raw.vector(raw.plot(folder / "admittance.raw"), "v(out)"),
+                                          raw.vector(raw.plot(folder / "admittance.raw"), "v(inn)"),
+                                          1 / decks.LOAD, load_capacitance)
     return {"frequency": frequency, "gain": gain, "heavy": fit.flat_gain(frequency, gain),
-            "light": fit.flat_gain(*loop_gain(raw.plot(folder / "light.raw")))}
+            "admittance": admittance}
 
 
-def read_levels(folder, inputs):
-    """Loop gain of each level of a levels run, by input level."""
-    return {level: loop_gain(raw.plot(Path(folder) / f"level{index}.raw")) for index, level in enumerate(inputs)}
+def read_levels(folder, inputs, admittances=()):
+    """Loop gain of each level of a levels run, by input level, and the
+    output admittance where it was run."""
+    folder = Path(folder)
+    gains = {level: loop_gain(raw.plot(folder / f"level{index}.raw")) for index, level in enumerate(inputs)}
+    found = {level: admittance_of(raw.plot(folder / f"admittance{index}.raw"), *gains[level])
+             for index, level in enumerate(inputs) if level in admittances}
+    return gains, found
 
 
 def response(bench, name, amplifier, osdi=None, load_capacitance=decks.LOAD_CAPACITANCE):
     result = bench.run(name, decks.response(bench.title(name.replace("_", " ")), amplifier, bench.level, osdi=osdi,
                                             load_capacitance=load_capacitance),
                        figures=["ugf_khz", "pm_deg"])
-    return read_loop(result["folder"]) | {"ugf_khz": result["figures"]["ugf_khz"],
+    return read_loop(result["folder"], load_capacitance) | {"ugf_khz": result["figures"]["ugf_khz"],
                                           "pm_deg": result["figures"]["pm_deg"]}
 
 
-def levels(bench, name, amplifier, inputs, osdi=None):
-    result = bench.run(name, decks.levels(bench.title(name.replace("_", " ")), amplifier, inputs, osdi=osdi))
-    return read_levels(result["folder"], inputs)
+def levels(bench, name, amplifier, inputs, osdi=None, admittances=()):
+    result = bench.run(name, decks.levels(bench.title(name.replace("_", " ")), amplifier, inputs, osdi=osdi,
+                                          admittances=admittances))
+    return read_levels(result["folder"], inputs, admittances)
 
 
 def steps(bench, name, amplifier, osdi=None):
@@ -186,29 +205,44 @@ def fit_model(bench):
     measured = response(bench, "transistor_loop", bench.transistors())
     fit_levels = [level for offset in FIT_LEVELS for level in (offset, bench.vdd - offset)]
     edges = [EDGE, bench.vdd - EDGE]
-    by_level = levels(bench, "transistor_levels", bench.transistors(), fit_levels + edges)
+    growth = (GROWTH_LEVEL, bench.vdd - GROWTH_LEVEL)
+    by_level, admittances = levels(bench, "transistor_levels", bench.transistors(), fit_levels + edges,
+                                   admittances=growth)
     large = steps(bench, "transistor_steps", bench.transistors(follower=True, ramp=True))
     bench.say(f"transistors: UGF {measured['ugf_khz']:.2f} kHz, PM {measured['pm_deg']:.2f} deg,"
-              f" gain {20 * math.log10(measured['light']):.2f} dB into 1 MOhm and"
-              f" {20 * math.log10(measured['heavy']):.2f} dB into the load,"
+              f" gain {20 * math.log10(measured['heavy']):.2f} dB into the load,"
               f" slew {large['rising'] / 1e6:.4g} and {large['falling'] / 1e6:.4g} V/us")
 
-    # Fit the small-signal parameters below |A| = 3, edges left out
+    # Take the output stage from the output admittance with the input held
     load = 1 / decks.LOAD
-    go2, product = fit.output_conductance(measured["light"], measured["heavy"], 1 / decks.LIGHT_LOAD, load)
+    go2 = float(measured["admittance"][0].real)
+    if not (math.isfinite(go2) and go2 > 0):
+        raise fit.FitError(f"output conductance at {measured['frequency'][0]:.3g} Hz is {go2:.4g} S")
+    product = measured["heavy"] * (go2 + load)
+    stage = fit.output_stage(measured["frequency"], measured["gain"], measured["admittance"], cc, rz, go2)
+    bench.say(f"output admittance: gm2 {stage['gm2'] * 1e6:.2f} uS, C1 {stage['c1'] * 1e15:.1f} fF,"
+              f" Cout {stage['cout'] * 1e15:.1f} fF, go2 {go2 * 1e6:.3f} uS,"
+              f" residual {stage['admittance_rms'] * 100:.2f} %")
+    for name, level in zip(("isink", "isource"), growth):
+        level_gm2 = fit.stage_at_level(*by_level[level], admittances[level], cc, rz, go2, stage["c1"],
+                                       stage["cout"])
+        current = fit.output_current(level, bench.vdd, go2, load)
+        stage[name] = fit.class_ab_current(level_gm2, stage["gm2"], current)
+        bench.say(f"output admittance at {level:.3f} V: gm2 {level_gm2 * 1e6:.2f} uS at"
+                  f" {current * 1e6:+.2f} uA, so {name} {stage[name] * 1e6:.3f} uA")
+
+    # Fit gm1 and the summing stage's lag below |A| = 3, edges left out
     runs = {level: by_level[level] for level in fit_levels} | {bench.level: (measured["frequency"],
                                                                               measured["gain"])}
-    shape = fit.common_mode(runs, bench.vdd, cc, rz, go2, product, load, decks.LOAD_CAPACITANCE)
+    shape = fit.common_mode(runs, bench.vdd, cc, rz, go2, product, load, decks.LOAD_CAPACITANCE, stage)
     bench.say(f"fit at {len(runs)} input levels below |A| = {fit.BAND_STOP:g},"
               f" residual {shape['rms_db']:.3f} dB and {shape['rms_deg']:.2f} deg rms")
 
     # Fit the large-signal parameters
     slew = (large["rising"] + large["falling"]) / 2
-    middle_c1 = float(fit.blend(shape["c1"], shape["c1_low"], shape["c1_high"], bench.level, bench.vdd,
-                                shape["knee_low"], shape["knee_high"]))
-    small = {name: shape[name] for name in UNITS if name in shape}
+    small = {name: value for name, value in (shape | stage).items() if name in UNITS}
     parameters = fit.check(small | {"cc": cc, "rz": rz, "go2": go2,
-                                    "imax": fit.slew_current(slew, cc, middle_c1, shape["gm2"], go2, load),
+                                    "imax": fit.slew_current(slew, cc, stage["c1"], stage["gm2"], go2, load),
                                     "vlow": large["vlow"], "vhigh": large["vhigh"], "iq": large["iq"]})
     bench.say(f"putrail.va mode={bench.mode}: " + ", ".join(f"{name} {value:.4g}"
                                                              for name, value in parameters.items()))
@@ -225,7 +259,7 @@ def main():
         # Run the model in the same benches
         model = decks.model(bench.vdd, bench.mode, parameters)
         modelled = response(bench, "model_loop", model, osdi=OSDI)
-        model_levels = levels(bench, "model_levels", model, fitted["edges"], osdi=OSDI)
+        model_levels, _ = levels(bench, "model_levels", model, fitted["edges"], osdi=OSDI)
         edge = edge_errors(bench, fitted["by_level"], model_levels)
         bench.say(f"model: PM {modelled['pm_deg']:.2f} deg against the transistors' {measured['pm_deg']:.2f} deg")
         model_large = steps(bench, "model_steps", decks.model(bench.vdd, bench.mode, parameters, follower=True,

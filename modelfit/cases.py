@@ -27,7 +27,7 @@ def main():
                          measured["pm_deg"], modelled["ugf_khz"] * 1e3, modelled["pm_deg"]))
 
         # Input edges in the specified load
-        model_levels = levels(bench, "model_levels", model, fitted["edges"], osdi=OSDI)
+        model_levels, _ = levels(bench, "model_levels", model, fitted["edges"], osdi=OSDI)
         for level in fitted["edges"]:
             rows.append((f"10 pF, input {level:.2f} V", *fit.margin(*fitted["by_level"][level]),
                          *fit.margin(*model_levels[level])))

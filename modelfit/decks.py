@@ -1,7 +1,6 @@
 """Decks of the model bench."""
 
 LOAD = 100e3
-LIGHT_LOAD = 1e6
 LOAD_CAPACITANCE = 10e-12
 SOURCE = 10e3
 MODEL_NAME = "putrail_model"
@@ -85,8 +84,8 @@ def loader(osdi):
 
 def response(title, amplifier, level, osdi=None, load_capacitance=LOAD_CAPACITANCE):
     """Open-loop gain into the load, broken at inn as in the loop bench,
-    then the gain at 1 mHz to 10 mHz into 1 MOhm as in the gain bench. The
-    1e12 H break keeps the loop open down to 1 mHz."""
+    then the output admittance with the input held. The 1e12 H break keeps
+    the loop open down to 1 mHz."""
     return f"""\
 {title}
 
@@ -103,6 +102,9 @@ vprobe probe 0 dc 0 ac 1
 * ADC load
 cload out 0 {load_capacitance:g}
 rload out mid {LOAD:g}
+
+* Current into out for the admittance run
+iforce 0 out dc 0 ac 0
 
 * Use KLU as the loop bench does, against the 1 F break
 .option klu
@@ -136,10 +138,11 @@ let pm_deg = 180 + phase_ugf
 echo ugf_khz = $&ugf_khz
 echo pm_deg = $&pm_deg
 
-* Gain into 1 MOhm
-alter rload resistance={LIGHT_LOAD:g}
-ac dec 10 1m 10m
-write light.raw
+* Output admittance with the input held
+alter vprobe acmag=0
+alter iforce acmag=1
+ac dec 50 1m 1g
+write admittance.raw
 .endc
 
 .end
@@ -210,10 +213,16 @@ ac lin 1 1k 1k
 """
 
 
-def levels(title, amplifier, inputs, osdi=None, load_capacitance=LOAD_CAPACITANCE):
-    """Loop gain into the load at each input level, one raw file a level."""
-    sweeps = "\n".join(f"alter vin dc={level:.9g}\nac dec 20 1 100meg\nwrite level{index}.raw"
-                        for index, level in enumerate(inputs))
+def levels(title, amplifier, inputs, osdi=None, load_capacitance=LOAD_CAPACITANCE, admittances=()):
+    """Loop gain into the load at each input level, one raw file a level,
+    and the output admittance at the levels listed in admittances."""
+    sweeps = []
+    for index, level in enumerate(inputs):
+        sweeps.append(f"alter vin dc={level:.9g}\nac dec 20 1 100meg\nwrite level{index}.raw")
+        if level in admittances:
+            sweeps.append(f"alter vprobe acmag=0\nalter iforce acmag=1\nac dec 20 1 100meg\n"
+                          f"write admittance{index}.raw\nalter vprobe acmag=1\nalter iforce acmag=0")
+    sweeps = "\n".join(sweeps)
     return f"""\
 {title}
 
@@ -230,6 +239,9 @@ vprobe probe 0 dc 0 ac 1
 * ADC load
 cload out 0 {load_capacitance:g}
 rload out mid {LOAD:g}
+
+* Current into out for the admittance runs
+iforce 0 out dc 0 ac 0
 
 .option klu
 

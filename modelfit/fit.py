@@ -32,21 +32,6 @@ def flat_gain(frequency, gain, tolerance_db=0.1):
     return float(np.abs(gain[0]))
 
 
-def output_conductance(light_gain, heavy_gain, light_conductance, heavy_conductance):
-    """go2 and gm1 R1 gm2 from the DC gain into two loads, because the gain
-    is gm1 R1 gm2 / (go2 + GL)."""
-    if not (light_gain > 0 and heavy_gain > 0 and heavy_conductance > light_conductance > 0):
-        raise FitError(f"gains {light_gain:.4g} and {heavy_gain:.4g} into {light_conductance:.3g} S"
-                       f" and {heavy_conductance:.3g} S cannot give an output conductance")
-    ratio = light_gain / heavy_gain
-    if ratio <= 1:
-        raise FitError(f"gain into the light load is {ratio:.4f} times that into the heavy one")
-    go2 = (heavy_conductance - ratio * light_conductance) / (ratio - 1)
-    if go2 <= 0:
-        raise FitError(f"gain ratio {ratio:.4f} exceeds the load ratio, so go2 would be {go2:.3g} S")
-    return go2, light_gain * (go2 + light_conductance)
-
-
 def crossing(frequency, magnitude, level):
     """First frequency where magnitude falls through level, log-interpolated."""
     frequency = np.asarray(frequency, dtype=float)
@@ -78,16 +63,20 @@ def spectrum(frequency, values, name):
 BAND_START = 100.0
 BAND_STOP = 3.0
 
+# Admittance band, from |A| = 30 to a hundred times the frequency of |A| = 3
+ADMITTANCE_START = 30.0
+ADMITTANCE_SPAN = 100.0
+
 # Logistic width of each knee in V, as in model/putrail.va
 KNEE_WIDTH = 0.1
 
-# Keep C1 below three times Cc and the lead below five times the Miller time
+# Keep C1 below three times Cc and the lag below the Miller time
 C1_LIMIT = 3.0
-TAU_LIMIT = 5.0
-GM2_STARTS = (0.5, 1.0, 2.0, 4.0)
+COUT_LIMIT = 5e-12
+LAG_LIMIT = 1.0
 MAX_EVALUATIONS = 4000
 
-PLATEAUS = ("gm1", "c1", "tau")
+PLATEAUS = ("gm1", "lag")
 
 
 def logistic(value):
@@ -113,11 +102,91 @@ def band(frequency, gain):
     return frequency[inside], gain[inside]
 
 
-def common_mode(runs, vdd, cc, rz, go2, product, load_conductance, load_capacitance):
-    """gm2 and R1, and gm1, C1 and the input lead tau as functions of the
-    input level, fitted to the loop gain below |A| = 3 at several levels at
-    once. runs maps each level to (frequencies, gain), and the one nearest
-    mid-supply sets R1 through gm1 R1 gm2."""
+def amplifier_admittance(frequency, gain, out, inn, load_conductance, load_capacitance):
+    """Admittance into the amplifier's out with its input held, from a run
+    with 1 A of AC into out. The break at inn still feeds a little of out
+    back at the lowest frequencies, so the loop gain of the same level
+    takes that share out."""
+    frequency, gain = spectrum(frequency, gain, "loop gain")
+    _, out = spectrum(frequency, out, "out in the admittance run")
+    inn = np.asarray(inn, dtype=complex)
+    if inn.shape != out.shape or not np.all(np.isfinite(inn)):
+        raise FitError(f"inn in the admittance run has {inn.size} values, not {out.size} finite ones")
+    total = 1.0 / (out + gain * inn)
+    return total - load_conductance - 2j * np.pi * frequency * load_capacitance
+
+
+def admittance_band(frequency, gain, admittance):
+    frequency, gain = spectrum(frequency, gain, "loop gain")
+    start = crossing(frequency, np.abs(gain), ADMITTANCE_START)
+    stop = ADMITTANCE_SPAN * crossing(frequency, np.abs(gain), BAND_STOP)
+    inside = (frequency >= start) & (frequency <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"only {np.count_nonzero(inside)} admittance points between {start:.4g} Hz"
+                       f" and {stop:.4g} Hz")
+    return frequency[inside], np.asarray(admittance)[inside]
+
+
+def output_stage(frequency, gain, admittance, cc, rz, go2, r1=1e12):
+    """gm2, C1 and the output's own capacitance from the output admittance
+    with the input held. Its real part is about gm2 Cc / (C1 + Cc) and its
+    imaginary part carries C1 and Cout."""
+    frequency, admittance = admittance_band(frequency, gain, admittance)
+    scale = float(np.median(np.abs(admittance.real)))
+    if not (math.isfinite(scale) and scale > go2):
+        raise FitError(f"output admittance {scale:.4g} S is no more than go2 {go2:.4g} S")
+
+    def residuals(values):
+        fitted = miller.output_admittance(frequency, r1, values[1] * cc, cc, rz, values[0] * scale, go2,
+                                          values[2] * COUT_LIMIT)
+        ratio = (fitted - admittance) / np.abs(admittance)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    result = least_squares(residuals, [1.1, 0.1, 0.02], bounds=([0.5, 0.0, 0.0], [1e3, C1_LIMIT, 1.0]),
+                           max_nfev=MAX_EVALUATIONS)
+    if not np.all(np.isfinite(result.x)):
+        raise FitError("least-squares fit of the output admittance gave no finite result")
+    error = residuals(result.x)
+    return {"gm2": float(result.x[0] * scale), "c1": float(result.x[1] * cc), "cout": float(result.x[2] * COUT_LIMIT),
+            "admittance_rms": float(np.sqrt(np.mean(error ** 2)))}
+
+
+def stage_at_level(frequency, gain, admittance, cc, rz, go2, c1, cout, r1=1e12):
+    """gm2 alone from the output admittance at another input level, with C1
+    and Cout as at mid-supply."""
+    frequency, admittance = admittance_band(frequency, gain, admittance)
+    scale = float(np.median(np.abs(admittance.real)))
+
+    def residuals(values):
+        fitted = miller.output_admittance(frequency, r1, c1, cc, rz, values[0] * scale, go2, cout)
+        ratio = (fitted - admittance) / np.abs(admittance)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    result = least_squares(residuals, [1.1], bounds=([0.5], [1e3]), max_nfev=MAX_EVALUATIONS)
+    return float(result.x[0] * scale)
+
+
+def class_ab_current(gm2, middle_gm2, current):
+    """Current at which the output stage's gm has grown by the square root
+    of 2, from its gm at mid-supply and at one output current."""
+    growth = (gm2 / middle_gm2) ** 2 - 1
+    if not (math.isfinite(growth) and current != 0):
+        raise FitError(f"gm2 {gm2:.4g} S at {current:.4g} A against {middle_gm2:.4g} S at mid-supply")
+    return abs(current) / math.sqrt(max(growth, 1e-4))
+
+
+def output_current(level, vdd, go2, load_conductance):
+    """Current that the output stage sinks in the follower with out at
+    level, the load returned to mid-supply."""
+    return -(go2 + load_conductance) * (level - vdd / 2)
+
+
+def common_mode(runs, vdd, cc, rz, go2, product, load_conductance, load_capacitance, stage):
+    """gm1 and the summing stage's lag as functions of the input level,
+    fitted to the loop gain below |A| = 3 at several levels at once, with
+    the output stage (gm2 at mid-supply, its class-AB growth, C1 and Cout)
+    from the output admittance. runs maps each level to (frequencies,
+    gain), and the one nearest mid-supply sets R1 through gm1 R1 gm2."""
     for name, value in (("cc", cc), ("go2", go2), ("product", product)):
         if not (math.isfinite(value) and value > 0):
             raise FitError(f"{name} is {value:.4g}")
@@ -128,56 +197,46 @@ def common_mode(runs, vdd, cc, rz, go2, product, load_conductance, load_capacita
     levels = sorted(runs)
     bands = [band(*runs[level]) for level in levels]
     middle = min(levels, key=lambda level: abs(level - vdd / 2))
+    gm2 = {level: float(miller.stage_gm(stage["gm2"], output_current(level, vdd, go2, load_conductance),
+                                        stage["isink"], stage["isource"])) for level in levels}
 
     # First readings from the Miller gain of the middle run
     frequency, gain = bands[levels.index(middle)]
     miller_time = 1 / (2 * math.pi * frequency[0] * abs(gain[0]))
     gm1_first = cc / miller_time
-    gm2_first = 4 * (go2 + load_conductance)
 
     def unpack(values):
-        gm2 = math.exp(values[0])
-        gm1 = np.exp(values[1:4]) * gm1_first
-        c1 = values[4:7] * cc
-        tau = values[7:10] * miller_time
-        return gm2, {"gm1": gm1, "c1": c1, "tau": tau}, values[10], values[11]
+        plateaus = {"gm1": np.exp(values[0:3]) * gm1_first, "lag": values[3:6] * miller_time}
+        return plateaus, values[6], values[7]
 
     def at(values, level):
-        gm2, plateaus, knee_low, knee_high = unpack(values)
+        plateaus, knee_low, knee_high = unpack(values)
         local = {name: float(blend(*plateaus[name], level, vdd, knee_low, knee_high)) for name in PLATEAUS}
         middle_gm1 = float(blend(*plateaus["gm1"], middle, vdd, knee_low, knee_high))
-        return local | {"gm2": gm2, "r1": product / (middle_gm1 * gm2)}
+        return local | {"r1": product / (middle_gm1 * gm2[middle])}
 
     def residuals(values):
         parts = []
         for level, (frequency, gain) in zip(levels, bands):
             local = at(values, level)
-            fitted = miller.open_loop(frequency, local["gm1"], local["r1"], local["c1"], cc, rz, local["gm2"], go2,
-                                      load_conductance, load_capacitance, local["tau"])
+            fitted = miller.open_loop(frequency, local["gm1"], local["r1"], stage["c1"], cc, rz, gm2[level], go2,
+                                      load_conductance, load_capacitance, local["lag"], stage["cout"])
             parts.append(np.log(fitted / gain))
         ratios = np.concatenate(parts)
         return np.concatenate([ratios.real, ratios.imag])
 
-    # Keep the best of several starts
     span = (min(levels[0], vdd - levels[-1]), vdd / 2)
-    low = np.array([math.log(1e-9)] + [math.log(0.1)] * 3 + [0.0] * 6 + [span[0]] * 2)
-    high = np.array([math.log(1e-1)] + [math.log(10.0)] * 3 + [C1_LIMIT] * 3 + [TAU_LIMIT] * 3 + [span[1]] * 2)
-    best = None
-    for scale in GM2_STARTS:
-        first = np.array([math.log(scale * gm2_first), 0.0, 0.0, 0.0, 0.1, 0.1, 0.1, 0.5, 0.5, 0.5,
-                          sum(span) / 2, sum(span) / 2])
-        first = np.clip(first, low + 1e-6, high - 1e-6)
-        result = least_squares(residuals, first, method="trf", bounds=(low, high), max_nfev=MAX_EVALUATIONS)
-        if np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
-            best = result
-    if best is None:
+    low = np.array([math.log(0.1)] * 3 + [0.0] * 3 + [span[0]] * 2)
+    high = np.array([math.log(10.0)] * 3 + [LAG_LIMIT] * 3 + [span[1]] * 2)
+    first = np.clip(np.array([0.0] * 3 + [0.01] * 3 + [sum(span) / 2] * 2), low + 1e-6, high - 1e-6)
+    best = least_squares(residuals, first, method="trf", bounds=(low, high), max_nfev=MAX_EVALUATIONS)
+    if not np.all(np.isfinite(best.x)):
         raise FitError("least-squares fit of the loop gain gave no finite result")
 
-    gm2, plateaus, knee_low, knee_high = unpack(best.x)
+    plateaus, knee_low, knee_high = unpack(best.x)
     error = residuals(best.x)
     half = error.size // 2
-    fitted = {"gm2": gm2, "r1": at(best.x, middle)["r1"], "knee_low": float(knee_low),
-              "knee_high": float(knee_high)}
+    fitted = {"r1": at(best.x, middle)["r1"], "knee_low": float(knee_low), "knee_high": float(knee_high)}
     for name in PLATEAUS:
         for side, value in zip(("", "_low", "_high"), plateaus[name]):
             fitted[name + side] = float(value)

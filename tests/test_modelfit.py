@@ -14,22 +14,22 @@ from modelfit import fit, miller, netlist  # noqa: E402
 from sizing import raw  # noqa: E402
 
 LOAD = 1e-5
-LIGHT_LOAD = 1e-6
 LOAD_CAPACITANCE = 10e-12
 
 VDD = 1.8
 
 # Slow-mode-like amplifier, zero well above the UGF
-SLOW = {"gm1": 7e-6, "r1": 1.6e9, "c1": 0.4e-12, "cc": 3.5e-12, "rz": 5e3, "gm2": 60e-6, "go2": 1.5e-6, "tau": 0.0}
+SLOW = {"gm1": 7e-6, "r1": 1.6e9, "c1": 0.4e-12, "cc": 3.5e-12, "rz": 5e3, "gm2": 60e-6, "go2": 1.5e-6, "lag": 0.0,
+        "cout": 0.1e-12}
 
 # Zero below the UGF, so the phase margin exceeds 90 deg
 LIFTED = {"gm1": 20e-6, "r1": 30e6, "c1": 0.2e-12, "cc": 3.5e-12, "rz": 50e3, "gm2": 300e-6, "go2": 6e-6,
-          "tau": 0.0}
+          "lag": 0.0, "cout": 0.0}
 
 # Common-mode functions of a known amplifier: mid, low and high plateaus
-KNOWN = {"gm1": (8e-6, 6e-6, 10e-6), "c1": (1e-12, 3e-12, 0.5e-12), "tau": (100e-9, 500e-9, 300e-9),
-         "knee_low": 0.6, "knee_high": 0.55}
-KNOWN_FIXED = {"cc": 3.5e-12, "rz": 15e3, "gm2": 30e-6, "go2": 1.5e-6, "r1": 2e9}
+KNOWN = {"gm1": (8e-6, 6e-6, 10e-6), "lag": (60e-9, 20e-9, 120e-9), "knee_low": 0.6, "knee_high": 0.55}
+KNOWN_FIXED = {"cc": 3.5e-12, "rz": 15e3, "go2": 1.5e-6, "r1": 2e9, "c1": 0.4e-12, "cout": 0.1e-12}
+STAGE = {"gm2": 90e-6, "c1": 0.4e-12, "cout": 0.1e-12, "isink": 2e-6, "isource": 3e-6}
 FIT_LEVELS = (0.3, 0.45, 0.65, VDD / 2, VDD - 0.65, VDD - 0.45, VDD - 0.3)
 
 # Extracted lines around the Miller network, and the same with Rz strapped
@@ -48,7 +48,7 @@ STRAPPED = EXTRACTED.replace("X18 out xout_x", "X18 out out").replace("xout_x", 
 
 def nodal(frequency, parameters, load=LOAD):
     """Gain from the differential input to out by solving the nodes n1, x
-    and out at each frequency, the input led by tau."""
+    and out at each frequency, the input lagged by lag."""
     p = parameters
     values = []
     for f in np.atleast_1d(frequency):
@@ -57,19 +57,24 @@ def nodal(frequency, parameters, load=LOAD):
         matrix = np.array([
             [1 / p["r1"] + s * p["c1"] + miller_branch, -miller_branch, 0],
             [-miller_branch, miller_branch + zero_branch, -zero_branch],
-            [p["gm2"], -zero_branch, zero_branch + p["go2"] + load + s * LOAD_CAPACITANCE],
+            [p["gm2"], -zero_branch, zero_branch + p["go2"] + load + s * (LOAD_CAPACITANCE + p["cout"])],
         ])
 
         # Sink gm1 from n1 for a positive input, so that gm2 sources into out
-        source = np.array([-p["gm1"] * (1 + s * p["tau"]), 0, 0])
+        source = np.array([-p["gm1"] / (1 + s * p["lag"]), 0, 0])
         values.append(np.linalg.solve(matrix, source)[2])
     return np.array(values)
+
+
+def stage_gm(level, stage=STAGE):
+    current = fit.output_current(level, VDD, KNOWN_FIXED["go2"], LOAD)
+    return float(miller.stage_gm(stage["gm2"], current, stage["isink"], stage["isource"]))
 
 
 def at_level(level, known=KNOWN):
     local = {name: float(fit.blend(*known[name], level, VDD, known["knee_low"], known["knee_high"]))
              for name in fit.PLATEAUS}
-    return local | KNOWN_FIXED
+    return local | KNOWN_FIXED | {"gm2": stage_gm(level)}
 
 
 def known_runs(known=KNOWN, levels=FIT_LEVELS):
@@ -81,7 +86,7 @@ def fitted(known=KNOWN):
     middle = at_level(VDD / 2, known)
     product = middle["gm1"] * middle["r1"] * middle["gm2"]
     result = fit.common_mode(known_runs(known), VDD, KNOWN_FIXED["cc"], KNOWN_FIXED["rz"], KNOWN_FIXED["go2"],
-                             product, LOAD, LOAD_CAPACITANCE)
+                             product, LOAD, LOAD_CAPACITANCE, STAGE)
     print("fitted: " + ", ".join(f"{name} {value:.4g}" for name, value in result.items()))
     return result
 
@@ -89,23 +94,23 @@ def fitted(known=KNOWN):
 def fitted_at(result, level):
     plateaus = {name: (result[name], result[name + "_low"], result[name + "_high"]) for name in fit.PLATEAUS}
     return {name: float(fit.blend(*plateaus[name], level, VDD, result["knee_low"], result["knee_high"]))
-            for name in fit.PLATEAUS} | {"gm2": result["gm2"], "r1": result["r1"]}
+            for name in fit.PLATEAUS} | {"gm2": stage_gm(level), "r1": result["r1"]}
 
 
 def margin(parameters):
     """UGF and phase margin of the closed form, on a fine grid."""
     frequency = np.logspace(3, 8, 5001)
     gain = miller.open_loop(frequency, *(parameters[name] for name in ("gm1", "r1", "c1", "cc", "rz", "gm2", "go2")),
-                            LOAD, LOAD_CAPACITANCE, parameters["tau"])
+                            LOAD, LOAD_CAPACITANCE, parameters["lag"], parameters["cout"])
     return fit.margin(frequency, gain)
 
 
-@pytest.mark.parametrize("parameters", [SLOW, LIFTED, at_level(0.15)], ids=["slow", "lifted", "led"])
+@pytest.mark.parametrize("parameters", [SLOW, LIFTED, at_level(0.15)], ids=["slow", "lifted", "lagged"])
 def test_closed_form_matches_nodes(parameters):
     frequency = np.logspace(-2, 8, 41)
     names = ("gm1", "r1", "c1", "cc", "rz", "gm2", "go2")
     gain = miller.open_loop(frequency, *(parameters[name] for name in names), LOAD, LOAD_CAPACITANCE,
-                            parameters["tau"])
+                            parameters["lag"], parameters["cout"])
     assert np.allclose(gain, nodal(frequency, parameters), rtol=1e-9)
     assert gain[0].real > 0 and abs(np.angle(gain[0], deg=True)) < 1
     assert gain[0].real == pytest.approx(miller.dc_gain(parameters["gm1"], parameters["r1"], parameters["gm2"],
@@ -123,12 +128,12 @@ def test_blend_reaches_each_plateau():
 def test_common_mode_function_is_recovered():
     result = fitted()
     assert result["rms_db"] < 0.01 and result["rms_deg"] < 0.1
-    assert result["gm2"] == pytest.approx(KNOWN_FIXED["gm2"], rel=0.05)
+    assert result["lag"] == pytest.approx(KNOWN["lag"][0], rel=0.1)
 
     # The edges lie outside the fit levels, so these are predictions
     for level in (0.15, VDD - 0.15):
         true, model = at_level(level), fitted_at(result, level) | {
-            name: KNOWN_FIXED[name] for name in ("cc", "rz", "go2")}
+            name: KNOWN_FIXED[name] for name in ("cc", "rz", "go2", "c1", "cout")}
         assert model["gm1"] == pytest.approx(true["gm1"], rel=0.1), level
         true_ugf, true_margin = margin(true)
         ugf, phase_margin = margin(model)
@@ -145,19 +150,27 @@ def test_halved_plateau_is_seen():
     assert low < 0.7 * at_level(0.15)["gm1"]
 
 
+def test_halved_lag_is_seen():
+    halved = KNOWN | {"lag": (KNOWN["lag"][0] / 2, KNOWN["lag"][1], KNOWN["lag"][2])}
+    middle = fitted(halved)["lag"]
+    assert middle == pytest.approx(KNOWN["lag"][0] / 2, rel=0.1)
+
+
 def test_zero_below_ugf_fits():
-    lifted = KNOWN | {"tau": (0.0, 0.0, 0.0)}
+    lifted = KNOWN | {"lag": (0.0, 0.0, 0.0)}
+    stage = STAGE | {"gm2": 300e-6}
     parameters = at_level(VDD / 2, lifted) | {"gm2": 300e-6, "rz": 50e3, "gm1": 20e-6}
     ugf, phase_margin = margin(parameters)
     zero = 1 / (2 * math.pi * parameters["cc"] * (parameters["rz"] - 1 / parameters["gm2"]))
     print(f"zero {zero / 1e3:.1f} kHz, UGF {ugf / 1e3:.1f} kHz, margin {phase_margin:.1f} deg")
     assert zero < ugf and phase_margin > 90
     frequency = np.logspace(0, 8, 321)
-    runs = {level: (frequency, nodal(frequency, parameters)) for level in FIT_LEVELS}
+    runs = {level: (frequency, nodal(frequency, parameters | {"gm2": stage_gm(level, stage)})) for level in FIT_LEVELS}
     result = fit.common_mode(runs, VDD, parameters["cc"], parameters["rz"], parameters["go2"],
-                             parameters["gm1"] * parameters["r1"] * parameters["gm2"], LOAD, LOAD_CAPACITANCE)
+                             parameters["gm1"] * parameters["r1"] * parameters["gm2"], LOAD, LOAD_CAPACITANCE, stage)
     assert all(math.isfinite(value) and value >= 0 for value in result.values())
-    model = fitted_at(result, VDD / 2) | {name: parameters[name] for name in ("cc", "rz", "go2")}
+    model = fitted_at(result, VDD / 2) | {name: parameters[name] for name in ("cc", "rz", "go2", "c1", "cout")}
+    model["gm2"] = 300e-6
     assert margin(model)[1] > 90
 
 
@@ -180,13 +193,44 @@ def test_zero_resistor_is_read():
         netlist.zero_resistor("X18 out x vss sky130_fd_pr__res_high_po_0p69 l=30.7\n")
 
 
-def test_output_conductance():
-    gain = lambda load: miller.dc_gain(SLOW["gm1"], SLOW["r1"], SLOW["gm2"], SLOW["go2"], load)  # noqa: E731
-    go2, product = fit.output_conductance(gain(LIGHT_LOAD), gain(LOAD), LIGHT_LOAD, LOAD)
-    assert go2 == pytest.approx(SLOW["go2"], rel=1e-9)
-    assert product == pytest.approx(SLOW["gm1"] * SLOW["r1"] * SLOW["gm2"], rel=1e-9)
+def admittance(frequency, parameters):
+    return miller.output_admittance(frequency, parameters["r1"], parameters["c1"], parameters["cc"], parameters["rz"],
+                                    parameters["gm2"], parameters["go2"], parameters["cout"])
+
+
+@pytest.mark.parametrize("rz", [15e3, 0.0], ids=["rz", "strapped"])
+def test_output_stage_is_recovered(rz):
+    parameters = SLOW | {"rz": rz, "gm2": 300e-6, "c1": 0.4e-12, "cout": 0.15e-12}
+    frequency = np.logspace(-3, 9, 601)
+    gain = miller.open_loop(frequency, *(parameters[name] for name in ("gm1", "r1", "c1", "cc", "rz", "gm2", "go2")),
+                            LOAD, LOAD_CAPACITANCE)
+    stage = fit.output_stage(frequency, gain, admittance(frequency, parameters), parameters["cc"], rz,
+                             parameters["go2"], parameters["r1"])
+    print(f"gm2 {stage['gm2'] * 1e6:.2f} uS, C1 {stage['c1'] * 1e15:.1f} fF, Cout {stage['cout'] * 1e15:.1f} fF")
+    assert stage["gm2"] == pytest.approx(300e-6, rel=0.02)
+    assert stage["c1"] == pytest.approx(0.4e-12, rel=0.05)
+    assert stage["cout"] == pytest.approx(0.15e-12, rel=0.1)
+
+
+def test_class_ab_current_is_recovered():
+    current = fit.output_current(0.3, VDD, KNOWN_FIXED["go2"], LOAD)
+    grown = float(miller.stage_gm(STAGE["gm2"], current, STAGE["isink"], STAGE["isource"]))
+    assert fit.class_ab_current(grown, STAGE["gm2"], current) == pytest.approx(STAGE["isink"], rel=1e-9)
+    assert fit.class_ab_current(2 * grown, STAGE["gm2"], current) < 0.6 * STAGE["isink"]
     with pytest.raises(fit.FitError):
-        fit.output_conductance(gain(LOAD), gain(LIGHT_LOAD), LIGHT_LOAD, LOAD)
+        fit.class_ab_current(math.nan, STAGE["gm2"], current)
+
+
+def test_admittance_takes_out_the_break():
+    frequency = np.logspace(-3, 9, 601)
+    gain = nodal(frequency, SLOW)
+    total = admittance(frequency, SLOW) + LOAD + 2j * np.pi * frequency * LOAD_CAPACITANCE
+
+    # A little of out returns through the break, and the loop gain amplifies it
+    inn = 1e-6 * np.ones_like(gain)
+    out = (1 - gain * inn * total) / total
+    found = fit.amplifier_admittance(frequency, gain, out, inn, LOAD, LOAD_CAPACITANCE)
+    assert np.allclose(found, admittance(frequency, SLOW), rtol=1e-9)
 
 
 def test_loop_of_the_wrong_sign_is_refused():
@@ -209,22 +253,22 @@ def write_response(folder, parameters):
     frequency = np.logspace(-3, 9, 601)
     gain = nodal(frequency, parameters)
     write_raw(folder / "open.raw", ["frequency", "v(inn)", "v(out)"], [frequency, np.ones_like(gain), -gain])
-    light_frequency = np.logspace(-3, -2, 11)
-    light_gain = nodal(light_frequency, parameters, load=LIGHT_LOAD)
-    write_raw(folder / "light.raw", ["frequency", "v(inn)", "v(out)"],
-              [light_frequency, np.ones_like(light_gain), -light_gain])
+    total = admittance(frequency, parameters) + LOAD + 2j * np.pi * frequency * LOAD_CAPACITANCE
+    write_raw(folder / "admittance.raw", ["frequency", "v(inn)", "v(out)"],
+              [frequency, np.zeros_like(gain), 1 / total])
 
 
 def test_raw_files_are_read(tmp_path):
     write_response(tmp_path, SLOW)
     loop = bench.read_loop(tmp_path)
-    print(f"gain {loop['heavy']:.6g} into the load and {loop['light']:.6g} into 1 MOhm")
+    print(f"gain {loop['heavy']:.6g} into the load, go2 {loop['admittance'][0].real * 1e6:.4g} uS")
     assert loop["heavy"] == pytest.approx(miller.dc_gain(SLOW["gm1"], SLOW["r1"], SLOW["gm2"], SLOW["go2"], LOAD),
                                           rel=1e-3)
     assert np.allclose(loop["gain"], nodal(loop["frequency"], SLOW))
+    assert loop["admittance"][0].real == pytest.approx(SLOW["go2"], rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["open.raw", "light.raw"])
+@pytest.mark.parametrize("name", ["open.raw", "admittance.raw"])
 def test_missing_raw_file_fails(tmp_path, name):
     write_response(tmp_path, SLOW)
     (tmp_path / name).unlink()
@@ -232,7 +276,7 @@ def test_missing_raw_file_fails(tmp_path, name):
         bench.read_loop(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["open.raw", "light.raw"])
+@pytest.mark.parametrize("name", ["open.raw", "admittance.raw"])
 def test_garbled_raw_file_fails(tmp_path, name):
     write_response(tmp_path, SLOW)
     path = tmp_path / name
@@ -253,16 +297,18 @@ def test_gain_with_nan_fails(tmp_path):
     runs = known_runs()
     runs[VDD / 2] = (frequency, gain)
     with pytest.raises(fit.FitError, match="NaN"):
-        fit.common_mode(runs, VDD, SLOW["cc"], SLOW["rz"], SLOW["go2"], 0.5, LOAD, LOAD_CAPACITANCE)
+        fit.common_mode(runs, VDD, SLOW["cc"], SLOW["rz"], SLOW["go2"], 0.5, LOAD, LOAD_CAPACITANCE, STAGE)
 
 
 def test_missing_level_fails(tmp_path):
     frequency = np.logspace(0, 8, 321)
     gain = nodal(frequency, SLOW)
     write_raw(tmp_path / "level0.raw", ["frequency", "v(inn)", "v(out)"], [frequency, np.ones_like(gain), -gain])
-    assert set(bench.read_levels(tmp_path, [0.3])) == {0.3}
+    assert set(bench.read_levels(tmp_path, [0.3])[0]) == {0.3}
     with pytest.raises(raw.RawFileError, match="level1.raw"):
         bench.read_levels(tmp_path, [0.3, 0.45])
+    with pytest.raises(raw.RawFileError, match="admittance0.raw"):
+        bench.read_levels(tmp_path, [0.3], admittances=(0.3,))
 
 
 def test_bad_parameters_stop_the_bench():
