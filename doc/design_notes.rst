@@ -623,8 +623,8 @@ Failures met while the fit was rewritten:
   its mid-supply value missed that, so the output stage now follows the
   class-AB law.
 - The model's step run with the lead and a common-mode C1 stopped with
-  "timestep too small" at tt in slow mode. The lag node is a plain RC node
-  and the run now finishes.
+  "timestep too small" at tt in slow mode. With the lag node in their place
+  it finishes at tt in both modes.
 - An admittance deck per level would add an operating point per level, about
   1.7 s each, so only the two growth levels run it, inside the levels deck.
 
@@ -634,6 +634,12 @@ the model_ugf_edges limit. The transistors' loop at 0.3 V already shows it
 output admittance there rolls off near 1 MHz (a time constant of about
 150 ns in slow mode), which lifts the loop near the UGF. The model has no
 lag in its output stage, so it cannot follow.
+
+With the Rz fault the model follows the transistors' phase margin in fast
+mode (50.1 deg against 48.6 deg at ss_cold, 52.2 deg against 50.7 deg at tt,
+56.4 deg against 54.9 deg at ss_hot), but its step run with Rz at 0 Ohm still
+stops with "timestep too small" at tt and runs for minutes at ss_cold and
+ss_hot, so the bench does not yet finish on the fault.
 
 The model's tt defaults in ``model/putrail.va`` are the bench's fits at tt.
 After the netlist changes, ``python3 -m modelfit.defaults`` with the two
