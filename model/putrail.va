@@ -48,7 +48,7 @@ module putrail(inp, inn, out, vdd, vss);
 
     real gm1_used, r1_used, c1_used, cc_used, rz_used, gm2_used, go2_used, cout_used;
     real imax_used, vlow_used, vhigh_used, iq_used, lag_used, knee_current;
-    real supply, first, second, drive, sink, common, near_low, near_high, stage;
+    real supply, first, second, drive, sink, common, near_low, near_high, stage, shorted;
 
     analog function real softplus;
         input value;
@@ -77,17 +77,17 @@ module putrail(inp, inn, out, vdd, vss);
 
     analog begin
         // Pick the mode's set, as the model bench fits it at tt
-        gm1_used = `SLOW_OR_FAST(gm1, 6.88e-06, 3.879e-05);
-        r1_used = `SLOW_OR_FAST(r1, 9.541e+08, 9.655e+07);
-        c1_used = `SLOW_OR_FAST(c1, 1.454e-12, 4.29e-13);
+        gm1_used = `SLOW_OR_FAST(gm1, 6.87e-06, 3.878e-05);
+        r1_used = `SLOW_OR_FAST(r1, 9.555e+08, 9.655e+07);
+        c1_used = `SLOW_OR_FAST(c1, 1.449e-12, 4.28e-13);
         cc_used = `SLOW_OR_FAST(cc, 3.484e-12, 3.484e-12);
-        rz_used = max(`SLOW_OR_FAST(rz, 1.498e+04, 1.498e+04), 1e-3);
-        gm2_used = `SLOW_OR_FAST(gm2, 8.898e-05, 0.0003126);
-        go2_used = `SLOW_OR_FAST(go2, 1.353e-06, 6.239e-06);
-        cout_used = `SLOW_OR_FAST(cout, 8.574e-14, 1.52e-13);
+        rz_used = max(`SLOW_OR_FAST(rz, 1.498e+04, 1.498e+04), 0.0);
+        gm2_used = `SLOW_OR_FAST(gm2, 8.891e-05, 0.0003131);
+        go2_used = `SLOW_OR_FAST(go2, 1.353e-06, 6.25e-06);
+        cout_used = `SLOW_OR_FAST(cout, 8.508e-14, 1.515e-13);
         imax_used = max(`SLOW_OR_FAST(imax, 5.2e-07, 2.613e-06), 1e-15);
-        vlow_used = `SLOW_OR_FAST(vlow, 0.004713, 0.00197);
-        vhigh_used = `SLOW_OR_FAST(vhigh, 0.00183, 0.0009139);
+        vlow_used = `SLOW_OR_FAST(vlow, 0.004712, 0.00197);
+        vhigh_used = `SLOW_OR_FAST(vhigh, 0.00183, 0.0009137);
         iq_used = `SLOW_OR_FAST(iq, 4.599e-06, 2.314e-05);
 
         // Measure from mid-supply
@@ -95,12 +95,12 @@ module putrail(inp, inn, out, vdd, vss);
 
         // Weigh the input common mode against the knee at each rail
         common = (V(inp, vss) + V(inn, vss)) / 2;
-        near_low = logistic((`SLOW_OR_FAST(knee_low, 0.5788, 0.6143) - common) / knee_width);
-        near_high = logistic((common - supply + `SLOW_OR_FAST(knee_high, 0.5557, 0.4772)) / knee_width);
-        gm1_used = plateaus(gm1_used, `SLOW_OR_FAST(gm1_low, 5.977e-06, 2.66e-05),
-                            `SLOW_OR_FAST(gm1_high, 7.388e-06, 4.047e-05), near_low, near_high);
-        lag_used = plateaus(`SLOW_OR_FAST(lag, 7.276e-08, 2.475e-08), `SLOW_OR_FAST(lag_low, 1.925e-44, 2.904e-28),
-                            `SLOW_OR_FAST(lag_high, 1.033e-07, 2.224e-08), near_low, near_high);
+        near_low = logistic((`SLOW_OR_FAST(knee_low, 0.5761, 0.6152) - common) / knee_width);
+        near_high = logistic((common - supply + `SLOW_OR_FAST(knee_high, 0.5689, 0.4783)) / knee_width);
+        gm1_used = plateaus(gm1_used, `SLOW_OR_FAST(gm1_low, 5.975e-06, 2.661e-05),
+                            `SLOW_OR_FAST(gm1_high, 7.421e-06, 4.048e-05), near_low, near_high);
+        lag_used = plateaus(`SLOW_OR_FAST(lag, 7.163e-08, 2.479e-08), `SLOW_OR_FAST(lag_low, 6.493e-47, 2.363e-28),
+                            `SLOW_OR_FAST(lag_high, 1.03e-07, 2.224e-08), near_low, near_high);
         first = V(n1, vss) - supply / 2;
         second = V(out, vss) - supply / 2;
 
@@ -119,14 +119,18 @@ module putrail(inp, inn, out, vdd, vss);
             * (softplus((V(n1, vss) - supply) / internal_width)
                - softplus(-V(n1, vss) / internal_width));
 
-        // Join n1 to out through Cc and Rz
-        I(n1, x) <+ cc_used * ddt(V(n1, x));
-        I(x, out) <+ V(x, out) / rz_used;
+        // Join n1 to out through Cc and Rz. With Rz at zero, Cc goes to out
+        // itself and x only follows out, because a milliohm in place of Rz
+        // stalls the step run.
+        shorted = rz_used > 0 ? 0.0 : 1.0;
+        I(n1, x) <+ (1 - shorted) * cc_used * ddt(V(n1, x));
+        I(n1, out) <+ shorted * cc_used * ddt(V(n1, out));
+        I(x, out) <+ V(x, out) * (shorted > 0 ? internal_conductance : 1 / rz_used);
 
         // Grow gm2 with the output current as a class-AB pair does, up to
         // sinh of the stage limit, so that n1 near a rail draws no runaway
         // current
-        knee_current = first >= 0 ? `SLOW_OR_FAST(isink, 2.061e-06, 9.383e-06) : `SLOW_OR_FAST(isource, 3.08e-06, 1.842e-05);
+        knee_current = first >= 0 ? `SLOW_OR_FAST(isink, 2.062e-06, 9.424e-06) : `SLOW_OR_FAST(isource, 3.076e-06, 1.857e-05);
         stage = knee_current * sinh(stage_limit * tanh(gm2_used * first / (knee_current * stage_limit)));
 
         // Drive out with the stage and go2, clamped near the rails
