@@ -28,6 +28,9 @@ UNITS = {"gm1": ("gm1_us", 1e6), "gm1_low": ("gm1_low_us", 1e6), "gm1_high": ("g
 FIT_LEVELS = (0.3, 0.45, 0.65)
 EDGE = 0.15
 
+# ngspice's note when every DC method has failed
+TRANSIENT_OP = "transient op"
+
 # Level in V from each rail where the output admittance gives the class-AB growth of gm2
 GROWTH_LEVEL = 0.3
 
@@ -60,7 +63,14 @@ class Bench:
 
     def run(self, name, deck, figures=()):
         self.say(f"ngspice {name}")
-        return ngspice.run(deck, self.folder / name, figures=figures, timeout=None)
+        result = ngspice.run(deck, self.folder / name, figures=figures, timeout=None)
+
+        # Stop on a transient operating point, which can leave the amplifier in a false state
+        errors = (Path(result["folder"]) / "stderr.txt").read_text()
+        if TRANSIENT_OP in (result["stdout"] + errors).lower():
+            raise fit.FitError(f"{name}: ngspice fell back to a transient operating point"
+                               f" (see {result['folder']}/stdout.txt)")
+        return result
 
     def title(self, what):
         return f"PutRailBuffer model bench, {what}, {self.corner} mode={self.mode}"

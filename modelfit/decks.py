@@ -78,6 +78,15 @@ def integration(osdi):
     return ".option method=gear\n" if osdi else ""
 
 
+def solver(osdi):
+    """KLU for the model only. KLU fails the transistors' operating point at
+    some corners, so their decks keep the default solver against a 1 mF
+    break, as the loop bench does. The default solver in turn loses the
+    model's loop above about 50 kHz at ss_cold (a UGF of 26 kHz at a margin
+    of 0 deg), where KLU agrees with the transistors."""
+    return "\n* KLU for the model alone\n.option klu\n" if osdi else ""
+
+
 def loader(osdi):
     return f"pre_osdi {osdi}\n" if osdi else ""
 
@@ -96,7 +105,7 @@ rin source inp {SOURCE:g}
 
 * Loop broken at the inverting input
 lbreak out inn 1e12
-cbreak probe inn 1
+cbreak probe inn 1m
 vprobe probe 0 dc 0 ac 1
 
 * ADC load
@@ -105,10 +114,7 @@ rload out mid {LOAD:g}
 
 * Current into out for the admittance run
 iforce 0 out dc 0 ac 0
-
-* Use KLU as the loop bench does, against the 1 F break
-.option klu
-
+{solver(osdi)}
 .control
 {loader(osdi)}set num_threads=1
 save inn out
@@ -218,9 +224,9 @@ def levels(title, amplifier, inputs, osdi=None, load_capacitance=LOAD_CAPACITANC
     and the output admittance at the levels listed in admittances."""
     sweeps = []
     for index, level in enumerate(inputs):
-        sweeps.append(f"alter vin dc={level:.9g}\nac dec 20 1 100meg\nwrite level{index}.raw")
+        sweeps.append(f"alter vin dc={level:.9g}\nac dec 20 100 100meg\nwrite level{index}.raw")
         if level in admittances:
-            sweeps.append(f"alter vprobe acmag=0\nalter iforce acmag=1\nac dec 20 1 100meg\n"
+            sweeps.append(f"alter vprobe acmag=0\nalter iforce acmag=1\nac dec 20 100 100meg\n"
                           f"write admittance{index}.raw\nalter vprobe acmag=1\nalter iforce acmag=0")
     sweeps = "\n".join(sweeps)
     return f"""\
@@ -233,7 +239,7 @@ rin source inp {SOURCE:g}
 
 * Loop broken at the inverting input
 lbreak out inn 1e12
-cbreak probe inn 1
+cbreak probe inn 1m
 vprobe probe 0 dc 0 ac 1
 
 * ADC load
@@ -242,9 +248,7 @@ rload out mid {LOAD:g}
 
 * Current into out for the admittance runs
 iforce 0 out dc 0 ac 0
-
-.option klu
-
+{solver(osdi)}
 .control
 {loader(osdi)}set num_threads=1
 save inn out
