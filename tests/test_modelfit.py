@@ -1,7 +1,9 @@
 """Model fit tests."""
 
 import math
+import shutil
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from modelfit import __main__ as bench  # noqa: E402
-from modelfit import fit, miller, netlist  # noqa: E402
+from modelfit import decks, fit, miller, netlist  # noqa: E402
 from sizing import raw  # noqa: E402
 
 LOAD = 1e-5
@@ -324,3 +326,44 @@ def test_bench_needs_its_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_transient_operating_point_stops_the_bench(monkeypatch, tmp_path):
+    def fake_run(deck, folder, figures=(), timeout=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "stderr.txt").write_text("")
+        return {"folder": str(folder), "figures": {}, "raws": {}, "stdout": stdout}
+
+    monkeypatch.setattr(bench.ngspice, "run", fake_run)
+    runner = object.__new__(bench.Bench)
+    runner.folder, runner.started = tmp_path, 0.0
+    stdout = "Doing analysis at TEMP = 27.000000\n"
+    assert runner.run("loop", "deck")["stdout"] == stdout
+    stdout = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(fit.FitError, match="transient operating point"):
+        runner.run("loop", "deck")
+
+
+@pytest.mark.parametrize("deck", ["response", "levels"])
+def test_loop_decks_keep_the_default_solver_for_the_transistors(deck):
+    def text(osdi):
+        amplifier = decks.model(VDD, 0, {"rz": 0.0})
+        if deck == "response":
+            return decks.response("title", amplifier, 0.9, osdi=osdi)
+        return decks.levels("title", amplifier, [0.3], osdi=osdi)
+
+    assert ".option klu" not in text(None).lower()
+    assert ".option klu" in text("putrail.osdi").lower()
+    assert "cbreak probe inn 1m" in text(None)
+
+
+def test_model_steps_with_rz_shorted(tmp_path):
+    if not bench.OSDI.is_file() or shutil.which("ngspice") is None:
+        pytest.skip("needs ngspice and make model")
+    deck = decks.step("Model step with Rz shorted", decks.model(VDD, 1, {"rz": 0.0}, follower=True, ramp=True),
+                      VDD, 1, osdi=bench.OSDI)
+    started = time.monotonic()
+    result = bench.ngspice.run(deck, tmp_path, timeout=60)
+    print(f"step run with Rz at 0 Ohm took {time.monotonic() - started:.1f} s")
+    figures = bench.step_figures(result["raws"]["step.raw"][0], VDD, 1)
+    assert figures["rising"] > 0.1e6 and figures["falling"] > 0.1e6
