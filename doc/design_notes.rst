@@ -608,6 +608,86 @@ VDD - 0.15 V and every heavier load are predictions.
 The slew rate is now predicted in fast mode (0.72 V/us against 0.71 V/us at
 tt) and in slow mode (0.13 V/us against 0.13 V/us).
 
+The transistors' decks find their operating point with the default solver
+against a 1 mF break at inn, as the loop bench does, and the bench fails
+when any of its ngspice runs prints "Transient op", so a false operating
+point never becomes a figure. The model's decks keep KLU. With the default
+solver the model's loop at ss_cold in fast mode fell apart above about
+50 kHz (a UGF of 26 kHz at a margin of 0 deg, with Rz at 0 Ohm or at
+15 kOhm alike), while KLU gives 50.06 deg there. Where Rz is 0 Ohm, Cc goes
+to out itself in the model and the node x only follows out.
+
+.. list-table:: Model bench on the extracted layout at every corner
+   :header-rows: 1
+
+   * - Corner, mode
+     - UGF error (%)
+     - PM, transistors and model (deg)
+     - Edge UGF error, low and high (%)
+     - Run time (s)
+   * - tt, slow
+     - -0.3
+     - 67.9, 70.9
+     - -18.6, -4.0
+     - 54
+   * - tt, fast
+     - -3.2
+     - 77.0, 78.5
+     - -16.7, -7.6
+     - 68
+   * - ss_cold, slow
+     - -0.4
+     - 66.7, 69.1
+     - -18.0, -3.0
+     - 61
+   * - ss_cold, fast
+     - -2.9
+     - 77.7, 79.2
+     - -17.9, -10.0
+     - 74
+   * - ss_hot, slow
+     - +0.1
+     - 71.2, 74.7
+     - -15.8, -2.5
+     - 51
+   * - ss_hot, fast
+     - -2.6
+     - 82.0, 83.6
+     - -18.2, -4.6
+     - 65
+   * - ff_hot, slow
+     - -1.7
+     - 70.7, 71.8
+     - -15.0, -4.7
+     - 49
+   * - ff_hot, fast
+     - -4.4
+     - 77.0, 78.8
+     - -13.0, -7.1
+     - 63
+
+The run times were taken two runs at a time. The levels deck takes 36 s to
+48 s of each, one operating point and one sweep for each of the nine input
+levels, so a run is still above 45 s.
+
+The low input edge misses the model_ugf_edges limit at six of the eight
+corners and modes, by up to 18.6 %. The cause is not the output stage. At
+0.3 V from the low rail the transistors' loop rises above the model's from
+about 50 kHz (2.8 % at 100 kHz, 20 % at the UGF, 62 % at 1.3 MHz) with a
+lead of 3.4 deg already at 80 kHz, and then loses phase fast through a
+resonance near 2 MHz, so the fit below the gain of three sees only the lead,
+and the gm1 path's lag sits at its bound of zero on that side at every
+corner. A share of gm2 behind a lag of its own, taken from the output
+admittance at 0.3 V (34 % of gm2 behind 540 ns in slow mode and 16 % behind
+59 ns in fast mode at tt, growing as the square of the sinking current),
+moved the low edge only from -18.6 % to -17.2 % in slow mode and from
+-16.8 % to -15.0 % in fast mode, and a whole gm2 behind 150 ns moved it by
+1.6 points, so neither went into the model. The lift is in the forward
+path. It is thought to come from gp and gn, which the model joins into
+one node n1, parting near the rail, where one output device carries the
+load and the floating class-AB pair sits between the two Miller
+capacitors. That split is not yet modelled.
+
 Failures met while the fit was rewritten:
 
 - The loop gain alone gave an effective gm2 (21.6 uS slow, 66 uS fast at tt)
@@ -627,19 +707,20 @@ Failures met while the fit was rewritten:
   it finishes at tt in both modes.
 - An admittance deck per level would add an operating point per level, about
   1.7 s each, so only the two growth levels run it, inside the levels deck.
+- With the Rz fault a 1 mOhm resistor stood in for zero, and the model's
+  step run stopped with "timestep too small" at tt in fast mode and ran for
+  minutes at ss_cold and ss_hot. Cc now goes to out itself when Rz is zero,
+  and the step run takes 0.1 s.
+- KLU failed the transistors' operating point at some corners, and the
+  transient operating point that ngspice fell back to left the amplifier in
+  a false state (a UGF of a few hundred Hz). The transistors' decks now use
+  the default solver with a 1 mF break, and the bench stops on
+  "Transient op".
 
-The low input edge is still missed by 16.8 % to 18.6 % at tt, which exceeds
-the model_ugf_edges limit. The transistors' loop at 0.3 V already shows it
-(96 deg of margin, the UGF 25 % above mid-supply in slow mode), and their
-output admittance there rolls off near 1 MHz (a time constant of about
-150 ns in slow mode), which lifts the loop near the UGF. The model has no
-lag in its output stage, so it cannot follow.
-
-With the Rz fault the model follows the transistors' phase margin in fast
-mode (50.1 deg against 48.6 deg at ss_cold, 52.2 deg against 50.7 deg at tt,
-56.4 deg against 54.9 deg at ss_hot), but its step run with Rz at 0 Ohm still
-stops with "timestep too small" at tt and runs for minutes at ss_cold and
-ss_hot, so the bench does not yet finish on the fault.
+With the Rz fault the bench finishes at ss_cold, tt and ss_hot in fast mode,
+and its model_pm row fails at two of them: 50.06 deg against the
+transistors' 48.58 deg at ss_cold, 52.19 deg against 50.71 deg at tt and
+56.41 deg against 54.90 deg at ss_hot.
 
 The model's tt defaults in ``model/putrail.va`` are the bench's fits at tt.
 After the netlist changes, ``python3 -m modelfit.defaults`` with the two
