@@ -1056,6 +1056,13 @@ The no-bias bench removes the bias at 300 us and averages the supply current
 from 2.0 ms to 2.8 ms, 1.7 ms after the loss, which leaves room for the
 989 us at ss_cold. The recovery bench keeps the bias off for 2 ms.
 
+A planted fault drives the PMOS clamps XMGP and XMVP from clamp instead of
+release, a slip of one inverter's phase, in the netlist and in the layout
+script alike (``tests/faults/clamp_phase_swapped.patch``). It fails
+``idd_off``, the shortest bench of the detector, with 2880 nA at tt and
+1241 nA at ss_cold, both from the power-up without bias (``signoff sim`` on a
+patched copy).
+
 Class-AB current over corners
 -----------------------------
 

@@ -252,8 +252,10 @@ the plan's R1 to R4 above.
        absent. Removing ibias is the power-down. The recovery bench gains a
        bias arriving 200 us after vdd and a bias removed for 2 ms while the
        amplifier runs.
-     - project row ``idd_off`` in both modes at every corner, and the late-bias
-       and bias-restored events of ``recovery`` and ``recovery_from_fast``
+     - project row ``idd_off`` in both modes at every corner, the late-bias
+       and bias-restored events of ``recovery`` and ``recovery_from_fast``,
+       and the fault ``tests/faults/clamp_phase_swapped.patch`` (the PMOS
+       clamps driven from the wrong inverter), which fails ``idd_off``
    * - V2
      - An NMOS with its gate at vdd is no leaker (microamps even at W 0.42 um
        L 8 um), so a detector built on it never releases.
