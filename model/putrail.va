@@ -7,7 +7,7 @@
 module putrail(inp, inn, out, vdd, vss);
     inout inp, inn, out, vdd, vss;
     electrical inp, inn, out, vdd, vss;
-    electrical n1, x, lagged;
+    electrical gp, gn, x, lagged;
 
     // Leave a parameter negative to take the mode's own value
     (* type="instance" *) parameter integer mode = 0 from [0:1];
@@ -17,6 +17,9 @@ module putrail(inp, inn, out, vdd, vss);
     (* type="instance" *) parameter real lag = -1;
     (* type="instance" *) parameter real lag_low = -1;
     (* type="instance" *) parameter real lag_high = -1;
+    (* type="instance" *) parameter real gf = -1;
+    (* type="instance" *) parameter real gf_low = -1;
+    (* type="instance" *) parameter real gf_high = -1;
     (* type="instance" *) parameter real r1 = -1;
     (* type="instance" *) parameter real c1 = -1;
     (* type="instance" *) parameter real knee_low = -1;
@@ -44,11 +47,12 @@ module putrail(inp, inn, out, vdd, vss);
 
     // The lagged node carries the input stage's current as 1 V per uA
     localparam real lag_scale = 1e6;
-    localparam real stage_limit = 6.0;
+    localparam real exponent_limit = 8.0;
 
-    real gm1_used, r1_used, c1_used, cc_used, rz_used, gm2_used, go2_used, cout_used;
-    real imax_used, vlow_used, vhigh_used, iq_used, lag_used, knee_current;
-    real supply, first, second, drive, sink, common, near_low, near_high, stage, shorted;
+    real gm1_used, r1_used, c1_used, cc_used, rz_used, gm2_used, go2_used, cout_used, gf_used;
+    real imax_used, vlow_used, vhigh_used, iq_used, lag_used, isink_used, isource_used;
+    real supply, top, bottom, second, drive, sink, common, near_low, near_high, stage, shorted;
+    real share, source_slope, sink_slope, drawn;
 
     analog function real softplus;
         input value;
@@ -63,6 +67,16 @@ module putrail(inp, inn, out, vdd, vss);
         real value;
         begin
             logistic = 0.5 * (1.0 + tanh(0.5 * value));
+        end
+    endfunction
+
+    // Hold an exponent below the limit, so that a node near a rail draws no
+    // runaway current, and leave it unchanged well below
+    analog function real limited;
+        input value;
+        real value;
+        begin
+            limited = exponent_limit - ln(1.0 + exp(exponent_limit - value));
         end
     endfunction
 
@@ -99,9 +113,13 @@ module putrail(inp, inn, out, vdd, vss);
         near_high = logistic((common - supply + `SLOW_OR_FAST(knee_high, 0.5689, 0.4783)) / knee_width);
         gm1_used = plateaus(gm1_used, `SLOW_OR_FAST(gm1_low, 5.975e-06, 2.661e-05),
                             `SLOW_OR_FAST(gm1_high, 7.421e-06, 4.048e-05), near_low, near_high);
-        lag_used = plateaus(`SLOW_OR_FAST(lag, 7.163e-08, 2.479e-08), `SLOW_OR_FAST(lag_low, 6.493e-47, 2.363e-28),
-                            `SLOW_OR_FAST(lag_high, 1.03e-07, 2.224e-08), near_low, near_high);
-        first = V(n1, vss) - supply / 2;
+        lag_used = plateaus(`SLOW_OR_FAST(lag, 1.047e-07, 2.398e-08), `SLOW_OR_FAST(lag_low, 7.71e-08, 2.783e-08),
+                            `SLOW_OR_FAST(lag_high, 1.284e-07, 3.083e-08), near_low, near_high);
+        gf_used = plateaus(`SLOW_OR_FAST(gf, 9.885e-06, 2.564e-05), `SLOW_OR_FAST(gf_low, 3.135e-06, 1.271e-05),
+                           `SLOW_OR_FAST(gf_high, 3.216e-05, 0.0005842), near_low, near_high);
+        share = 0.5 * near_high;
+        top = V(gp, vss) - supply / 2;
+        bottom = V(gn, vss) - supply / 2;
         second = V(out, vss) - supply / 2;
 
         // Pass the input stage's current through the summing stage's lag.
@@ -110,28 +128,42 @@ module putrail(inp, inn, out, vdd, vss);
         I(lagged, vss) <+ (V(lagged, vss) + lag_used * ddt(V(lagged, vss))) / lag_scale
             - imax_used * tanh(gm1_used * V(inp, inn) / imax_used);
 
-        // Sink it from n1, so that out follows inp
-        I(n1, vss) <+ V(lagged, vss) / lag_scale;
+        // Sink it from gn and, once the N pair takes over, half of it from gp
+        drawn = V(lagged, vss) / lag_scale;
+        I(gp, vss) <+ share * drawn;
+        I(gn, vss) <+ (1 - share) * drawn;
 
-        // Load n1 with R1, C1 and a clamp to the rails
-        I(n1, vss) <+ first / r1_used + c1_used * ddt(first);
-        I(n1, vss) <+ internal_conductance * internal_width
-            * (softplus((V(n1, vss) - supply) / internal_width)
-               - softplus(-V(n1, vss) / internal_width));
+        // Load each node with half of R1 and C1 and a clamp to the rails
+        I(gp, vss) <+ top / (2 * r1_used) + c1_used / 2 * ddt(top);
+        I(gn, vss) <+ bottom / (2 * r1_used) + c1_used / 2 * ddt(bottom);
+        I(gp, vss) <+ internal_conductance * internal_width
+            * (softplus((V(gp, vss) - supply) / internal_width) - softplus(-V(gp, vss) / internal_width));
+        I(gn, vss) <+ internal_conductance * internal_width
+            * (softplus((V(gn, vss) - supply) / internal_width) - softplus(-V(gn, vss) / internal_width));
 
-        // Join n1 to out through Cc and Rz. With Rz at zero, Cc goes to out
-        // itself and x only follows out, because a milliohm in place of Rz
-        // stalls the step run.
+        // Join each node to out through half of Cc and Rz. With Rz at zero,
+        // Cc goes to out itself and x only follows out, because a milliohm
+        // in place of Rz stalls the step run.
         shorted = rz_used > 0 ? 0.0 : 1.0;
-        I(n1, x) <+ (1 - shorted) * cc_used * ddt(V(n1, x));
-        I(n1, out) <+ shorted * cc_used * ddt(V(n1, out));
+        I(gp, x) <+ (1 - shorted) * cc_used / 2 * ddt(V(gp, x));
+        I(gn, x) <+ (1 - shorted) * cc_used / 2 * ddt(V(gn, x));
+        I(gp, out) <+ shorted * cc_used / 2 * ddt(V(gp, out));
+        I(gn, out) <+ shorted * cc_used / 2 * ddt(V(gn, out));
         I(x, out) <+ V(x, out) * (shorted > 0 ? internal_conductance : 1 / rz_used);
 
-        // Grow gm2 with the output current as a class-AB pair does, up to
-        // sinh of the stage limit, so that n1 near a rail draws no runaway
-        // current
-        knee_current = first >= 0 ? `SLOW_OR_FAST(isink, 2.062e-06, 9.424e-06) : `SLOW_OR_FAST(isource, 3.076e-06, 1.857e-05);
-        stage = knee_current * sinh(stage_limit * tanh(gm2_used * first / (knee_current * stage_limit)));
+        // Floating pair in weak inversion. XMAP's current grows with gp and
+        // XMAN's falls with gn, and the fold supplies their sum at
+        // mid-supply, so each output device keeps a product with its own.
+        isink_used = `SLOW_OR_FAST(isink, 2.349e-06, 1.285e-05);
+        isource_used = `SLOW_OR_FAST(isource, 3.627e-06, 2.17e-05);
+        sink_slope = gm2_used / isink_used;
+        source_slope = gm2_used / isource_used;
+        I(gp, gn) <+ gf_used * ((exp(limited(source_slope * top)) - 1) / source_slope
+                                + (exp(limited(-sink_slope * bottom)) - 1) / sink_slope);
+
+        // Output NMOS on gn and PMOS on gp
+        stage = isink_used / 2 * (exp(limited(sink_slope * bottom)) - 1)
+            - isource_used / 2 * (exp(limited(-source_slope * top)) - 1);
 
         // Drive out with the stage and go2, clamped near the rails
         drive = stage + go2_used * second

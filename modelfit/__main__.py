@@ -17,6 +17,7 @@ OSDI = ROOT / "build" / "model" / "putrail.osdi"
 
 # Figures printed as name = number, with the scale to their unit
 UNITS = {"gm1": ("gm1_us", 1e6), "gm1_low": ("gm1_low_us", 1e6), "gm1_high": ("gm1_high_us", 1e6),
+         "gf": ("gf_us", 1e6), "gf_low": ("gf_low_us", 1e6), "gf_high": ("gf_high_us", 1e6),
          "lag": ("lag_ns", 1e9), "lag_low": ("lag_low_ns", 1e9), "lag_high": ("lag_high_ns", 1e9),
          "r1": ("r1_mohm", 1e-6), "c1": ("c1_ff", 1e15), "cout": ("cout_ff", 1e15),
          "knee_low": ("knee_low_mv", 1e3), "knee_high": ("knee_high_mv", 1e3),
@@ -233,15 +234,17 @@ def fit_model(bench):
     bench.say(f"output admittance: gm2 {stage['gm2'] * 1e6:.2f} uS, C1 {stage['c1'] * 1e15:.1f} fF,"
               f" Cout {stage['cout'] * 1e15:.1f} fF, go2 {go2 * 1e6:.3f} uS,"
               f" residual {stage['admittance_rms'] * 100:.2f} %")
-    for name, level in zip(("isink", "isource"), growth):
+    grown = {}
+    for level in growth:
         level_gm2 = fit.stage_at_level(*by_level[level], admittances[level], cc, rz, go2, stage["c1"],
                                        stage["cout"])
         current = fit.output_current(level, bench.vdd, go2, load)
-        stage[name] = fit.class_ab_current(level_gm2, stage["gm2"], current)
-        bench.say(f"output admittance at {level:.3f} V: gm2 {level_gm2 * 1e6:.2f} uS at"
-                  f" {current * 1e6:+.2f} uA, so {name} {stage[name] * 1e6:.3f} uA")
+        grown[current] = level_gm2
+        bench.say(f"output admittance at {level:.3f} V: gm2 {level_gm2 * 1e6:.2f} uS at {current * 1e6:+.2f} uA")
+    stage |= fit.class_ab_currents(stage["gm2"], grown)
+    bench.say(f"floating pair's law: isink {stage['isink'] * 1e6:.3f} uA, isource {stage['isource'] * 1e6:.3f} uA")
 
-    # Fit gm1 and the summing stage's lag below |A| = 3, edges left out
+    # Fit gm1, the summing stage's lag and gf below |A| = 3, edges left out
     runs = {level: by_level[level] for level in fit_levels} | {bench.level: (measured["frequency"],
                                                                               measured["gain"])}
     shape = fit.common_mode(runs, bench.vdd, cc, rz, go2, product, load, decks.LOAD_CAPACITANCE, stage)

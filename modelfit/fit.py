@@ -76,7 +76,11 @@ COUT_LIMIT = 5e-12
 LAG_LIMIT = 1.0
 MAX_EVALUATIONS = 4000
 
-PLATEAUS = ("gm1", "lag")
+PLATEAUS = ("gm1", "lag", "gf")
+
+# gf against the first gm1, its bounds and the fit's starts
+GF_RANGE = (0.01, 1e4)
+GF_STARTS = (0.3, 3.0, 30.0)
 
 
 def logistic(value):
@@ -89,6 +93,14 @@ def blend(middle, low, high, common, vdd, knee_low, knee_high):
     near_low = logistic((knee_low - common) / KNEE_WIDTH)
     near_high = logistic((common - vdd + knee_high) / KNEE_WIDTH)
     return np.maximum(middle + (low - middle) * near_low + (high - middle) * near_high, 0.0)
+
+
+def share(common, vdd, knee_high):
+    """Share of the input stage's current that enters gp. The P pair feeds
+    gn alone, through br and the bottom mirror, while the N pair feeds gp
+    through tr and gn through the mirror, so gp takes half of the N pair's
+    current once the switch has handed the tail over past the high knee."""
+    return 0.5 * float(logistic((common - vdd + knee_high) / KNEE_WIDTH))
 
 
 def band(frequency, gain):
@@ -168,11 +180,34 @@ def stage_at_level(frequency, gain, admittance, cc, rz, go2, c1, cout, r1=1e12):
 
 def class_ab_current(gm2, middle_gm2, current):
     """Current at which the output stage's gm has grown by the square root
-    of 2, from its gm at mid-supply and at one output current."""
+    of 2 under the product law, from its gm at mid-supply and at one output
+    current. It starts the floating pair's law below."""
     growth = (gm2 / middle_gm2) ** 2 - 1
     if not (math.isfinite(growth) and current != 0):
         raise FitError(f"gm2 {gm2:.4g} S at {current:.4g} A against {middle_gm2:.4g} S at mid-supply")
     return abs(current) / math.sqrt(max(growth, 1e-4))
+
+
+def class_ab_currents(middle_gm2, grown):
+    """isink and isource of the floating pair's law from the output gm at
+    one sinking and one sourcing current. grown maps each current to the
+    gm there."""
+    sinking = max(grown, key=lambda current: current)
+    sourcing = min(grown, key=lambda current: current)
+    if not (sinking > 0 > sourcing):
+        raise FitError(f"output currents {sinking:.4g} A and {sourcing:.4g} A do not sink and source")
+    first = [math.log(class_ab_current(grown[current], middle_gm2, current)) for current in (sinking, sourcing)]
+
+    def residuals(values):
+        sink, source = np.exp(values)
+        return [math.log((lambda stage: stage["gm2p"] + stage["gm2n"])(
+            miller.class_ab(current, middle_gm2, sink, source)) / grown[current]) for current in (sinking, sourcing)]
+
+    result = least_squares(residuals, first, bounds=(np.array(first) - 6, np.array(first) + 6))
+    if not np.all(np.isfinite(result.x)):
+        raise FitError("class-AB currents gave no finite result")
+    return {"isink": float(math.exp(result.x[0])), "isource": float(math.exp(result.x[1])),
+            "class_ab_rms": float(np.sqrt(np.mean(np.square(result.fun))))}
 
 
 def output_current(level, vdd, go2, load_conductance):
@@ -197,8 +232,8 @@ def common_mode(runs, vdd, cc, rz, go2, product, load_conductance, load_capacita
     levels = sorted(runs)
     bands = [band(*runs[level]) for level in levels]
     middle = min(levels, key=lambda level: abs(level - vdd / 2))
-    gm2 = {level: float(miller.stage_gm(stage["gm2"], output_current(level, vdd, go2, load_conductance),
-                                        stage["isink"], stage["isource"])) for level in levels}
+    split = {level: miller.class_ab(output_current(level, vdd, go2, load_conductance), stage["gm2"],
+                                    stage["isink"], stage["isource"]) for level in levels}
 
     # First readings from the Miller gain of the middle run
     frequency, gain = bands[levels.index(middle)]
@@ -206,31 +241,41 @@ def common_mode(runs, vdd, cc, rz, go2, product, load_conductance, load_capacita
     gm1_first = cc / miller_time
 
     def unpack(values):
-        plateaus = {"gm1": np.exp(values[0:3]) * gm1_first, "lag": values[3:6] * miller_time}
+        plateaus = {"gm1": np.exp(values[0:3]) * gm1_first, "lag": values[3:6] * miller_time,
+                    "gf": np.exp(values[8:11]) * gm1_first}
         return plateaus, values[6], values[7]
 
     def at(values, level):
         plateaus, knee_low, knee_high = unpack(values)
         local = {name: float(blend(*plateaus[name], level, vdd, knee_low, knee_high)) for name in PLATEAUS}
         middle_gm1 = float(blend(*plateaus["gm1"], middle, vdd, knee_low, knee_high))
-        return local | {"r1": product / (middle_gm1 * gm2[middle])}
+        return local | {"r1": product / (middle_gm1 * split[middle]["gm2p"] + middle_gm1 * split[middle]["gm2n"]),
+                        "share": share(level, vdd, knee_high)}
 
     def residuals(values):
         parts = []
         for level, (frequency, gain) in zip(levels, bands):
             local = at(values, level)
-            fitted = miller.open_loop(frequency, local["gm1"], local["r1"], stage["c1"], cc, rz, gm2[level], go2,
-                                      load_conductance, load_capacitance, local["lag"], stage["cout"])
+            fitted = miller.two_node_loop(frequency, local["gm1"], local["lag"], local["share"], local["r1"],
+                                          stage["c1"], cc, rz, split[level], local["gf"], go2, load_conductance,
+                                          load_capacitance, stage["cout"])
             parts.append(np.log(fitted / gain))
         ratios = np.concatenate(parts)
         return np.concatenate([ratios.real, ratios.imag])
 
     span = (min(levels[0], vdd - levels[-1]), vdd / 2)
-    low = np.array([math.log(0.1)] * 3 + [0.0] * 3 + [span[0]] * 2)
-    high = np.array([math.log(10.0)] * 3 + [LAG_LIMIT] * 3 + [span[1]] * 2)
-    first = np.clip(np.array([0.0] * 3 + [0.01] * 3 + [sum(span) / 2] * 2), low + 1e-6, high - 1e-6)
-    best = least_squares(residuals, first, method="trf", bounds=(low, high), max_nfev=MAX_EVALUATIONS)
-    if not np.all(np.isfinite(best.x)):
+    low = np.array([math.log(0.1)] * 3 + [0.0] * 3 + [span[0]] * 2 + [math.log(GF_RANGE[0])] * 3)
+    high = np.array([math.log(10.0)] * 3 + [LAG_LIMIT] * 3 + [span[1]] * 2 + [math.log(GF_RANGE[1])] * 3)
+
+    # Start gf from several values, because the edge's lift is not monotonic in it
+    best = None
+    for start in GF_STARTS:
+        first = np.clip(np.array([0.0] * 3 + [0.01] * 3 + [sum(span) / 2] * 2 + [math.log(start)] * 3),
+                        low + 1e-6, high - 1e-6)
+        result = least_squares(residuals, first, method="trf", bounds=(low, high), max_nfev=MAX_EVALUATIONS)
+        if np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
         raise FitError("least-squares fit of the loop gain gave no finite result")
 
     plateaus, knee_low, knee_high = unpack(best.x)

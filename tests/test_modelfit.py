@@ -29,7 +29,8 @@ LIFTED = {"gm1": 20e-6, "r1": 30e6, "c1": 0.2e-12, "cc": 3.5e-12, "rz": 50e3, "g
           "lag": 0.0, "cout": 0.0}
 
 # Common-mode functions of a known amplifier: mid, low and high plateaus
-KNOWN = {"gm1": (8e-6, 6e-6, 10e-6), "lag": (60e-9, 20e-9, 120e-9), "knee_low": 0.6, "knee_high": 0.55}
+KNOWN = {"gm1": (8e-6, 6e-6, 10e-6), "lag": (60e-9, 20e-9, 120e-9), "gf": (10e-6, 3e-6, 40e-6), "knee_low": 0.6,
+         "knee_high": 0.55}
 KNOWN_FIXED = {"cc": 3.5e-12, "rz": 15e3, "go2": 1.5e-6, "r1": 2e9, "c1": 0.4e-12, "cout": 0.1e-12}
 STAGE = {"gm2": 90e-6, "c1": 0.4e-12, "cout": 0.1e-12, "isink": 2e-6, "isource": 3e-6}
 FIT_LEVELS = (0.3, 0.45, 0.65, VDD / 2, VDD - 0.65, VDD - 0.45, VDD - 0.3)
@@ -68,25 +69,47 @@ def nodal(frequency, parameters, load=LOAD):
     return np.array(values)
 
 
-def stage_gm(level, stage=STAGE):
+def two_nodes(frequency, parameters, load=LOAD):
+    """Gain from the differential input to out by solving gp, gn, x and out
+    at each frequency, with the floating pair's weights p and q and the
+    output gm split between gp and gn."""
+    p = parameters
+    split = p["split"]
+    values = []
+    for f in np.atleast_1d(frequency):
+        s = 2j * math.pi * f
+        half, zero, own = s * p["cc"] / 2, 1 / p["rz"], 1 / (2 * p["r1"]) + s * p["c1"] / 2
+        matrix = np.array([
+            [own + half + p["gf"] * split["p"], -p["gf"] * split["q"], -half, 0],
+            [-p["gf"] * split["p"], own + half + p["gf"] * split["q"], -half, 0],
+            [-half, -half, 2 * half + zero, -zero],
+            [split["gm2p"], split["gm2n"], -zero, zero + p["go2"] + load + s * (LOAD_CAPACITANCE + p["cout"])],
+        ])
+        drive = -p["gm1"] / (1 + s * p["lag"])
+        source = np.array([p["share"] * drive, (1 - p["share"]) * drive, 0, 0])
+        values.append(np.linalg.solve(matrix, source)[3])
+    return np.array(values)
+
+
+def stage_split(level, stage=STAGE):
     current = fit.output_current(level, VDD, KNOWN_FIXED["go2"], LOAD)
-    return float(miller.stage_gm(stage["gm2"], current, stage["isink"], stage["isource"]))
+    return miller.class_ab(current, stage["gm2"], stage["isink"], stage["isource"])
 
 
 def at_level(level, known=KNOWN):
     local = {name: float(fit.blend(*known[name], level, VDD, known["knee_low"], known["knee_high"]))
              for name in fit.PLATEAUS}
-    return local | KNOWN_FIXED | {"gm2": stage_gm(level)}
+    return local | KNOWN_FIXED | {"split": stage_split(level), "share": fit.share(level, VDD, known["knee_high"])}
 
 
 def known_runs(known=KNOWN, levels=FIT_LEVELS):
     frequency = np.logspace(0, 8, 321)
-    return {level: (frequency, nodal(frequency, at_level(level, known))) for level in levels}
+    return {level: (frequency, two_nodes(frequency, at_level(level, known))) for level in levels}
 
 
 def fitted(known=KNOWN):
     middle = at_level(VDD / 2, known)
-    product = middle["gm1"] * middle["r1"] * middle["gm2"]
+    product = middle["gm1"] * middle["r1"] * STAGE["gm2"]
     result = fit.common_mode(known_runs(known), VDD, KNOWN_FIXED["cc"], KNOWN_FIXED["rz"], KNOWN_FIXED["go2"],
                              product, LOAD, LOAD_CAPACITANCE, STAGE)
     print("fitted: " + ", ".join(f"{name} {value:.4g}" for name, value in result.items()))
@@ -96,18 +119,21 @@ def fitted(known=KNOWN):
 def fitted_at(result, level):
     plateaus = {name: (result[name], result[name + "_low"], result[name + "_high"]) for name in fit.PLATEAUS}
     return {name: float(fit.blend(*plateaus[name], level, VDD, result["knee_low"], result["knee_high"]))
-            for name in fit.PLATEAUS} | {"gm2": stage_gm(level), "r1": result["r1"]}
+            for name in fit.PLATEAUS} | {"split": stage_split(level), "r1": result["r1"],
+                                         "share": fit.share(level, VDD, result["knee_high"])}
 
 
 def margin(parameters):
     """UGF and phase margin of the closed form, on a fine grid."""
     frequency = np.logspace(3, 8, 5001)
-    gain = miller.open_loop(frequency, *(parameters[name] for name in ("gm1", "r1", "c1", "cc", "rz", "gm2", "go2")),
-                            LOAD, LOAD_CAPACITANCE, parameters["lag"], parameters["cout"])
+    gain = miller.two_node_loop(frequency, parameters["gm1"], parameters["lag"], parameters["share"],
+                                parameters["r1"], parameters["c1"], parameters["cc"], parameters["rz"],
+                                parameters["split"], parameters["gf"], parameters["go2"], LOAD, LOAD_CAPACITANCE,
+                                parameters["cout"])
     return fit.margin(frequency, gain)
 
 
-@pytest.mark.parametrize("parameters", [SLOW, LIFTED, at_level(0.15)], ids=["slow", "lifted", "lagged"])
+@pytest.mark.parametrize("parameters", [SLOW, LIFTED, SLOW | {"lag": 80e-9}], ids=["slow", "lifted", "lagged"])
 def test_closed_form_matches_nodes(parameters):
     frequency = np.logspace(-2, 8, 41)
     names = ("gm1", "r1", "c1", "cc", "rz", "gm2", "go2")
@@ -117,6 +143,38 @@ def test_closed_form_matches_nodes(parameters):
     assert gain[0].real > 0 and abs(np.angle(gain[0], deg=True)) < 1
     assert gain[0].real == pytest.approx(miller.dc_gain(parameters["gm1"], parameters["r1"], parameters["gm2"],
                                                         parameters["go2"], LOAD), rel=1e-3)
+
+
+@pytest.mark.parametrize("level", [0.15, VDD / 2, VDD - 0.15])
+def test_two_nodes_match_their_nodal_solution(level):
+    parameters = at_level(level)
+    frequency = np.logspace(-2, 8, 41)
+    gain = miller.two_node_loop(frequency, parameters["gm1"], parameters["lag"], parameters["share"],
+                                parameters["r1"], parameters["c1"], parameters["cc"], parameters["rz"],
+                                parameters["split"], parameters["gf"], parameters["go2"], LOAD, LOAD_CAPACITANCE,
+                                parameters["cout"])
+    assert np.allclose(gain, two_nodes(frequency, parameters), rtol=1e-9)
+
+
+def test_two_nodes_joined_act_as_one():
+    parameters = at_level(VDD / 2) | {"gf": 1.0}
+    single = KNOWN_FIXED | {"gm1": parameters["gm1"], "lag": parameters["lag"], "gm2": STAGE["gm2"]}
+    frequency = np.logspace(0, 8, 41)
+    assert np.allclose(two_nodes(frequency, parameters), nodal(frequency, single), rtol=1e-4)
+
+
+def test_class_ab_split():
+    middle = stage_split(VDD / 2)
+    assert middle["p"] == pytest.approx(1.0) and middle["q"] == pytest.approx(1.0)
+    assert middle["gm2p"] == pytest.approx(STAGE["gm2"] / 2)
+    sinking = stage_split(0.15)
+    assert sinking["gm2n"] > 5 * sinking["gm2p"] and sinking["p"] > 5 * sinking["q"]
+
+    # The floating pair's current stays that of the fold, and out sinks the load's current
+    current = fit.output_current(0.15, VDD, KNOWN_FIXED["go2"], LOAD)
+    assert STAGE["isource"] * (sinking["p"] - 1) + STAGE["isink"] * (sinking["q"] - 1) == pytest.approx(0, abs=1e-12)
+    assert (STAGE["isink"] / 2 * (1 / sinking["q"] - 1) - STAGE["isource"] / 2 * (1 / sinking["p"] - 1)
+            == pytest.approx(current, rel=1e-6))
 
 
 def test_blend_reaches_each_plateau():
@@ -131,6 +189,8 @@ def test_common_mode_function_is_recovered():
     result = fitted()
     assert result["rms_db"] < 0.01 and result["rms_deg"] < 0.1
     assert result["lag"] == pytest.approx(KNOWN["lag"][0], rel=0.1)
+    assert result["gf"] == pytest.approx(KNOWN["gf"][0], rel=0.2)
+    assert result["gf_low"] == pytest.approx(KNOWN["gf"][1], rel=0.2)
 
     # The edges lie outside the fit levels, so these are predictions
     for level in (0.15, VDD - 0.15):
@@ -152,6 +212,17 @@ def test_halved_plateau_is_seen():
     assert low < 0.7 * at_level(0.15)["gm1"]
 
 
+@pytest.mark.parametrize("factor", [0.5, 2.0], ids=["halved", "doubled"])
+def test_floating_pair_is_recovered(factor):
+    changed = KNOWN | {"gf": (KNOWN["gf"][0], KNOWN["gf"][1] * factor, KNOWN["gf"][2])}
+    result = fitted(changed)
+    low = fitted_at(result, 0.3)["gf"]
+    true = at_level(0.3, changed)["gf"]
+    print(f"gf at 0.3 V: {low * 1e6:.3f} uS fitted, {true * 1e6:.3f} uS known")
+    assert low == pytest.approx(true, rel=0.2)
+    assert fitted_at(result, VDD / 2)["gf"] == pytest.approx(KNOWN["gf"][0], rel=0.2)
+
+
 def test_halved_lag_is_seen():
     halved = KNOWN | {"lag": (KNOWN["lag"][0] / 2, KNOWN["lag"][1], KNOWN["lag"][2])}
     middle = fitted(halved)["lag"]
@@ -159,28 +230,35 @@ def test_halved_lag_is_seen():
 
 
 def test_zero_below_ugf_fits():
-    lifted = KNOWN | {"lag": (0.0, 0.0, 0.0)}
+    lifted = KNOWN | {"lag": (0.0, 0.0, 0.0), "gm1": (20e-6, 20e-6, 20e-6)}
     stage = STAGE | {"gm2": 300e-6}
-    parameters = at_level(VDD / 2, lifted) | {"gm2": 300e-6, "rz": 50e3, "gm1": 20e-6}
+    fixed = KNOWN_FIXED | {"rz": 50e3}
+
+    def local(level):
+        split = miller.class_ab(fit.output_current(level, VDD, fixed["go2"], LOAD), 300e-6, stage["isink"],
+                                stage["isource"])
+        return at_level(level, lifted) | fixed | {"split": split}
+
+    parameters = local(VDD / 2)
     ugf, phase_margin = margin(parameters)
-    zero = 1 / (2 * math.pi * parameters["cc"] * (parameters["rz"] - 1 / parameters["gm2"]))
+    zero = 1 / (2 * math.pi * parameters["cc"] * (parameters["rz"] - 1 / 300e-6))
     print(f"zero {zero / 1e3:.1f} kHz, UGF {ugf / 1e3:.1f} kHz, margin {phase_margin:.1f} deg")
     assert zero < ugf and phase_margin > 90
     frequency = np.logspace(0, 8, 321)
-    runs = {level: (frequency, nodal(frequency, parameters | {"gm2": stage_gm(level, stage)})) for level in FIT_LEVELS}
+    runs = {level: (frequency, two_nodes(frequency, local(level))) for level in FIT_LEVELS}
     result = fit.common_mode(runs, VDD, parameters["cc"], parameters["rz"], parameters["go2"],
-                             parameters["gm1"] * parameters["r1"] * parameters["gm2"], LOAD, LOAD_CAPACITANCE, stage)
+                             parameters["gm1"] * parameters["r1"] * 300e-6, LOAD, LOAD_CAPACITANCE, stage)
     assert all(math.isfinite(value) and value >= 0 for value in result.values())
     model = fitted_at(result, VDD / 2) | {name: parameters[name] for name in ("cc", "rz", "go2", "c1", "cout")}
-    model["gm2"] = 300e-6
+    model["split"] = parameters["split"]
     assert margin(model)[1] > 90
 
 
 def test_fit_stops_at_a_gain_of_three():
     frequency = np.logspace(0, 8, 321)
-    gain = nodal(frequency, at_level(VDD / 2))
+    gain = two_nodes(frequency, at_level(VDD / 2))
     inside, _ = fit.band(frequency, gain)
-    assert np.all(np.abs(nodal(inside, at_level(VDD / 2))) > fit.BAND_STOP)
+    assert np.all(np.abs(two_nodes(inside, at_level(VDD / 2))) > fit.BAND_STOP)
     assert inside[-1] < fit.crossing(frequency, np.abs(gain), fit.BAND_STOP)
 
 
@@ -214,13 +292,18 @@ def test_output_stage_is_recovered(rz):
     assert stage["cout"] == pytest.approx(0.15e-12, rel=0.1)
 
 
-def test_class_ab_current_is_recovered():
-    current = fit.output_current(0.3, VDD, KNOWN_FIXED["go2"], LOAD)
-    grown = float(miller.stage_gm(STAGE["gm2"], current, STAGE["isink"], STAGE["isource"]))
-    assert fit.class_ab_current(grown, STAGE["gm2"], current) == pytest.approx(STAGE["isink"], rel=1e-9)
-    assert fit.class_ab_current(2 * grown, STAGE["gm2"], current) < 0.6 * STAGE["isink"]
+def test_class_ab_currents_are_recovered():
+    grown = {}
+    for level in (0.3, VDD - 0.3):
+        split = stage_split(level)
+        grown[fit.output_current(level, VDD, KNOWN_FIXED["go2"], LOAD)] = split["gm2p"] + split["gm2n"]
+    found = fit.class_ab_currents(STAGE["gm2"], grown)
+    assert found["isink"] == pytest.approx(STAGE["isink"], rel=1e-4)
+    assert found["isource"] == pytest.approx(STAGE["isource"], rel=1e-4)
     with pytest.raises(fit.FitError):
-        fit.class_ab_current(math.nan, STAGE["gm2"], current)
+        fit.class_ab_current(math.nan, STAGE["gm2"], 1e-6)
+    with pytest.raises(fit.FitError, match="sink and source"):
+        fit.class_ab_currents(STAGE["gm2"], {1e-6: 1e-4, 2e-6: 2e-4})
 
 
 def test_admittance_takes_out_the_break():
