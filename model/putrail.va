@@ -91,8 +91,8 @@ module putrail(inp, inn, out, vdd, vss);
 
     analog begin
         // Pick the mode's set, as the model bench fits it at tt
-        gm1_used = `SLOW_OR_FAST(gm1, 6.87e-06, 3.878e-05);
-        r1_used = `SLOW_OR_FAST(r1, 9.555e+08, 9.655e+07);
+        gm1_used = `SLOW_OR_FAST(gm1, 6.859e-06, 3.88e-05);
+        r1_used = `SLOW_OR_FAST(r1, 9.624e+08, 9.658e+07);
         c1_used = `SLOW_OR_FAST(c1, 1.449e-12, 4.28e-13);
         cc_used = `SLOW_OR_FAST(cc, 3.484e-12, 3.484e-12);
         rz_used = max(`SLOW_OR_FAST(rz, 1.498e+04, 1.498e+04), 0.0);
@@ -109,14 +109,14 @@ module putrail(inp, inn, out, vdd, vss);
 
         // Weigh the input common mode against the knee at each rail
         common = (V(inp, vss) + V(inn, vss)) / 2;
-        near_low = logistic((`SLOW_OR_FAST(knee_low, 0.5761, 0.6152) - common) / knee_width);
-        near_high = logistic((common - supply + `SLOW_OR_FAST(knee_high, 0.5689, 0.4783)) / knee_width);
-        gm1_used = plateaus(gm1_used, `SLOW_OR_FAST(gm1_low, 5.975e-06, 2.661e-05),
-                            `SLOW_OR_FAST(gm1_high, 7.421e-06, 4.048e-05), near_low, near_high);
-        lag_used = plateaus(`SLOW_OR_FAST(lag, 1.047e-07, 2.398e-08), `SLOW_OR_FAST(lag_low, 7.71e-08, 2.783e-08),
-                            `SLOW_OR_FAST(lag_high, 1.284e-07, 3.083e-08), near_low, near_high);
-        gf_used = plateaus(`SLOW_OR_FAST(gf, 9.885e-06, 2.564e-05), `SLOW_OR_FAST(gf_low, 3.135e-06, 1.271e-05),
-                           `SLOW_OR_FAST(gf_high, 3.216e-05, 0.0005842), near_low, near_high);
+        near_low = logistic((`SLOW_OR_FAST(knee_low, 0.6142, 0.6165) - common) / knee_width);
+        near_high = logistic((common - supply + `SLOW_OR_FAST(knee_high, 0.4021, 0.4809)) / knee_width);
+        gm1_used = plateaus(gm1_used, `SLOW_OR_FAST(gm1_low, 5.834e-06, 2.63e-05),
+                            `SLOW_OR_FAST(gm1_high, 7.306e-06, 4.004e-05), near_low, near_high);
+        lag_used = plateaus(`SLOW_OR_FAST(lag, 1.025e-07, 2.374e-08), `SLOW_OR_FAST(lag_low, 7.698e-08, 2.771e-08),
+                            `SLOW_OR_FAST(lag_high, 1.277e-07, 3.069e-08), near_low, near_high);
+        gf_used = plateaus(`SLOW_OR_FAST(gf, 9.927e-06, 2.537e-05), `SLOW_OR_FAST(gf_low, 3.13e-06, 1.268e-05),
+                           `SLOW_OR_FAST(gf_high, 2.885e-05, 0.0005833), near_low, near_high);
         share = 0.5 * near_high;
         top = V(gp, vss) - supply / 2;
         bottom = V(gn, vss) - supply / 2;
