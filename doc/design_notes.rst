@@ -535,27 +535,44 @@ res_high_po at the corner, simulated alone with its terminals at mid-supply
 terminals of the resistor on one net, as the strap of the Rz fault leaves it,
 Rz is 0 Ohm.
 
+The model keeps gp and gn apart, as the amplifier does. Each node carries
+half of Cc to x, half of R1 and half of C1, and x joins out through Rz. gp
+drives the output PMOS and gn the output NMOS. The floating class-AB pair
+joins the two nodes: XMAP's current grows with gp and XMAN's falls with gn,
+and the fold supplies their sum. In weak inversion each floating device
+keeps a fixed product of currents with its own output device, so the pair
+conducts gf p from gp and gf q from gn, and the output stage has gm2 / 2p
+on gp and gm2 / 2q on gn. At mid-supply p and q are 1. When out sinks, q
+falls towards 0 and p rises, so gn drives out almost alone while XMAN
+starves. The P pair's current enters gn alone (br directly and bl through
+the bottom mirror), while the N pair feeds gp through tr and gn through the
+mirror, so gp takes half of the input current once the current switch has
+handed the tail to the N pair past the high knee, and none below it. With
+gf large the two nodes move together, and the model is the single-node
+Miller amplifier that it was before.
+
 The output stage comes from the output admittance, which is run with 1 A of
 AC into out and the input held, right after the loop gain in the same deck.
 The break at inn still returns a little of out at the lowest frequencies, so
 the loop gain of the same level takes that share out. go2 is the admittance's
 real part at 1 mHz. gm2, C1 and the output's own capacitance Cout are fitted
 to the admittance between |A| = 30 and a hundred times the frequency of
-|A| = 3. The band must reach that far because in slow mode gm2 Rz is close to
-1, so C1 cancels from the admittance's slope and shows only as the roll-off
-near 10 MHz. The admittance at 0.3 V from each rail gives gm2 while the output
-sinks or sources the load's current there, and from it the class-AB current
-(isink, isource) at which gm2 has grown by the square root of 2. The model's
-output stage follows gm2 sqrt(1 + (I / isink)^2), as a class-AB pair in weak
-inversion does, and is limited at about 200 times isink.
+|A| = 3. At mid-supply both nodes see the same drive, so gf does not enter
+this fit. The band must reach that far because in slow mode gm2 Rz is close
+to 1, so C1 cancels from the admittance's slope and shows only as the
+roll-off near 10 MHz. The admittance at 0.3 V from each rail gives gm2 while
+the output sinks or sources the load's current there, and the two values give
+isink and isource, the scales of the class-AB law on each side.
 
-gm1 and a lag of the summing stage (a pole in the gm1 path, an internal RC
-node of the model) are then fitted to the transistors' loop gain between
-|A| = 100 and |A| = 3 only, at seven input levels (0.3 V, 0.45 V, 0.65 V from
-each rail and mid-supply) at once. Each has a mid-supply value and a plateau
-near each rail, blended by a logistic of width 0.1 V at a fitted knee from
-each rail. The UGF, the phase margin, the figures at 0.15 V and
-VDD - 0.15 V and every heavier load are predictions.
+gm1, a lag of the summing stage (a pole in the input stage's path, an
+internal RC node of the model) and gf are then fitted to the transistors'
+loop gain between |A| = 100 and |A| = 3 only, at seven input levels (0.3 V,
+0.45 V, 0.65 V from each rail and mid-supply) at once. Each has a mid-supply
+value and a plateau near each rail, blended by a logistic of width 0.1 V at
+a fitted knee from each rail. The fit starts gf at three values and keeps
+the best, because the low edge's response is not monotonic in gf. The UGF,
+the phase margin, the figures at 0.15 V and VDD - 0.15 V and every heavier
+load are predictions.
 
 .. list-table:: Model at tt against the extracted transistors
    :header-rows: 1
@@ -565,48 +582,48 @@ VDD - 0.15 V and every heavier load are predictions.
      - PM, transistors and model (deg)
      - UGF error (%)
    * - slow, 10 pF, 0.9 V
-     - 258.3, 257.5
-     - 67.8, 70.8
-     - -0.3
+     - 258.2, 253.9
+     - 67.9, 68.3
+     - -1.7
    * - slow, 20 pF, 0.9 V
-     - 244.1, 243.6
-     - 58.3, 61.0
-     - -0.2
+     - 244.1, 240.7
+     - 58.3, 58.7
+     - -1.4
    * - slow, 50 pF, 0.9 V
-     - 201.0, 201.0
-     - 42.0, 44.2
-     - 0.0
+     - 201.0, 199.3
+     - 42.0, 42.3
+     - -0.9
    * - slow, 10 pF, 0.15 V
-     - 320.8, 261.2
-     - 97.4, 89.5
-     - -18.6
+     - 320.7, 331.8
+     - 97.4, 98.1
+     - +3.5
    * - slow, 10 pF, 1.65 V
-     - 324.0, 309.3
-     - 76.8, 75.9
-     - -4.5
+     - 323.7, 312.8
+     - 76.9, 76.9
+     - -3.4
    * - fast, 10 pF, 0.9 V
-     - 1713.8, 1660.0
-     - 76.9, 78.4
-     - -3.1
+     - 1714.0, 1656.3
+     - 77.0, 78.1
+     - -3.4
    * - fast, 20 pF, 0.9 V
-     - 1508.7, 1478.8
-     - 63.4, 64.7
-     - -2.0
+     - 1509.3, 1476.6
+     - 63.5, 64.4
+     - -2.2
    * - fast, 50 pF, 0.9 V
-     - 1114.3, 1106.1
-     - 44.7, 45.3
-     - -0.7
+     - 1115.1, 1105.5
+     - 44.8, 45.1
+     - -0.9
    * - fast, 10 pF, 0.15 V
-     - 1486.0, 1237.0
-     - 97.7, 98.9
-     - -16.8
+     - 1485.8, 1554.3
+     - 97.8, 95.0
+     - +4.6
    * - fast, 10 pF, 1.65 V
-     - 1977.4, 1827.0
-     - 79.3, 82.0
-     - -7.6
+     - 1976.5, 1839.4
+     - 79.3, 82.6
+     - -6.9
 
-The slew rate is now predicted in fast mode (0.72 V/us against 0.71 V/us at
-tt) and in slow mode (0.13 V/us against 0.13 V/us).
+The slew rate is predicted within 8 % in slow mode (0.136 V/us against
+0.126 V/us at tt) and 4 % in fast mode (0.737 V/us against 0.709 V/us).
 
 The transistors' decks find their operating point with the default solver
 against a 1 mF break at inn, as the loop bench does, and the bench fails
@@ -614,8 +631,8 @@ when any of its ngspice runs prints "Transient op", so a false operating
 point never becomes a figure. The model's decks keep KLU. With the default
 solver the model's loop at ss_cold in fast mode fell apart above about
 50 kHz (a UGF of 26 kHz at a margin of 0 deg, with Rz at 0 Ohm or at
-15 kOhm alike), while KLU gives 50.06 deg there. Where Rz is 0 Ohm, Cc goes
-to out itself in the model and the node x only follows out.
+15 kOhm alike), while KLU gives 50.06 deg there. Where Rz is 0 Ohm, each
+half of Cc goes to out itself in the model and the node x only follows out.
 
 .. list-table:: Model bench on the extracted layout at every corner
    :header-rows: 1
@@ -626,67 +643,55 @@ to out itself in the model and the node x only follows out.
      - Edge UGF error, low and high (%)
      - Run time (s)
    * - tt, slow
-     - -0.3
-     - 67.9, 70.9
-     - -18.6, -4.0
-     - 54
+     - -1.7
+     - 67.9, 68.3
+     - +3.5, -3.4
+     - 53
    * - tt, fast
-     - -3.2
-     - 77.0, 78.5
-     - -16.7, -7.6
-     - 68
+     - -3.4
+     - 77.0, 78.1
+     - +4.6, -6.9
+     - 65
    * - ss_cold, slow
-     - -0.4
-     - 66.7, 69.1
-     - -18.0, -3.0
-     - 61
+     - -2.4
+     - 66.7, 67.6
+     - -2.1, -4.1
+     - 57
    * - ss_cold, fast
      - -2.9
-     - 77.7, 79.2
-     - -17.9, -10.0
-     - 74
+     - 77.7, 78.8
+     - +3.7, -8.6
+     - 69
    * - ss_hot, slow
-     - +0.1
-     - 71.2, 74.7
-     - -15.8, -2.5
-     - 51
+     - -1.6
+     - 71.2, 71.6
+     - -1.3, -1.8
+     - 50
    * - ss_hot, fast
-     - -2.6
-     - 82.0, 83.6
-     - -18.2, -4.6
-     - 65
+     - -2.9
+     - 82.0, 82.8
+     - +1.7, -4.9
+     - 64
    * - ff_hot, slow
-     - -1.7
-     - 70.7, 71.8
-     - -15.0, -4.7
-     - 49
+     - -2.4
+     - 70.7, 70.7
+     - +6.6, -3.1
+     - 50
    * - ff_hot, fast
-     - -4.4
-     - 77.0, 78.8
-     - -13.0, -7.1
+     - -4.5
+     - 77.0, 78.7
+     - +7.7, -6.0
      - 63
 
-The run times were taken two runs at a time. The levels deck takes 36 s to
-48 s of each, one operating point and one sweep for each of the nine input
-levels, so a run is still above 45 s.
+The run times were taken two runs at a time. The levels deck takes most of
+each, one operating point and one sweep for each of the nine input levels.
+The two-node fit itself takes under 2 s.
 
-The low input edge misses the model_ugf_edges limit at six of the eight
-corners and modes, by up to 18.6 %. The cause is not the output stage. At
-0.3 V from the low rail the transistors' loop rises above the model's from
-about 50 kHz (2.8 % at 100 kHz, 20 % at the UGF, 62 % at 1.3 MHz) with a
-lead of 3.4 deg already at 80 kHz, and then loses phase fast through a
-resonance near 2 MHz, so the fit below the gain of three sees only the lead,
-and the gm1 path's lag sits at its bound of zero on that side at every
-corner. A share of gm2 behind a lag of its own, taken from the output
-admittance at 0.3 V (34 % of gm2 behind 540 ns in slow mode and 16 % behind
-59 ns in fast mode at tt, growing as the square of the sinking current),
-moved the low edge only from -18.6 % to -17.2 % in slow mode and from
--16.8 % to -15.0 % in fast mode, and a whole gm2 behind 150 ns moved it by
-1.6 points, so neither went into the model. The lift is in the forward
-path. It is thought to come from gp and gn, which the model joins into
-one node n1, parting near the rail, where one output device carries the
-load and the floating class-AB pair sits between the two Miller
-capacitors. That split is not yet modelled.
+At ss_cold in fast mode the fit puts both knees near mid-supply (0.79 V and
+0.81 V from the rails), so the mid-supply plateaus apply over a few tens of
+mV only and take values far from the others (gm1 140 uS, gf 0.37 uS). The
+predictions there stay within 8.6 %, but those two plateaus say nothing
+about the amplifier.
 
 Failures met while the fit was rewritten:
 
@@ -716,11 +721,30 @@ Failures met while the fit was rewritten:
   a false state (a UGF of a few hundred Hz). The transistors' decks now use
   the default solver with a 1 mF break, and the bench stops on
   "Transient op".
+- With gp and gn joined into one node, the model's UGF at 0.15 V was 13 %
+  to 18.6 % low at six of the eight corners and modes, while the high edge
+  was within 10 %. At 0.3 V from the low rail the transistors' loop rose
+  above the model's from about 50 kHz (20 % at the UGF). A share of gm2
+  behind a lag of its own moved the low edge only from -18.6 % to -17.2 %,
+  so the output stage was not the cause. The cause is the split of gp and
+  gn. Near the low rail XMAN starves, so gp is held by XMAP alone, and above
+  the corner of XMAP's gm against Ccp the current of Ccp no longer reaches
+  gn, and less of Cc acts on the input stage's current. The two-node model
+  brings the low edge to within 7.7 % at every corner.
+- One gf for every input level left the low edge at about -14 % in both
+  modes at tt (predicted from the stored tt runs), because at 0.3 V its
+  effect below |A| = 3 is only about 2 %, and the other levels outweigh it. gf now has plateaus like
+  gm1, and the fitted gf near the low rail is a third of the mid-supply
+  value in slow mode and half of it in fast mode at tt.
+- The first two-node solve loaded each node with 2 / R1 instead of
+  1 / (2 R1). The test that solves the nodes on their own caught it.
 
 With the Rz fault the bench finishes at ss_cold, tt and ss_hot in fast mode,
-and its model_pm row fails at two of them: 50.06 deg against the
-transistors' 48.58 deg at ss_cold, 52.19 deg against 50.71 deg at tt and
-56.41 deg against 54.90 deg at ss_hot.
+and its model_pm row fails at two of them: 49.57 deg against the
+transistors' 48.58 deg at ss_cold and 51.90 deg against 50.71 deg at tt,
+while ss_hot gives 56.17 deg against 54.90 deg. There the fit takes gf to
+about 1 mS, so the two nodes move together, and the low edge stays within
+8.6 %.
 
 The model's tt defaults in ``model/putrail.va`` are the bench's fits at tt.
 After the netlist changes, ``python3 -m modelfit.defaults`` with the two
