@@ -639,8 +639,8 @@ AC into out and the input held, right after the loop gain in the same deck.
 The break at inn still returns a little of out at the lowest frequencies, so
 the loop gain of the same level takes that share out. go2 is the admittance's
 real part at 1 mHz. gm2, C1 and the output's own capacitance Cout are fitted
-to the admittance between |A| = 30 and a hundred times the frequency of
-|A| = 3. At mid-supply both nodes see the same drive, so gf does not enter
+to the admittance between ``|A|`` = 30 and a hundred times the frequency of
+``|A|`` = 3. At mid-supply both nodes see the same drive, so gf does not enter
 this fit. The band must reach that far because in slow mode gm2 Rz is close
 to 1, so C1 cancels from the admittance's slope and shows only as the
 roll-off near 10 MHz. The admittance at 0.3 V from each rail gives gm2 while
@@ -649,7 +649,7 @@ isink and isource, the scales of the class-AB law on each side.
 
 gm1, a lag of the summing stage (a pole in the input stage's path, an
 internal RC node of the model) and gf are then fitted to the transistors'
-loop gain between |A| = 100 and |A| = 3 only, at seven input levels (0.3 V,
+loop gain between ``|A|`` = 100 and ``|A|`` = 3 only, at seven input levels (0.3 V,
 0.45 V, 0.65 V from each rail and mid-supply) at once. Each has a mid-supply
 value and a plateau near each rail, blended by a logistic of width 0.1 V at
 a fitted knee from each rail. The fit starts gf at three values and keeps
@@ -783,7 +783,7 @@ Failures met while the fit was rewritten:
   was 20.6 % to 48.1 % low in 20 pF and 50 pF. gm2 from the output admittance
   (89 uS slow, 313 uS fast at tt) puts the output pole where the load puts
   it, and the lead was dropped.
-- The admittance fitted up to ten times the frequency of |A| = 3 gave C1 of
+- The admittance fitted up to ten times the frequency of ``|A|`` = 3 gave C1 of
   7.3 pF in slow mode, because C1 cancels from its slope where gm2 Rz is
   near 1. The band now reaches a hundred times that frequency.
 - gm2 grows by 2.4 to 4.2 times between mid-supply and 0.3 V from a rail,
@@ -816,7 +816,7 @@ Failures met while the fit was rewritten:
   brings the low edge to within 7.7 % at every corner.
 - One gf for every input level left the low edge at about -14 % in both
   modes at tt (predicted from the stored tt runs), because at 0.3 V its
-  effect below |A| = 3 is only about 2 %, and the other levels outweigh it. gf now has plateaus like
+  effect below ``|A|`` = 3 is only about 2 %, and the other levels outweigh it. gf now has plateaus like
   gm1, and the fitted gf near the low rail is a third of the mid-supply
   value in slow mode and half of it in fast mode at tt.
 - The first two-node solve loaded each node with 2 / R1 instead of

@@ -149,7 +149,7 @@ below with the same columns.
      - moderate
      - The model reads no pole from the phase. gm1, gm2, C1 and Rz come from
        a least-squares fit of the open-loop gain in the specified load from
-       |A| = 10 to 1/2, and the DC gain comes from a sweep from 1 mHz to
+       ``|A|`` = 10 to 1/2, and the DC gain comes from a sweep from 1 mHz to
        10 mHz that must be flat over its first decade. The bench exits
        non-zero on a failed run or a missing, negative or non-finite
        parameter, and ``tests/test_modelfit.py`` holds it to a computed
@@ -296,7 +296,7 @@ the plan's R1 to R4 above.
      - serious
      - The model bench takes Rz and Cc from the kit's devices in the netlist
        under test, the output stage from the output admittance, and gm1 and
-       the summing stage's lag from the loop gain above |A| = 3 at seven
+       the summing stage's lag from the loop gain above ``|A|`` = 3 at seven
        input levels, so the UGF and the phase margin are predictions.
      - ``model_ugf``, ``model_pm`` and the project row ``model_ugf_edges`` at
        every corner in both modes, ``make model-cases``, and
