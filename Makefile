@@ -12,7 +12,8 @@ INITIAL ?= 18
 
 check: test balance signoff
 
-test:
+# The model's own tests run the compiled model
+test: model
 	$(PYTHON) -m pytest tests -q
 
 layout:

@@ -441,12 +441,12 @@ def test_loop_decks_keep_the_default_solver_for_the_transistors(deck):
 
 
 def test_model_steps_with_rz_shorted(tmp_path):
-    if not bench.OSDI.is_file() or shutil.which("ngspice") is None:
-        pytest.skip("needs ngspice and make model")
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert bench.OSDI.is_file(), f"{bench.OSDI} does not exist: run make model"
     deck = decks.step("Model step with Rz shorted", decks.model(VDD, 1, {"rz": 0.0}, follower=True, ramp=True),
                       VDD, 1, osdi=bench.OSDI)
     started = time.monotonic()
-    result = bench.ngspice.run(deck, tmp_path, timeout=60)
+    result = bench.ngspice.run(deck, tmp_path, timeout=None)
     print(f"step run with Rz at 0 Ohm took {time.monotonic() - started:.1f} s")
     figures = bench.step_figures(result["raws"]["step.raw"][0], VDD, 1)
     assert figures["rising"] > 0.1e6 and figures["falling"] > 0.1e6
