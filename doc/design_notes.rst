@@ -841,11 +841,13 @@ ECG record
 ``make record`` runs 2 s of a seeded ECG-like record through the follower in
 slow mode on the model, into a transmission gate and the SAR's 10 pF MIM
 capacitor at 1 kS/s, and conversions 2 to 6 of it on the extracted
-transistors. The worst held sample is 0.439 mV from the input, at 1148 ms with
-the input at 1.49 V. The buffer is within 20.2 uV of the input at every
+transistors. The worst held sample is 0.414 mV from the input, at 1148 ms with
+the input at 1.49 V. The buffer is within 20.5 uV of the input at every
 sampling instant, so the rest is the switch's charge injection, which follows
 the signal level. On the piece the model agrees with the transistors within
-6.3 uV. The record takes 48 s and the piece 8 s at tt.
+4.5 uV. These figures come from the run of the two-node model on the repaired
+layout (the model before the repairs gave 0.439 mV, 20.2 uV and 6.3 uV). The
+record and the piece took 2 minutes together at tt.
 
 Two failures were met. With the default trapezoidal rule the held samples
 rang by up to 0.5 mV between time points at the 10 kOhm source and the
@@ -923,28 +925,30 @@ its limit.
 CI time
 -------
 
-``.ci/run`` ran in a clean clone of revision 00ffc7b with an empty HOME on
-8 cores and passed in 234 s. Earlier runs, with a DC sweep in the follow
-bench, took from 708 s to 29 minutes. The stages below are the times that
-pytest and the sign-off printed in that run. The Python packages, ``make
-balance`` and ``make model`` took the few seconds that remain.
+``.ci/run`` ran in a clean clone of revision 370bea5 with an empty HOME on
+8 cores and passed in 655 s (the run of revision 00ffc7b before the repairs
+took 234 s). The stages below are the times that pytest and the sign-off
+printed in that run. The Python packages, ``make balance`` and ``make model``
+took the few seconds that remain.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Time (s)
-   * - pytest, 124 tests
-     - 18
+   * - pytest, 143 tests
+     - 23
    * - ``signoff run signoff/putrail_layout.toml`` (DRC, LVS, extraction, the loop rows, the layout fault)
-     - 19
+     - 25
    * - ``signoff run signoff/putrailbuffer.toml``, rows on the extracted netlist
-     - 167
-   * - the same, the P-pair fault and the Rz fault
-     - 34
+     - 318
+   * - the same, the P-pair fault, the Rz fault and the clamp fault
+     - 288
 
-Each run of a bench on the extracted netlist took the times below in that CI
-run, with eight runs in parallel.
+The faults took most of the added time, because the Rz fault reruns the model
+bench at every corner in both modes. Each run of a bench on the extracted
+netlist took the times below in that CI run, with eight runs in parallel, read
+from the times of each run's files.
 
 .. list-table::
    :header-rows: 1
@@ -955,47 +959,53 @@ run, with eight runs in parallel.
      - Longest (s)
    * - buffer
      - 8
-     - 15.6
-     - 18.7
+     - 16.5
+     - 21.1
    * - cmsweep
      - 4
-     - 11.4
-     - 14.7
+     - 47.3
+     - 55.1
    * - dcgain
      - 8
-     - 1.6
-     - 3.3
+     - 4.7
+     - 5.7
    * - follow
      - 4
-     - 3.1
-     - 4.0
+     - 3.3
+     - 5.3
    * - idle
-     - 6
-     - 4.2
-     - 5.4
+     - 26
+     - 4.4
+     - 7.5
    * - loop
      - 24
-     - 1.8
-     - 6.3
+     - 3.5
+     - 11.9
    * - model
      - 8
-     - 11.2
-     - 15.6
+     - 52.3
+     - 72.5
+   * - nobias
+     - 8
+     - 6.1
+     - 8.1
    * - noise
      - 4
-     - 1.6
-     - 1.9
+     - 3.4
+     - 6.4
    * - offset
      - 240
-     - 1.8
-     - 4.4
+     - 2.4
+     - 3.9
    * - recover
      - 8
-     - 11.0
-     - 14.7
+     - 30.9
+     - 35.6
 
-The offset bench takes the most time in all, 701 s of its 240 runs, because
-it runs 30 mismatch samples at each corner in both modes.
+The cmsweep bench went from 11 s to 15 s a run to 47 s to 55 s when it left
+KLU for the sparse solver (see Loop break lost by the sparse solver), and the
+recover bench doubled with the bias events. The offset bench's 240 runs still
+take the most time in all, 748 s of CPU.
 
 Bias-presence detector
 ----------------------

@@ -29,43 +29,47 @@ The subcircuit `putrail` has the port order `inp inn out mode ibias vdd vss`. Ea
 
 ## Results
 
-Every figure in the table comes from one run, the sign-off `signoff run signoff/putrailbuffer.toml` that `.ci/run` made in a clean clone of revision 00ffc7b with an empty HOME, which ended SIGNOFF PASS. The table is that run's `spec/table.md`, with a Source column added that gives the netlist and the bench of each row. Later revisions change documents alone. No figure comes from the schematic. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The two model rows compare the Verilog-A model, fitted at each corner and mode by the `model` bench, with the same extracted transistors. The project's own rows hold the amplifier with the input at 0.15 V and at VDD minus 0.15 V, the recovery events starting from fast mode, and the model's phase margin.
+Every figure in the table comes from one run, the sign-off `signoff run signoff/putrailbuffer.toml` that `.ci/run` made in a clean clone of revision 370bea5 with an empty HOME, which ended SIGNOFF PASS. The table is that run's `spec/table.md`, with a Source column added that gives the netlist and the bench of each row. Later revisions change documents alone. No figure comes from the schematic. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The three model rows compare the Verilog-A model, whose parameters the `model` bench takes at each corner and mode from runs of the same extracted transistors, with those transistors. The project's own rows hold the supply current at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V, the loop with the input at 0.15 V and VDD minus 0.15 V, the supply current with no current into ibias, the recovery events starting from fast mode, the model's phase margin and the model's UGF at the input edges.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Follower tracking error, full-range sine into the load, typical | at most 5 | 0.45892 | mV | tt mode=1 | 0.42207 | 0.45892 | met | extracted, bench `buffer` |
-| Follower tracking error, full-range sine into the load | at most 5 | 0.49066 | mV | ss_hot mode=0 | 0.40036 | 0.49066 | met | extracted, bench `buffer` |
-| Supply current, slow mode, bias input excluded | at most 8 | 4.7794 | uA | tt mode=0 | 4.7794 | 4.7794 | met | extracted, bench `idle` |
-| Supply current, fast mode, bias input excluded | at most 40 | 22.766 | uA | tt mode=1 | 22.766 | 22.766 | met | extracted, bench `idle` |
-| Unity-gain frequency into the load, slow mode | at least 150 | 199.75 | kHz | ss_hot mode=0 | 199.75 | 304.09 | met | extracted, bench `loop` |
-| Unity-gain frequency into the load, fast mode | at least 800 | 1335.2 | kHz | ss_hot mode=1 | 1335.2 | 1892.7 | met | extracted, bench `loop` |
-| Follower phase margin, slow mode | at least 55 | 66.002 | deg | ss_cold mode=0 | 66.002 | 76.635 | met | extracted, bench `loop` |
-| Follower phase margin, fast mode | at least 55 | 75.4 | deg | ss_cold mode=1 | 75.4 | 83.97 | met | extracted, bench `loop` |
-| DC open-loop gain into 1 MOhm, slow mode | at least 75 | 104.12 | dB | ss_hot mode=0 | 104.12 | 108.33 | met | extracted, bench `dcgain` |
-| DC open-loop gain into 1 MOhm, fast mode | at least 75 | 98.247 | dB | ff_hot mode=1 | 98.247 | 107.3 | met | extracted, bench `dcgain` |
-| Follower error at 1.62 V, slow mode, 0.15 V to VDD - 0.15 V | at most 5 | 0.018654 | mV | ff_hot mode=0 vdd=1.62 | 0.0099605 | 0.018654 | met | extracted, bench `follow` |
-| Untrimmed input offset, sigma of 30 mismatch samples | at most 3 | 1.3716 | mV | ff_hot mode=0, sigma of 30 samples | 1.1504 | 1.3716 | met | extracted, bench `offset` |
+| Follower tracking error, full-range sine into the load, typical | at most 5 | 0.45574 | mV | tt mode=1 | 0.42779 | 0.45574 | met | extracted, bench `buffer` |
+| Follower tracking error, full-range sine into the load | at most 5 | 0.4927 | mV | ss_hot mode=0 | 0.41669 | 0.4927 | met | extracted, bench `buffer` |
+| Supply current, slow mode, bias input excluded | at most 8 | 4.5994 | uA | tt mode=0 | 4.5994 | 4.5994 | met | extracted, bench `idle` |
+| Supply current, fast mode, bias input excluded | at most 40 | 23.137 | uA | tt mode=1 | 23.137 | 23.137 | met | extracted, bench `idle` |
+| Unity-gain frequency into the load, slow mode | at least 150 | 198.95 | kHz | ss_hot mode=0 | 198.95 | 286.31 | met | extracted, bench `loop` |
+| Unity-gain frequency into the load, fast mode | at least 800 | 1356.1 | kHz | ss_hot mode=1 | 1356.1 | 1812 | met | extracted, bench `loop` |
+| Follower phase margin, slow mode | at least 55 | 66.722 | deg | ss_cold mode=0 | 66.722 | 71.244 | met | extracted, bench `loop` |
+| Follower phase margin, fast mode | at least 55 | 76.958 | deg | ff_hot mode=1 | 76.958 | 82.021 | met | extracted, bench `loop` |
+| DC open-loop gain into 1 MOhm, slow mode | at least 75 | 102.42 | dB | ff_hot mode=0 | 102.42 | 108.29 | met | extracted, bench `dcgain` |
+| DC open-loop gain into 1 MOhm, fast mode | at least 75 | 98.642 | dB | ff_hot mode=1 | 98.642 | 107.05 | met | extracted, bench `dcgain` |
+| Follower error at 1.62 V, slow mode, 0.15 V to VDD - 0.15 V | at most 5 | 0.017082 | mV | ff_hot mode=0 vdd=1.62 | 0.010206 | 0.017082 | met | extracted, bench `follow` |
+| Untrimmed input offset, sigma of 30 mismatch samples | at most 3 | 1.2109 | mV | ss_hot mode=0, sigma of 30 samples | 0.99637 | 1.2109 | met | extracted, bench `offset` |
 | Power-up, rail inputs and mode changes that leave the output stuck | at most 0 | 0 | events | tt | 0 | 0 | met | extracted, bench `recover` |
-| Model against transistor unity-gain frequency | at most 15 | 0.66783 | % | ff_hot mode=1 | 0.101 | 0.66783 | met | model against extracted, bench `model` |
-| Fast-mode unity-gain frequency across 0 V to VDD input, from its mid-supply value | at most 20 | 27.546 | % | ss_cold mode=1 | 14.205 | 27.546 | missed (stretch) | extracted, bench `cmsweep` |
-| Slow-mode input noise at 1 kHz, estimated from .noise | at most 150 | 325.28 | nV/rtHz | ss_hot mode=0 | 289.33 | 325.28 | missed (stretch) | extracted, bench `noise` |
-| Supply current, slow mode, input at 0.15 V and VDD - 0.15 V | at most 8 | 3.9764 | uA | tt cm=-1 mode=0 | 3.7798 | 3.9764 | met | extracted, bench `idle` |
-| Supply current, fast mode, input at 0.15 V and VDD - 0.15 V | at most 40 | 20.605 | uA | tt cm=1 mode=1 | 17.754 | 20.605 | met | extracted, bench `idle` |
-| Unity-gain frequency, slow mode, input at 0.15 V and VDD - 0.15 V | at least 150 | 243.01 | kHz | ss_hot cm=1 mode=0 | 243.01 | 328.06 | met | extracted, bench `loop` |
-| Unity-gain frequency, fast mode, input at 0.15 V and VDD - 0.15 V | at least 800 | 1331.9 | kHz | ss_cold cm=-1 mode=1 | 1331.9 | 1979.2 | met | extracted, bench `loop` |
-| Follower phase margin, input at 0.15 V and VDD - 0.15 V | at least 55 | 74.587 | deg | ff_hot cm=1 mode=0 | 74.587 | 99.086 | met | extracted, bench `loop` |
+| Model against transistor unity-gain frequency | at most 15 | 4.4584 | % | ff_hot mode=1 | 1.5993 | 4.4584 | met | model against extracted, bench `model` |
+| Fast-mode unity-gain frequency across 0 V to VDD input, from its mid-supply value | at most 20 | 28.405 | % | ss_cold mode=1 | 14.241 | 28.405 | missed (stretch) | extracted, bench `cmsweep` |
+| Slow-mode input noise at 1 kHz, estimated from .noise | at most 150 | 325.27 | nV/rtHz | ss_hot mode=0 | 289.33 | 325.27 | missed (stretch) | extracted, bench `noise` |
+| Supply current, slow mode, input at 0.15 V, mid-supply and VDD - 0.15 V | at most 8 | 6.2911 | uA | ff_hot cm=-1 mode=0 | 2.8812 | 6.2911 | met | extracted, bench `idle` |
+| Supply current, fast mode, input at 0.15 V, mid-supply and VDD - 0.15 V | at most 40 | 28.169 | uA | ff_hot cm=0 mode=1 | 14.497 | 28.169 | met | extracted, bench `idle` |
+| Unity-gain frequency, slow mode, input at 0.15 V and VDD - 0.15 V | at least 150 | 243.04 | kHz | ss_hot cm=1 mode=0 | 243.04 | 334.43 | met | extracted, bench `loop` |
+| Unity-gain frequency, fast mode, input at 0.15 V and VDD - 0.15 V | at least 800 | 1360.9 | kHz | ss_cold cm=-1 mode=1 | 1360.9 | 1976.3 | met | extracted, bench `loop` |
+| Follower phase margin, input at 0.15 V and VDD - 0.15 V | at least 55 | 72.84 | deg | ff_hot cm=1 mode=1 | 72.84 | 99.315 | met | extracted, bench `loop` |
+| Supply current with no current into ibias | at most 100 | 6.5619 | nA | ff_hot mode=1 | 0.87536 | 6.5619 | met | extracted, bench `nobias` |
 | Power-up, rail inputs and mode changes, starting in fast mode | at most 0 | 0 | events | tt mode=1 | 0 | 0 | met | extracted, bench `recover` |
-| Model follower phase margin in the specified load | at least 55 | 66.029 | deg | ss_cold mode=0 | 66.029 | 84.98 | met | model against extracted, bench `model` |
+| Model follower phase margin in the specified load | at least 55 | 67.618 | deg | ss_cold mode=0 | 67.618 | 82.791 | met | model against extracted, bench `model` |
+| Model against transistor unity-gain frequency, input at 0.15 V and VDD - 0.15 V, worse edge | at most 15 | 8.5556 | % | ss_cold mode=1 | 1.811 | 8.5556 | met | model against extracted, bench `model` |
 
-The two stretch rows are missed and gate nothing, and `signoff/pending` lists them with their best figures. The planted faults are each caught in the same run. The swapped P pair fails `follower_error` (1469.6 mV at every corner), and the strap across Rz fails `model_pm` in fast mode at ss_cold (47.0 deg), tt and ss_hot. The figures of the schematic, the extracted figures beside them and the runs at the crossings of the specification's ranges are in `doc/design_notes.rst`.
+The two stretch rows are missed and gate nothing, and `signoff/pending` lists them with their best figures. The three planted faults are each caught in the same run. The swapped P pair fails `follower_error` (1469.6 mV at every corner), the strap across Rz fails `model_pm` in fast mode at ss_cold (49.6 deg) and tt (51.9 deg), and the bias detector's PMOS clamps driven from the wrong inverter fail `idd_off` (1240 nA to 5379 nA at every corner). The figures of the schematic, the runs at the crossings of the specification's ranges and the bias detector's levels and times are in `doc/design_notes.rst`.
 
-The datasheet of both modes, with its curves and the figures that no row covers (slew rate, swing, settling of the sampling capacitor, noise over the ECG band, CMRR, PSRR and the current of each branch), is [`doc/datasheet.md`](doc/datasheet.md).
+The datasheet of both modes, with its curves and the figures that no row covers (slew rate, swing, settling of the sampling capacitor, noise over the ECG band, CMRR, PSRR, the power-down and the current of each branch), is [`doc/datasheet.md`](doc/datasheet.md).
 
 ## Model
 
-`model/putrail.va` is a Verilog-A model of the amplifier for OpenVAF with its own two-stage Miller structure: gm1 with a tanh limit into R1 and C1, Cc in series with Rz to out, gm2 with go2 into whatever load the deck gives it, softplus clamps to the rails and the quiescent current from vdd. `make model` compiles it into `build/model/putrail.osdi`. The instance parameter `mode` selects the parameter set fitted at tt, and every parameter can also be set on the instance. The `model` bench (`python3 -m modelfit`) fits the parameters from runs of the extracted amplifier at the same corner and mode and compares the model's loop with the transistors'. `doc/datasheet.md` gives the fitted values at every corner and shows how to instantiate the model.
+`model/putrail.va` is a Verilog-A model of the amplifier for OpenVAF with its own two-stage Miller structure, in which the two gates of the class-AB output stay apart: gm1 with a tanh limit and the summing stage's lag into the nodes gp and gn, which a floating conductance joins as the class-AB pair does, half of Cc from each node through Rz to out, an output PMOS on gp and NMOS on gn that share gm2 as a class-AB pair in weak inversion does, go2 into whatever load the deck gives it, softplus clamps to the rails and the quiescent current from vdd. gm1, the lag and the floating conductance follow the input common mode. `make model` compiles it into `build/model/putrail.osdi`. The instance parameter `mode` selects the parameter set taken at tt, and every parameter can also be set on the instance.
 
-`make record` runs 2 s of a seeded ECG-like input through the follower in slow mode and a sampling switch into the SAR's 10 pF capacitor at 1 kS/s, on the model, and a piece of five conversions on the extracted transistors. The worst held sample is 0.439 mV from the input over the 2 s (at 1148 ms, with the input at 1.49 V). The buffer itself is within 20.2 uV of the input at every sampling instant, and the rest is the switch's charge injection. On the piece, the model's held samples agree with the transistors' within 6.3 uV.
+The `model` bench (`python3 -m modelfit`) takes every parameter from runs of the extracted amplifier at the same corner and mode: Rz and Cc from the kit's devices in the netlist, the output stage from the output admittance, and gm1, the lag and the floating conductance from the loop gain above |A| = 3 at seven input levels that leave out both edges. So the UGF and the phase margin at mid-supply and at 0.15 V and VDD minus 0.15 V are predictions. They lie within 4.5 % of the transistors' at mid-supply and within 8.6 % at the edges, and `make model-cases` puts the model within 2.2 % in 20 pF and 50 pF loads at tt, cases that the fit never sees. `doc/datasheet.md` gives the values at every corner and shows how to instantiate the model.
+
+`make record` runs 2 s of a seeded ECG-like input through the follower in slow mode and a sampling switch into the SAR's 10 pF capacitor at 1 kS/s, on the model, and a piece of five conversions on the extracted transistors. The worst held sample is 0.414 mV from the input over the 2 s (at 1148 ms, with the input at 1.49 V). The buffer itself is within 20.5 uV of the input at every sampling instant, and the rest is the switch's charge injection. On the piece, the model's held samples agree with the transistors' within 4.5 uV.
 
 ## Layout
 
@@ -94,7 +98,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Four targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 234 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Four targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 655 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 

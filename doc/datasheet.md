@@ -59,7 +59,7 @@ Min and Max are the least and greatest figures over the four sign-off corners be
 The Source column names the run and the bench that made each figure:
 
 - datasheet, BENCH: `signoff run datasheet/putrail_datasheet.toml`, which `make datasheet` runs, bench `bench/BENCH.sp`
-- sign-off, BENCH: `signoff run signoff/putrailbuffer.toml`, the sign-off run of revision 00ffc7b whose table is in `README.md`
+- sign-off, BENCH: `signoff run signoff/putrailbuffer.toml`, the sign-off run of revision 370bea5 whose table is in `README.md`
 
 ### Supply and gain
 
@@ -69,12 +69,12 @@ The Source column names the run and the bench that made each figure:
 | | fast | 20.0 (ss_cold) | 23.1 | 28.2 (ff_hot) | uA | extracted, datasheet, idle |
 | Greatest supply current, input from 0 V to VDD | slow | 4.04 (ss_cold) | 4.70 | 6.14 (ff_hot) | uA | extracted, datasheet, cmcurve |
 | | fast | 20.5 (ss_cold) | 23.5 | 28.6 (ff_hot) | uA | extracted, datasheet, cmcurve |
-| Supply current with no current into ibias | slow | IDDOFF_SLOW | extracted, sign-off, nobias |
-| | fast | IDDOFF_FAST | extracted, sign-off, nobias |
+| Supply current with no current into ibias | slow | 0.88 (ss_cold) | 1.09 | 6.42 (ff_hot) | nA | extracted, sign-off, nobias |
+| | fast | 1.04 (ss_cold) | 1.27 | 6.56 (ff_hot) | nA | extracted, sign-off, nobias |
 | DC open-loop gain into 1 MOhm | slow | 102.4 (ff_hot) | 107.9 | 108.3 (ss_cold) | dB | extracted, datasheet, dcgain |
 | | fast | 98.6 (ff_hot) | 104.0 | 107.1 (ss_cold) | dB | extracted, datasheet, dcgain |
 
-The specification holds the supply current at tt alone, to at most 8 uA slow and 40 uA fast. The sign-off also holds it at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V (project rows `idd_slow_corners` and `idd_fast_corners`), where the most is IDDMAX_SLOW slow and IDDMAX_FAST fast. In slow mode the output pair's quiescent current rises from 1.83 uA at tt to 3.12 uA at ff_hot (see Branch currents).
+The specification holds the supply current at tt alone, to at most 8 uA slow and 40 uA fast. The sign-off also holds it at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V (project rows `idd_slow_corners` and `idd_fast_corners`), where the most is 6.29 uA slow (ff_hot, input at 0.15 V) and 28.2 uA fast (ff_hot, mid-supply). In slow mode the output pair's quiescent current rises from 1.83 uA at tt to 3.12 uA at ff_hot (see Branch currents).
 
 ### Follower dynamics
 
@@ -101,11 +101,11 @@ The specification holds the supply current at tt alone, to at most 8 uA slow and
 
 | Parameter | Mode | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Tracking error, full-range sine into the load (150 Hz slow, 800 Hz fast) | both | BUFFER_ROW | mV | extracted, sign-off, buffer |
-| Static follower error at 1.62 V, 0.15 V to VDD - 0.15 V | slow | FOLLOW_ROW | mV | extracted, sign-off, follow |
+| Tracking error, full-range sine into the load (150 Hz slow, 800 Hz fast) | both | 0.417 | 0.428 slow, 0.456 fast | 0.493 (ss_hot, slow) | mV | extracted, sign-off, buffer |
+| Static follower error at 1.62 V, 0.15 V to VDD - 0.15 V | slow | 0.0102 | 0.0119 | 0.0171 (ff_hot) | mV | extracted, sign-off, follow |
 | Untrimmed input offset, sigma of 30 mismatch samples | slow | | 1.20 | | mV | extracted, datasheet, offset |
 | | fast | | 1.00 | | mV | extracted, datasheet, offset |
-| The same over the four corners | both | OFFSET_ROW | mV | extracted, sign-off, offset |
+| The same over the four corners | both | 0.996 | | 1.21 (ss_hot, slow) | mV | extracted, sign-off, offset |
 | Output swing, overdriven by 200 mV, above vss | both | 0.66 (ss_cold) | 0.70 | 0.89 (ss_hot) | mV | extracted, datasheet, swing |
 | Output swing, overdriven by 200 mV, below vdd | both | 0.36 (ff_hot) | 0.39 | 0.45 (ss_hot) | mV | extracted, datasheet, swing |
 
@@ -117,7 +117,7 @@ The sign-off table gives the least and greatest figures of the tracking and foll
 |---|---|---|---|---|---|---|
 | Input noise, 0.5 Hz to 150 Hz, estimated from .noise | slow | 14.3 (ss_cold) | 14.5 | 15.7 (ss_hot) | uVrms | extracted, datasheet, ecgnoise |
 | | fast | 10.9 (ss_cold) | 11.0 | 12.1 (ss_hot) | uVrms | extracted, datasheet, ecgnoise |
-| Input noise density at 1 kHz, estimated from .noise | slow | NOISE_ROW | nV/rtHz | extracted, sign-off, noise |
+| Input noise density at 1 kHz, estimated from .noise | slow | 289 (ss_cold) | 296 | 325 (ss_hot) | nV/rtHz | extracted, sign-off, noise |
 | CMRR at 100 Hz | slow | 107.1 (ss_cold) | 125.7 | 126.7 (ff_hot) | dB | extracted, datasheet, cmrr |
 | | fast | 91.1 (ss_cold) | 109.2 | 113.0 (ff_hot) | dB | extracted, datasheet, cmrr |
 | CMRR at 100 kHz | slow | 49.9 (ss_cold) | 54.3 | 58.3 (ff_hot) | dB | extracted, datasheet, cmrr |
@@ -149,7 +149,7 @@ With no current into ibias the amplifier is powered down. The bias-presence dete
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Supply current with no current into ibias, both modes | IDDOFF_BOTH | nA | extracted, sign-off, nobias |
+| Supply current with no current into ibias, both modes | 0.88 (ss_cold, slow) | 1.09 slow, 1.27 fast | 6.56 (ff_hot, fast) | nA | extracted, sign-off, nobias |
 | ibias at which the amplifier releases | 0.094 (ss_cold) | 0.86 | 30.8 (ff_hot) | nA | schematic, datasheet, biasdet |
 | ibias below which it clamps again | 0.014 (ss_cold) | 0.66 | 30.5 (ff_hot) | nA | schematic, datasheet, biasdet |
 | Time from a bias loss to the clamps | 3.2 (ff_hot) | 75 | 989 (ss_cold) | us | schematic, datasheet, biasdet |
@@ -207,7 +207,7 @@ The 10 pF sampling capacitor, precharged to the opposite level, connected to out
 
 ## Behavioral model
 
-`model/putrail.va` stands in for the transistors in long system runs. It is the amplifier's own two-stage Miller structure. The input stage is a transconductance gm1 with a tanh limit at imax, loading an internal node with R1 and C1. Cc in series with Rz joins that node to out, and the output stage is gm2 with its conductance go2, driving whatever load the deck connects. Softplus clamps hold out within vlow of vss and vhigh of vdd, and iq flows from vdd to vss. Every limit is a continuous function, so the model needs no event or timestep control.
+`model/putrail.va` stands in for the transistors in long system runs. It is the amplifier's own two-stage Miller structure, with the two gates of the class-AB output kept apart. The input stage is a transconductance gm1 with a tanh limit at imax, followed by a first-order lag for the summing stage. Its current enters the nodes gp and gn, each loaded with half of R1 and C1: the P pair's share goes to gn alone, and above the upper knee half of it reaches gp. A floating conductance gf joins gp and gn as the floating class-AB pair does, half of Cc joins each node to x, and Rz joins x to out. The output PMOS is driven from gp and the NMOS from gn. They share gm2 at mid-supply and follow the output current as a class-AB pair in weak inversion does (isink and isource), so when out sinks the load current, gn carries the loop and gp parts from it. go2 and Cout complete the output, which drives whatever load the deck connects. gm1, the lag and gf move with the input common mode through a logistic step at a knee from each rail (knee_low and knee_high). Softplus clamps hold out within vlow of vss and vhigh of vdd, and iq flows from vdd to vss. Every limit is a continuous function, so the model needs no event or timestep control.
 
 ### Instantiating the model
 
@@ -218,55 +218,112 @@ You compile the model with OpenVAF (`make model` writes `build/model/putrail.osd
 nbuffer inp out out vdd vss putrail_model mode=1
 ```
 
-Every parameter in the table below is also an instance parameter. One that is left out or set negative takes the value fitted at tt in the selected mode, so a deck at another corner gives that corner's values on the instance line, for example `nbuffer inp out out vdd vss putrail_model mode=0 gm1=7.297u r1=1.386g c1=816.8f cc=3.905p rz=1 gm2=45.33u go2=0.8576u imax=479.1n`. In an AC deck with a loop break of 1 F and 1e12 H, set `.option klu`, because the default sparse solver gave a wrong response with the slow-mode values.
+Every parameter in the table below is also an instance parameter. One that is left out or set negative takes the value fitted at tt in the selected mode, so a deck at another corner gives that corner's values on the instance line, for example `nbuffer inp out out vdd vss putrail_model mode=0 gm1=7.298u r1=1.084g c1=1.685p cc=3.905p rz=16.58k gm2=66.16u go2=0.928u` and the rest of the ss_cold column. Rz set to 0 joins each half of Cc to out directly. In an AC deck with a loop break of 1 F and 1e12 H, set `.option klu`, because the default sparse solver gave a wrong response with the model's values at ss_cold in fast mode.
 
 ### Fitted parameters
 
-The `model` bench of the sign-off (`signoff run signoff/putrailbuffer.toml`, bench `model`, `python3 -m modelfit`) fits the parameters at each corner and mode from runs of the extracted amplifier. go2 and the product gm1 R1 gm2 come from the DC gain into 1 MOhm and into the specified load, Cc from the kit's MIM capacitors at the corner plus the wiring that the extraction adds, gm1, gm2, C1 and Rz from a least-squares fit of the open-loop gain into the load from |A| = 10 down to 1/2 together with the output admittance, imax from the slew rate, vlow and vhigh from the follower with its input at each rail, and iq from the idle supply current. The values below come from the sign-off run of the README (revision 00ffc7b), on the extracted layout.
+The `model` bench of the sign-off (`signoff run signoff/putrailbuffer.toml`, bench `model`, `python3 -m modelfit`) takes every parameter from runs of the extracted amplifier at the same corner and mode, and fits nothing to the loop gain at or above |A| = 3, so the UGF and the phase margin below are predictions. Cc is the kit's MIM capacitance at the corner plus the wiring that the extraction adds across the plates, and Rz is the kit's res_high_po at the corner, one value for both modes, or 0 where the extraction puts both of its terminals on one net. go2, gm2, C1 and Cout come from the output admittance with the input held, and isink and isource from the same admittance with the input 0.3 V from each rail. gm1, the lag, gf and the knees come from the loop gain between |A| = 100 and |A| = 3 at seven input levels (0.3 V, 0.45 V and 0.65 V from each rail, and mid-supply), so the figures at 0.15 V and VDD minus 0.15 V are predictions too. R1 comes from the DC gain, imax from the slew rate, vlow and vhigh from the follower with its input at each rail, and iq from the idle supply current. The values below come from the sign-off run of the README (revision 370bea5), on the extracted layout.
 
 | Parameter | Mode | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| `gm1`, input transconductance | slow | 7.17 | 7.30 | 6.16 | 6.80 | uS |
-|  | fast | 38.49 | 39.15 | 33.45 | 36.52 | uS |
-| `r1`, first-stage resistance | slow | 1697 | 1386 | 1178 | 2209 | MOhm |
-|  | fast | 31.58 | 53.67 | 38.83 | 27.5 | MOhm |
-| `c1`, first-stage capacitance | slow | 1 | 816.8 | 1 | 1 | fF |
-|  | fast | 10450 | 6908 | 11710 | 9255 | fF |
-| `cc`, Miller capacitance | slow | 3.484 | 3.905 | 3.905 | 3.085 | pF |
+| `gm1`, input transconductance, mid-supply | slow | 6.859 | 7.298 | 5.936 | 6.271 | uS |
+|  | fast | 38.80 | 139.6 | 34.14 | 35.30 | uS |
+| `gm1_low`, near vss | slow | 5.834 | 5.801 | 5.502 | 5.607 | uS |
+|  | fast | 26.30 | 26.89 | 27.06 | 25.33 | uS |
+| `gm1_high`, near vdd | slow | 7.306 | 7.502 | 6.348 | 6.671 | uS |
+|  | fast | 40.04 | 40.40 | 35.57 | 36.82 | uS |
+| `lag`, summing-stage lag, mid-supply | slow | 102.5 | 102.2 | 112.0 | 111.3 | ns |
+|  | fast | 23.74 | 0 | 25.60 | 25.12 | ns |
+| `lag_low`, near vss | slow | 76.98 | 48.77 | 49.71 | 89.04 | ns |
+|  | fast | 27.71 | 28.48 | 21.62 | 29.65 | ns |
+| `lag_high`, near vdd | slow | 127.7 | 139.6 | 166.5 | 111.2 | ns |
+|  | fast | 30.69 | 19.29 | 37.04 | 30.32 | ns |
+| `gf`, floating pair between gp and gn, mid-supply | slow | 9.927 | 11.02 | 5.666 | 14.60 | uS |
+|  | fast | 25.37 | 0.368 | 9.696 | 35.01 | uS |
+| `gf_low`, near vss | slow | 3.130 | 3.585 | 3.192 | 3.462 | uS |
+|  | fast | 12.68 | 12.71 | 14.93 | 11.66 | uS |
+| `gf_high`, near vdd | slow | 28.85 | 72.01 | 84.34 | 4.047 | uS |
+|  | fast | 583.3 | 1.529 | 2446 | 359.4 | uS |
+| `knee_low`, common-mode knee above vss | slow | 614.2 | 678.7 | 537.8 | 615.1 | mV |
+|  | fast | 616.5 | 791.3 | 606.6 | 559.1 | mV |
+| `knee_high`, knee below vdd | slow | 402.1 | 300.0 | 300.0 | 384.2 | mV |
+|  | fast | 480.9 | 810.0 | 300.0 | 627.7 | mV |
+| `r1`, first-stage resistance, both nodes | slow | 962.4 | 1084 | 869.0 | 471.0 | MOhm |
+|  | fast | 96.58 | 130.8 | 135.0 | 60.44 | MOhm |
+| `c1`, first-stage capacitance, both nodes | slow | 1449 | 1685 | 672.7 | 1556 | fF |
+|  | fast | 428.0 | 418.6 | 433.3 | 451.3 | fF |
+| `cc`, Miller capacitance, both halves | slow | 3.484 | 3.905 | 3.905 | 3.085 | pF |
 |  | fast | 3.484 | 3.905 | 3.905 | 3.085 | pF |
-| `rz`, zero resistance | slow | 0.001 | 0.001 | 0.001 | 0.001 | kOhm |
-|  | fast | 11.11 | 10.88 | 11.62 | 11.29 | kOhm |
-| `gm2`, output transconductance | slow | 53.2 | 45.3 | 46.9 | 104.0 | uS |
-|  | fast | 928.5 | 551.0 | 914.3 | 1302 | uS |
-| `go2`, output conductance | slow | 1.483 | 0.858 | 1.119 | 5.102 | uS |
-|  | fast | 5.992 | 3.999 | 4.723 | 15.00 | uS |
-| `imax`, input-stage current limit | slow | 539 | 479 | 498 | 561 | nA |
-|  | fast | 2641 | 2192 | 2380 | 2990 | nA |
-| `vlow`, swing limit above vss | slow | 4.77 | 5.03 | 5.78 | 5.34 | mV |
-|  | fast | 1.91 | 1.79 | 2.04 | 2.37 | mV |
-| `vhigh`, swing limit below vdd | slow | 1.81 | 1.90 | 2.34 | 1.90 | mV |
-|  | fast | 0.91 | 1.07 | 1.10 | 1.09 | mV |
-| `iq`, quiescent current | slow | 4.78 | 3.84 | 4.50 | 9.54 | uA |
-|  | fast | 22.77 | 19.30 | 22.03 | 35.01 | uA |
+| `rz`, zero resistance | slow | 14.98 | 16.58 | 17.18 | 13.29 | kOhm |
+|  | fast | 14.98 | 16.58 | 17.18 | 13.29 | kOhm |
+| `gm2`, output transconductance, mid-supply | slow | 88.91 | 66.16 | 65.30 | 148.8 | uS |
+|  | fast | 313.1 | 241.7 | 272.9 | 443.0 | uS |
+| `isink`, class-AB current scale, sinking | slow | 2.349 | 1.680 | 2.278 | 3.609 | uA |
+|  | fast | 12.85 | 11.65 | 12.25 | 16.21 | uA |
+| `isource`, class-AB current scale, sourcing | slow | 3.627 | 2.124 | 3.584 | 8.636 | uA |
+|  | fast | 21.70 | 11.43 | 19.80 | 77.10 | uA |
+| `go2`, output conductance | slow | 1.353 | 0.928 | 1.093 | 2.027 | uS |
+|  | fast | 6.250 | 4.461 | 4.981 | 10.07 | uS |
+| `cout`, output capacitance | slow | 85.08 | 5.478 | 105.6 | 243.0 | fF |
+|  | fast | 151.5 | 141.9 | 159.1 | 174.2 | fF |
+| `imax`, input-stage current limit | slow | 520.0 | 463.1 | 481.2 | 530.4 | nA |
+|  | fast | 2613 | 2187 | 2373 | 2906 | nA |
+| `vlow`, swing limit above vss | slow | 4.712 | 4.970 | 5.722 | 5.028 | mV |
+|  | fast | 1.970 | 1.812 | 2.044 | 2.566 | mV |
+| `vhigh`, swing limit below vdd | slow | 1.830 | 1.906 | 2.363 | 1.910 | mV |
+|  | fast | 0.914 | 1.075 | 1.110 | 1.104 | mV |
+| `iq`, quiescent current | slow | 4.599 | 3.941 | 4.456 | 5.972 | uA |
+|  | fast | 23.14 | 19.98 | 22.50 | 28.17 | uA |
 
-Note that the values are effective, not the devices'. The model has no pole of the summing stage, so C1 takes up its phase lag in fast mode. In slow mode Rz (15 kOhm drawn) lies close to 1/gm2, which moves the Miller zero far above the UGF, so the loop hardly depends on Rz. The fit then leaves Rz at its lower bound of 1 Ohm and C1 at or near its own bound of 1 fF, and the small right-half-plane zero stands in for the missing lag. imax is one value for both edges, so the model slews at the mean of the rising and falling rates.
+Note that the values are effective. At ss_cold in fast mode the fit put both knees within 0.02 V of mid-supply, so the mid-supply values there (gm1 of 140 uS, a lag of zero, gf of 0.37 uS) describe only a narrow band and are not the devices'. The model's figures at that corner still lie within 8.6 % of the transistors'. imax is one value for both edges, so the model slews at the mean of the rising and falling rates.
 
 ### Model against the transistors
 
-Both come from the same `model` runs, with the specified load (10 pF and 100 kOhm to mid-supply) and the loop broken at inn as in the `loop` bench. The sign-off requires the UGF within 15 % (row `model_ugf`) and the model's phase margin at 55 deg or more (row `model_pm`).
+The figures come from the same `model` runs, with the specified load (10 pF and 100 kOhm to mid-supply) and the loop broken at inn as in the `loop` bench. The sign-off requires the UGF within 15 % at mid-supply (row `model_ugf`) and at both input edges (row `model_ugf_edges`), and the model's phase margin at 55 deg or more (row `model_pm`).
 
 | Figure | Mode | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Transistor UGF | slow | 263.3 | 221.8 | 199.8 | 304.1 | kHz |
-|  | fast | 1696 | 1484 | 1335 | 1893 | kHz |
-| Model UGF | slow | 262.5 | 222.0 | 199.6 | 302.8 | kHz |
-|  | fast | 1700 | 1491 | 1337 | 1880 | kHz |
-| Model UGF against the transistors | slow | -0.28 | +0.10 | -0.10 | -0.41 | % |
-|  | fast | +0.19 | +0.50 | +0.15 | -0.67 | % |
-| Transistor phase margin | slow | 69.3 | 66.0 | 71.7 | 76.6 | deg |
-|  | fast | 76.8 | 75.4 | 81.3 | 84.0 | deg |
-| Model phase margin | slow | 69.5 | 66.0 | 71.8 | 77.7 | deg |
-|  | fast | 77.5 | 75.8 | 81.8 | 85.0 | deg |
+| Transistor UGF, mid-supply | slow | 258.2 | 226.8 | 199.0 | 286.1 | kHz |
+|  | fast | 1714 | 1546 | 1356 | 1812 | kHz |
+| Model UGF, mid-supply | slow | 253.9 | 221.4 | 195.8 | 279.2 | kHz |
+|  | fast | 1656 | 1500 | 1316 | 1731 | kHz |
+| Model UGF against the transistors, mid-supply | slow | -1.66 | -2.40 | -1.60 | -2.42 | % |
+|  | fast | -3.37 | -2.94 | -2.95 | -4.46 | % |
+| The same, input at 0.15 V | slow | +3.49 | -2.08 | -1.30 | +6.61 | % |
+|  | fast | +4.61 | +3.69 | +1.73 | +7.73 | % |
+| The same, input at VDD - 0.15 V | slow | -3.35 | -4.12 | -1.81 | -3.15 | % |
+|  | fast | -6.94 | -8.56 | -4.91 | -5.96 | % |
+| Transistor phase margin, mid-supply | slow | 67.9 | 66.7 | 71.2 | 70.7 | deg |
+|  | fast | 77.0 | 77.7 | 82.0 | 77.0 | deg |
+| Model phase margin, mid-supply | slow | 68.3 | 67.6 | 71.6 | 70.7 | deg |
+|  | fast | 78.1 | 78.8 | 82.8 | 78.7 | deg |
+| Transistor phase margin, input at 0.15 V | slow | 97.4 | 99.3 | 97.4 | 94.4 | deg |
+|  | fast | 97.8 | 98.5 | 99.3 | 95.7 | deg |
+| Model phase margin, input at 0.15 V | slow | 98.1 | 101.9 | 100.6 | 95.0 | deg |
+|  | fast | 95.0 | 95.2 | 100.0 | 92.5 | deg |
+| Transistor phase margin, input at VDD - 0.15 V | slow | 76.9 | 79.1 | 79.1 | 74.3 | deg |
+|  | fast | 79.3 | 85.3 | 84.6 | 72.8 | deg |
+| Model phase margin, input at VDD - 0.15 V | slow | 76.9 | 78.5 | 77.6 | 75.4 | deg |
+|  | fast | 82.6 | 88.8 | 85.0 | 77.0 | deg |
+| Transistor slew rate, mean of both edges | slow | 0.126 | 0.096 | 0.103 | 0.153 | V/us |
+|  | fast | 0.709 | 0.525 | 0.573 | 0.895 | V/us |
+| Model slew rate | slow | 0.136 | 0.107 | 0.111 | 0.158 | V/us |
+|  | fast | 0.737 | 0.550 | 0.597 | 0.915 | V/us |
+
+### Cases the fit never saw
+
+`make model-cases` runs the model and the extracted transistors at tt in a 20 pF and a 50 pF load (with 100 kOhm to mid-supply) and at both input edges (`datasheet/putrail_model_cases.toml`, bench `cases`). The fit sees only the 10 pF load and the seven input levels above.
+
+| Case | Mode | Transistor UGF | Transistor PM | Model UGF | Model PM | UGF error |
+|---|---|---|---|---|---|---|
+| 20 pF, input at 0.90 V | slow | 244.1 kHz | 58.3 deg | 240.7 kHz | 58.7 deg | -1.4 % |
+| 50 pF, input at 0.90 V | slow | 201.0 kHz | 42.0 deg | 199.3 kHz | 42.3 deg | -0.9 % |
+| 10 pF, input at 0.15 V | slow | 320.7 kHz | 97.4 deg | 331.8 kHz | 98.1 deg | +3.5 % |
+| 10 pF, input at 1.65 V | slow | 323.7 kHz | 76.9 deg | 312.8 kHz | 76.9 deg | -3.4 % |
+| 20 pF, input at 0.90 V | fast | 1509 kHz | 63.5 deg | 1477 kHz | 64.4 deg | -2.2 % |
+| 50 pF, input at 0.90 V | fast | 1115 kHz | 44.8 deg | 1106 kHz | 45.1 deg | -0.9 % |
+| 10 pF, input at 0.15 V | fast | 1486 kHz | 97.8 deg | 1554 kHz | 95.0 deg | +4.6 % |
+| 10 pF, input at 1.65 V | fast | 1977 kHz | 79.3 deg | 1839 kHz | 82.6 deg | -6.9 % |
 
 ### ECG record on the model
 
@@ -274,13 +331,13 @@ Both come from the same `model` runs, with the specified load (10 pF and 100 kOh
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst held sample against the input, 2 s | 0.439 mV (at 1148 ms, input 1.49 V) | record, model |
-| Worst buffer output against the input at the sampling instants, 2 s | 20.2 uV | record, model |
-| Worst held sample against the input, conversions 2 to 6 | 0.133 mV transistors, 0.140 mV model | piece, extracted and model |
-| Model against transistors, held samples of conversions 2 to 6 | 6.3 uV | piece, extracted and model |
-| Buffer output against the input on the piece | 1.91 uV transistors, 2.01 uV model | piece, extracted and model |
+| Worst held sample against the input, 2 s | 0.414 mV (at 1148 ms, input 1.49 V) | record, model |
+| Worst buffer output against the input at the sampling instants, 2 s | 20.5 uV | record, model |
+| Worst held sample against the input, conversions 2 to 6 | 0.133 mV transistors, 0.138 mV model | piece, extracted and model |
+| Model against transistors, held samples of conversions 2 to 6 | 4.5 uV | piece, extracted and model |
+| Buffer output against the input on the piece | 1.33 uV transistors, 2.21 uV model | piece, extracted and model |
 
-The held error is almost all the transmission gate's charge injection, which depends on the signal level (about -0.13 mV at 0.74 V and +0.43 mV at 1.49 V). The buffer contributes tens of microvolts at most, so the record's worst error is set by the switch, not by the amplifier.
+The held error is almost all the transmission gate's charge injection, which depends on the signal level (up to 0.13 mV on the piece of conversions 2 to 6, and +0.41 mV at 1.49 V). The buffer contributes tens of microvolts at most, so the record's worst error is set by the switch, not by the amplifier.
 
 ## Layout
 
