@@ -782,7 +782,7 @@ Failures met while the fit was rewritten:
   and an input lead that stood in for the output stage, so the model's UGF
   was 20.6 % to 48.1 % low in 20 pF and 50 pF. gm2 from the output admittance
   (89 uS slow, 313 uS fast at tt) puts the output pole where the load puts
-  it, and the lead was dropped.
+  it, and the input lead was dropped.
 - The admittance fitted up to ten times the frequency of ``|A|`` = 3 gave C1 of
   7.3 pF in slow mode, because C1 cancels from its slope where gm2 Rz is
   near 1. The band now reaches a hundred times that frequency.
@@ -790,7 +790,7 @@ Failures met while the fit was rewritten:
   because the output then carries 6.8 uA of load current. A gm2 fixed at
   its mid-supply value missed that, so the output stage now follows the
   class-AB law.
-- The model's step run with the lead and a common-mode C1 stopped with
+- The model's step run with the input lead and a common-mode C1 stopped with
   "timestep too small" at tt in slow mode. With the lag node in their place
   it finishes at tt in both modes.
 - An admittance deck per level would add an operating point per level, about

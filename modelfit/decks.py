@@ -91,13 +91,10 @@ def loader(osdi):
     return f"pre_osdi {osdi}\n" if osdi else ""
 
 
-def response(title, amplifier, level, osdi=None, load_capacitance=LOAD_CAPACITANCE):
-    """Open-loop gain into the load, broken at inn as in the loop bench,
-    then the output admittance with the input held. The 1e12 H break keeps
-    the loop open down to 1 mHz."""
+def open_loop(amplifier, level, load_capacitance, osdi):
+    """The amplifier with its input at level, its loop broken at inn, the
+    ADC load and an idle test current into out."""
     return f"""\
-{title}
-
 {amplifier}
 * Input level
 vin source 0 dc {level:.9g}
@@ -112,9 +109,19 @@ vprobe probe 0 dc 0 ac 1
 cload out 0 {load_capacitance:g}
 rload out mid {LOAD:g}
 
-* Current into out for the admittance run
+* Current into out for the admittance runs
 iforce 0 out dc 0 ac 0
-{solver(osdi)}
+{solver(osdi)}"""
+
+
+def response(title, amplifier, level, osdi=None, load_capacitance=LOAD_CAPACITANCE):
+    """Open-loop gain into the load, broken at inn as in the loop bench,
+    then the output admittance with the input held. The 1e12 H break keeps
+    the loop open down to 1 mHz."""
+    return f"""\
+{title}
+
+{open_loop(amplifier, level, load_capacitance, osdi)}
 .control
 {loader(osdi)}set num_threads=1
 save inn out
@@ -232,23 +239,7 @@ def levels(title, amplifier, inputs, osdi=None, load_capacitance=LOAD_CAPACITANC
     return f"""\
 {title}
 
-{amplifier}
-* Input level
-vin source 0 dc {inputs[0]:.9g}
-rin source inp {SOURCE:g}
-
-* Loop broken at the inverting input
-lbreak out inn 1e12
-cbreak probe inn 1m
-vprobe probe 0 dc 0 ac 1
-
-* ADC load
-cload out 0 {load_capacitance:g}
-rload out mid {LOAD:g}
-
-* Current into out for the admittance runs
-iforce 0 out dc 0 ac 0
-{solver(osdi)}
+{open_loop(amplifier, inputs[0], load_capacitance, osdi)}
 .control
 {loader(osdi)}set num_threads=1
 save inn out
