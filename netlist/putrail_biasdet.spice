@@ -15,7 +15,7 @@ XMLC sense leak vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=
 XMCN sense ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first inverter, release high while the bias flows
-* The long PMOS puts the trip near 0.5 V, so a loss is seen early. It has no
+* The long PMOS puts the trip near 0.65 V, so a loss is seen early. It has no
 * hysteresis, because a latch here made the operating point fail at ff_hot
 * and fall back to a transient one with the amplifier clamped.
 XMSP release sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
