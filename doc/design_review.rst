@@ -153,8 +153,10 @@ below with the same columns.
        10 mHz that must be flat over its first decade. The bench exits
        non-zero on a failed run or a missing, negative or non-finite
        parameter, and ``tests/test_modelfit.py`` holds it to a computed
-       Miller response and to a missing or garbled raw file.
-     - ``model_ugf`` at every corner in both modes, at most 0.67 %
+       Miller response and to a missing or garbled raw file. That fit band
+       contained the UGF, and R4 below replaced it.
+     - ``model_ugf`` at every corner in both modes, at most 0.67 % with
+       that fit
    * - D1
      - The bias mirror's legs were two equal devices on one gate, which is one
        long device, and no PMOS copy was cascoded.
@@ -181,8 +183,9 @@ below with the same columns.
      - ``model/putrail.va`` is the Miller structure itself (gm1 into R1 and
        C1, Cc with Rz, gm2 with go2 into the deck's own load), and the
        ``model`` bench fits it from runs of the extracted amplifier at the
-       same corner and mode, with nothing read at the UGF. The model's UGF
-       lies within 0.67 % of the transistors' at every corner in both modes.
+       same corner and mode, with nothing read at the UGF. R4 below keeps
+       the structure, splits its first node into gp and gn, and predicts
+       the UGF within 4.5 % at every corner in both modes.
      - ``model_ugf`` at every corner in both modes, and
        ``tests/test_modelfit.py``
    * - M2
