@@ -925,8 +925,8 @@ its limit.
 CI time
 -------
 
-``.ci/run`` ran in a clean clone of revision 370bea5 with an empty HOME on
-8 cores and passed in 655 s (the run of revision 00ffc7b before the repairs
+``.ci/run`` ran in a clean clone of revision 1d96753 with an empty HOME on
+8 cores and passed in 641 s (the run of revision 00ffc7b before the repairs
 took 234 s). The stages below are the times that pytest and the sign-off
 printed in that run. The Python packages, ``make balance`` and ``make model``
 took the few seconds that remain.
@@ -937,13 +937,13 @@ took the few seconds that remain.
    * - Stage
      - Time (s)
    * - pytest, 143 tests
-     - 23
+     - 27
    * - ``signoff run signoff/putrail_layout.toml`` (DRC, LVS, extraction, the loop rows, the layout fault)
      - 25
    * - ``signoff run signoff/putrailbuffer.toml``, rows on the extracted netlist
-     - 318
+     - 311
    * - the same, the P-pair fault, the Rz fault and the clamp fault
-     - 288
+     - 280
 
 The faults took most of the added time, because the Rz fault reruns the model
 bench at every corner in both modes. Each run of a bench on the extracted
@@ -960,52 +960,52 @@ from the times of each run's files.
    * - buffer
      - 8
      - 16.5
-     - 21.1
+     - 20.1
    * - cmsweep
      - 4
-     - 47.3
-     - 55.1
+     - 45.4
+     - 50.2
    * - dcgain
      - 8
-     - 4.7
-     - 5.7
+     - 4.6
+     - 6.1
    * - follow
      - 4
-     - 3.3
-     - 5.3
+     - 3.4
+     - 4.4
    * - idle
      - 26
-     - 4.4
-     - 7.5
+     - 4.1
+     - 7.1
    * - loop
      - 24
-     - 3.5
+     - 3.3
      - 11.9
    * - model
      - 8
-     - 52.3
-     - 72.5
+     - 49.1
+     - 70.2
    * - nobias
      - 8
-     - 6.1
-     - 8.1
+     - 6.0
+     - 7.1
    * - noise
      - 4
      - 3.4
-     - 6.4
+     - 5.5
    * - offset
      - 240
-     - 2.4
-     - 3.9
+     - 2.5
+     - 3.8
    * - recover
      - 8
-     - 30.9
-     - 35.6
+     - 31.8
+     - 35.7
 
-The cmsweep bench went from 11 s to 15 s a run to 47 s to 55 s when it left
+The cmsweep bench went from 11 s to 15 s a run to 45 s to 50 s when it left
 KLU for the sparse solver (see Loop break lost by the sparse solver), and the
 recover bench doubled with the bias events. The offset bench's 240 runs still
-take the most time in all, 748 s of CPU.
+take the most time in all, 742 s of CPU.
 
 Bias-presence detector
 ----------------------

@@ -29,7 +29,7 @@ The subcircuit `putrail` has the port order `inp inn out mode ibias vdd vss`. Ea
 
 ## Results
 
-Every figure in the table comes from one run, the sign-off `signoff run signoff/putrailbuffer.toml` that `.ci/run` made in a clean clone of revision 370bea5 with an empty HOME, which ended SIGNOFF PASS. The table is that run's `spec/table.md`, with a Source column added that gives the netlist and the bench of each row. Later revisions change documents alone. No figure comes from the schematic. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The three model rows compare the Verilog-A model, whose parameters the `model` bench takes at each corner and mode from runs of the same extracted transistors, with those transistors. The project's own rows hold the supply current at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V, the loop with the input at 0.15 V and VDD minus 0.15 V, the supply current with no current into ibias, the recovery events starting from fast mode, the model's phase margin and the model's UGF at the input edges.
+Every figure in the table comes from one run, the sign-off `signoff run signoff/putrailbuffer.toml` that `.ci/run` made in a clean clone of revision 1d96753 with an empty HOME, which ended SIGNOFF PASS. The table is that run's `spec/table.md`, with a Source column added that gives the netlist and the bench of each row. Later revisions change documents alone. No figure comes from the schematic. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The three model rows compare the Verilog-A model, whose parameters the `model` bench takes at each corner and mode from runs of the same extracted transistors, with those transistors. The project's own rows hold the supply current at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V, the loop with the input at 0.15 V and VDD minus 0.15 V, the supply current with no current into ibias, the recovery events starting from fast mode, the model's phase margin and the model's UGF at the input edges.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Four targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 655 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, and `putrail_layout.toml` judges the drawn cell's DRC, LVS and area. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Four targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 641 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 

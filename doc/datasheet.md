@@ -59,7 +59,7 @@ Min and Max are the least and greatest figures over the four sign-off corners be
 The Source column names the run and the bench that made each figure:
 
 - datasheet, BENCH: `signoff run datasheet/putrail_datasheet.toml`, which `make datasheet` runs, bench `bench/BENCH.sp`
-- sign-off, BENCH: `signoff run signoff/putrailbuffer.toml`, the sign-off run of revision 370bea5 whose table is in `README.md`
+- sign-off, BENCH: `signoff run signoff/putrailbuffer.toml`, the sign-off run of revision 1d96753 whose table is in `README.md`
 
 ### Supply and gain
 
@@ -222,7 +222,7 @@ Every parameter in the table below is also an instance parameter. One that is le
 
 ### Fitted parameters
 
-The `model` bench of the sign-off (`signoff run signoff/putrailbuffer.toml`, bench `model`, `python3 -m modelfit`) takes every parameter from runs of the extracted amplifier at the same corner and mode, and fits nothing to the loop gain at or above |A| = 3, so the UGF and the phase margin below are predictions. Cc is the kit's MIM capacitance at the corner plus the wiring that the extraction adds across the plates, and Rz is the kit's res_high_po at the corner, one value for both modes, or 0 where the extraction puts both of its terminals on one net. go2, gm2, C1 and Cout come from the output admittance with the input held, and isink and isource from the same admittance with the input 0.3 V from each rail. gm1, the lag, gf and the knees come from the loop gain between |A| = 100 and |A| = 3 at seven input levels (0.3 V, 0.45 V and 0.65 V from each rail, and mid-supply), so the figures at 0.15 V and VDD minus 0.15 V are predictions too. R1 comes from the DC gain, imax from the slew rate, vlow and vhigh from the follower with its input at each rail, and iq from the idle supply current. The values below come from the sign-off run of the README (revision 370bea5), on the extracted layout.
+The `model` bench of the sign-off (`signoff run signoff/putrailbuffer.toml`, bench `model`, `python3 -m modelfit`) takes every parameter from runs of the extracted amplifier at the same corner and mode, and fits nothing to the loop gain at or above |A| = 3, so the UGF and the phase margin below are predictions. Cc is the kit's MIM capacitance at the corner plus the wiring that the extraction adds across the plates, and Rz is the kit's res_high_po at the corner, one value for both modes, or 0 where the extraction puts both of its terminals on one net. go2, gm2, C1 and Cout come from the output admittance with the input held, and isink and isource from the same admittance with the input 0.3 V from each rail. gm1, the lag, gf and the knees come from the loop gain between |A| = 100 and |A| = 3 at seven input levels (0.3 V, 0.45 V and 0.65 V from each rail, and mid-supply), so the figures at 0.15 V and VDD minus 0.15 V are predictions too. R1 comes from the DC gain, imax from the slew rate, vlow and vhigh from the follower with its input at each rail, and iq from the idle supply current. The values below come from the sign-off run of the README (revision 1d96753), on the extracted layout.
 
 | Parameter | Mode | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
