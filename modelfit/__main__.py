@@ -143,10 +143,10 @@ def step_figures(plot, vdd, mode):
     return {"iq": idle, "rising": rising, "falling": falling, "vhigh": vdd - top, "vlow": bottom}
 
 
-def admittance_of(plot, frequency, gain):
+def admittance_of(plot, frequency, gain, load_capacitance=decks.LOAD_CAPACITANCE):
     out = raw.vector(plot, "v(out)")
     inn = raw.vector(plot, "v(inn)")
-    return fit.amplifier_admittance(frequency, gain, out, inn, 1 / decks.LOAD, decks.LOAD_CAPACITANCE)
+    return fit.amplifier_admittance(frequency, gain, out, inn, 1 / decks.LOAD, load_capacitance)
 
 
 def read_loop(folder, load_capacitance=decks.LOAD_CAPACITANCE):
@@ -154,9 +154,7 @@ def read_loop(folder, load_capacitance=decks.LOAD_CAPACITANCE):
     of a response run."""
     folder = Path(folder)
     frequency, gain = loop_gain(raw.plot(folder / "open.raw"))
-    admittance = fit.amplifier_admittance(frequency, gain, raw.vector(raw.plot(folder / "admittance.raw"), "v(out)"),
-                                          raw.vector(raw.plot(folder / "admittance.raw"), "v(inn)"),
-                                          1 / decks.LOAD, load_capacitance)
+    admittance = admittance_of(raw.plot(folder / "admittance.raw"), frequency, gain, load_capacitance)
     return {"frequency": frequency, "gain": gain, "heavy": fit.flat_gain(frequency, gain),
             "admittance": admittance}
 

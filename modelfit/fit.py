@@ -249,7 +249,7 @@ def common_mode(runs, vdd, cc, rz, go2, product, load_conductance, load_capacita
         plateaus, knee_low, knee_high = unpack(values)
         local = {name: float(blend(*plateaus[name], level, vdd, knee_low, knee_high)) for name in PLATEAUS}
         middle_gm1 = float(blend(*plateaus["gm1"], middle, vdd, knee_low, knee_high))
-        return local | {"r1": product / (middle_gm1 * split[middle]["gm2p"] + middle_gm1 * split[middle]["gm2n"]),
+        return local | {"r1": product / (middle_gm1 * (split[middle]["gm2p"] + split[middle]["gm2n"])),
                         "share": share(level, vdd, knee_high)}
 
     def residuals(values):

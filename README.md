@@ -29,7 +29,7 @@ The subcircuit `putrail` has the port order `inp inn out mode ibias vdd vss`. Ea
 
 ## Results
 
-Every figure in the table comes from one run, the sign-off `signoff run signoff/putrailbuffer.toml` that `.ci/run` made in a clean clone of revision 1d96753 with an empty HOME, which ended SIGNOFF PASS. The table is that run's `spec/table.md`, with a Source column added that gives the netlist and the bench of each row. Later revisions change documents alone. No figure comes from the schematic. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The three model rows compare the Verilog-A model, whose parameters the `model` bench takes at each corner and mode from runs of the same extracted transistors, with those transistors. The project's own rows hold the supply current at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V, the loop with the input at 0.15 V and VDD minus 0.15 V, the supply current with no current into ibias, the recovery events starting from fast mode, the model's phase margin and the model's UGF at the input edges.
+Every figure in the table comes from one run, the sign-off `signoff run signoff/putrailbuffer.toml` that `.ci/run` made in a clean clone of revision 1d96753 with an empty HOME, which ended SIGNOFF PASS. The table is that run's `spec/table.md`, with a Source column added that gives the netlist and the bench of each row. Later revisions change documents and tidy the model bench's code (one raw file read once, one expression shortened), which gave the same model figures at tt in slow mode. No figure comes from the schematic. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The three model rows compare the Verilog-A model, whose parameters the `model` bench takes at each corner and mode from runs of the same extracted transistors, with those transistors. The project's own rows hold the supply current at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V, the loop with the input at 0.15 V and VDD minus 0.15 V, the supply current with no current into ibias, the recovery events starting from fast mode, the model's phase margin and the model's UGF at the input edges.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
