@@ -2,7 +2,9 @@ PutRailBuffer start-up and recovery
 
 .param mode=0
 .param start=0
-.param vstart={start < 0 ? 0 : start > 0 ? vdd : vdd/2}
+.param low_rest={0.3*vdd}
+.param high_rest={0.7*vdd}
+.param vstart={start < 0 ? 0 : start > 0 ? vdd : low_rest}
 .param late=0
 .param bias_first={late > 0 ? 0 : 500n}
 .param mode_given={mode*vdd}
@@ -25,12 +27,15 @@ vmode modesource 0 pwl(0 0 10u {mode_given}
 + 1050u {mode_given} 1051u {mode_other} 1250u {mode_other} 1251u {mode_given})
 rmode modesource mode 1k
 
-* Input excursions to either rail, each back at mid-supply 100 us before its window ends
-vin source 0 pwl(0 0 10u {vstart} 100u {vstart} 101u {vdd/2}
-+ 200u {vdd/2} 201u 0 300u 0 301u {vdd/2}
-+ 400u {vdd/2} 401u {vdd} 500u {vdd} 501u {vdd/2}
-+ 1000u {vdd/2} 1001u 0 1100u 0 1101u {vdd/2}
-+ 1200u {vdd/2} 1201u {vdd} 1300u {vdd} 1301u {vdd/2})
+* Input excursions to either rail, each back 100 us before its window ends
+* Judge every window away from mid-supply, where the load's resistor alone would
+* take the output of a clamped amplifier. A low excursion returns to 0.7 VDD and
+* a high one to 0.3 VDD, so that an output left at the rail it came from fails too.
+vin source 0 pwl(0 0 10u {vstart} 100u {vstart} 101u {low_rest}
++ 200u {low_rest} 201u 0 300u 0 301u {high_rest}
++ 400u {high_rest} 401u {vdd} 500u {vdd} 501u {low_rest}
++ 1000u {low_rest} 1001u 0 1100u 0 1101u {high_rest}
++ 1200u {high_rest} 1201u {vdd} 1300u {vdd} 1301u {low_rest})
 rin source inp 10k
 
 * ADC load
@@ -43,7 +48,7 @@ save inp out
 set stuck = 0
 echo recover: error in mV over the last 2 us of each 200 us window
 
-* Power up at mid-supply and run the later events
+* Power up at 0.3 VDD and run the later events
 tran 0.2u 3600u 0 0.5u
 let error = abs(v(out) - v(inp))
 set window = 1
@@ -70,7 +75,7 @@ foreach event powerup input_low input_high mode_change mode_return mode_change_l
   set window = "$&next"
 end
 
-* Power up again with the input at 0 V and at VDD
+* Power up again with the input at 0 V and at VDD, each back at 0.3 VDD
 set level = -1
 foreach event powerup_low powerup_high
   alterparam start=$level

@@ -1,5 +1,6 @@
 * PutRailBuffer folded-cascode summing stage
-.subckt putrail_summing tl tr bl br nsw gp gn vbp vbpc vbnc vabp vabn vdd vss
+.subckt putrail_summing tl tr bl br tlc trc blc brc nsw gp gn vbp vbpc vbnc vabp vabn vdd vss
++ wcas=8 lcas=0.5 fcas=2
 
 * top fold sources, 2.75 master units of branch current, self-cascoded
 XMTL ztl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=4 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
@@ -16,16 +17,18 @@ XMKLC tl kd zkl vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1
 XMKR zkr kd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMKRC tr kd zkr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* top cascodes
-XMCL fa vbpc tl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMCR gp vbpc tr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* top cascodes, sources apart from the fold nodes so that a chopper can sit between them
+* The chopped variant passes larger cascodes, because their Vgs mismatch sets the
+* fold nodes' voltages, which no chopper sees.
+XMCL fa vbpc tlc vdd sky130_fd_pr__pfet_01v8 w={wcas} l={lcas} nf={fcas} ad={0.145*wcas} as={0.29*wcas} pd={wcas+0.29*fcas} ps={2*wcas+0.58*fcas}
+XMCR gp vbpc trc vdd sky130_fd_pr__pfet_01v8 w={wcas} l={lcas} nf={fcas} ad={0.145*wcas} as={0.29*wcas} pd={wcas+0.29*fcas} ps={2*wcas+0.58*fcas}
 
 * floating source, holds fa at the level of gp as a copy of XMAP at twice its fingers
 XMFP fb vabp fa fa sky130_fd_pr__pfet_01v8 w=72 l=0.18 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
 
-* bottom cascodes
-XMBCL fb vbnc bl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMBCR gn vbnc br vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* bottom cascodes, sources apart as at the top
+XMBCL fb vbnc blc vss sky130_fd_pr__nfet_01v8 w={wcas} l={lcas} nf={fcas} ad={0.145*wcas} as={0.29*wcas} pd={wcas+0.29*fcas} ps={2*wcas+0.58*fcas}
+XMBCR gn vbnc brc vss sky130_fd_pr__nfet_01v8 w={wcas} l={lcas} nf={fcas} ad={0.145*wcas} as={0.29*wcas} pd={wcas+0.29*fcas} ps={2*wcas+0.58*fcas}
 
 * bottom mirror, diode through the left cascode, IC below 3 in fast mode
 XMBL bl fb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
