@@ -1,0 +1,89 @@
+PutRailBuffer chopped correction drift with the clock stopped
+
+.param mode=0
+.param fch=50k
+.param level=1
+.param preset=0
+.param clock_start=20u
+.param stop_time=2m
+.param clock_stop={clock_start + 5/fch + (level > 0.5 ? 0.25/fch : 0.75/fch)}
+.csparam clock_stop={clock_stop}
+.csparam stop_time={stop_time}
+
+xdut inp out out mode clk ibias vdd 0 putrail_chop
+
+* Supplies
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+
+* Bias current from its own supply
+vbiassupply biassupply 0 1.8
+ibias biassupply ibias 500n
+
+* Mode pin
+vmode modesource 0 {mode*vdd}
+rmode modesource mode 1k
+
+* Clock running for five periods, then stopped at the level given
+* The stop falls in the middle of a half period at that level, so it adds no edge.
+vclockrun clockrun 0 pulse(0 {vdd} {clock_start} 1n 1n {0.5/fch - 1n} {1/fch})
+bclock clocksource 0 v={time > clock_stop ? level*vdd : v(clockrun)}
+rclk clocksource clk 1k
+
+* Input at mid-supply
+vin source 0 {vdd/2}
+rin source inp 10k
+
+* ADC load
+cload out 0 10p
+rload out mid 100k
+
+* Integrator preset, forced across the ripple loop's capacitors until 1 us
+* The switch is the testbench's, not the IP's.
+vpreset xdut.xrrl.c1 presetnode dc {preset}
+spreset presetnode xdut.xrrl.c2 presetcontrol 0 presetswitch
+vpresetcontrol presetcontrol 0 pwl(0 1 1u 1 1.001u 0)
+.model presetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+.control
+set num_threads=1
+save out source xdut.xrrl.c1 xdut.xrrl.c2
+
+* Preset the correction of a 4 mV offset, about three sigma, and find its input-referred weight
+let step = 10m
+op
+let error_zero = v(out) - v(source)
+set error_zero = "$&error_zero"
+alterparam preset=10m
+reset
+op
+let slope = (v(out) - v(source) - $error_zero) / step
+if abs(slope) < 1e-6
+  echo chop_drift: the preset does not move the output
+  quit 1
+end
+set slope = "$&slope"
+let held = 4m / slope
+set held = "$&held"
+echo chop_drift: preset $held V, $slope V at the input a volt of correction
+
+* Stop the clock and follow the correction for the stop time
+alterparam preset=$held
+reset
+let tstop = clock_stop + stop_time
+tran 5n $&tstop 0 1u
+let correction = v(xdut.xrrl.c1) - v(xdut.xrrl.c2)
+let at_stop = 1e30
+let at_end = 1e30
+meas tran at_stop find correction at=$&clock_stop
+meas tran at_end find correction at=$&tstop
+if at_stop >= 1e30 | at_end >= 1e30
+  echo chop_drift: correction not measured
+  quit 1
+end
+let drift_uv = abs((at_end - at_stop) * $slope) * 1e6
+echo chop_drift: correction $&at_stop V at the stop and $&at_end V after it
+echo drift_uv = $&drift_uv
+.endc
+
+.end

@@ -1,0 +1,119 @@
+PutRailBuffer chopped residual offset and ripple
+
+.param mode=0
+.param fch=50k
+.param preset=0
+.param clock_start=20u
+.param settle=300u
+.param periods=4
+.csparam fch={fch}
+.csparam clock_start={clock_start}
+.csparam settle={settle}
+.csparam periods={periods}
+
+xdut inp out out mode clk ibias vdd 0 putrail_chop
+
+* Supplies
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+
+* Bias current from its own supply
+vbiassupply biassupply 0 1.8
+ibias biassupply ibias 500n
+
+* Mode pin
+vmode modesource 0 {mode*vdd}
+rmode modesource mode 1k
+
+* Clock from its own source, standing high for the operating point
+vclksource clksource 0 pulse({vdd} 0 {clock_start} 1n 1n {0.5/fch - 1n} {1/fch})
+rclk clksource clk 1k
+
+* Input at mid-supply
+vin source 0 {vdd/2}
+rin source inp 10k
+
+* ADC load
+cload out 0 10p
+rload out mid 100k
+
+* Integrator preset, forced across the ripple loop's capacitors until 1 us
+* The switch is the testbench's, not the IP's: it places the loop where the
+* standing operating point says it nulls the offset, so that each run starts settled.
+vpreset xdut.xrrl.c1 presetnode dc {preset}
+spreset presetnode xdut.xrrl.c2 presetcontrol 0 presetswitch
+vpresetcontrol presetcontrol 0 pwl(0 1 1u 1 1.001u 0)
+.model presetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+.control
+set num_threads=1
+save out source xdut.xrrl.c1 xdut.xrrl.c2
+
+* Find the preset that nulls the standing offset, in two secant steps
+let step = 10m
+op
+let error_zero = v(out) - v(source)
+set error_zero = "$&error_zero"
+alterparam preset=10m
+reset
+op
+let slope = (v(out) - v(source) - $error_zero) / step
+if abs(slope) < 1e-6
+  echo chop_offset: the preset does not move the output
+  quit 1
+end
+let null = -$error_zero / slope
+set null = "$&null"
+alterparam preset=$null
+reset
+op
+let error_null = v(out) - v(source)
+let null = $null - error_null / slope
+set null = "$&null"
+echo chop_offset: standing error $error_zero V, preset $null V
+
+* Run from the preset and measure over whole periods after the loop settles
+alterparam preset=$null
+reset
+let period = 1 / fch
+let half = period / 2
+let tstart = clock_start + settle
+let tstop = tstart + periods * period
+tran 5n $&tstop 0 200n
+let error = v(out) - v(source)
+let mean = 1e30
+meas tran mean avg error from=$&tstart to=$&tstop
+if mean >= 1e30
+  echo chop_offset: mean error not measured
+  quit 1
+end
+
+* Take each half period's settled level, over its second half
+let highest = -1e30
+let lowest = 1e30
+let k = 0
+while k < 2 * periods
+  let from = tstart + k * half + half / 2
+  let to = tstart + (k + 1) * half
+  let level = 1e30
+  meas tran level avg error from=$&from to=$&to
+  if level >= 1e30
+    echo chop_offset: settled level not measured
+    quit 1
+  end
+  if level > highest
+    let highest = level
+  end
+  if level < lowest
+    let lowest = level
+  end
+  let k = k + 1
+end
+
+let vos_uv = mean * 1e6
+let ripple_uv = (highest - lowest) * 1e6
+echo vos_uv = $&vos_uv
+echo ripple_uv = $&ripple_uv
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Chopper noise folding."""

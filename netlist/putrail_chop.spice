@@ -1,0 +1,38 @@
+* PutRailBuffer chopper-stabilised ECG variant
+.subckt putrail_chop inp inn out mode clk ibias vdd vss
+XBIAS ibias mode vbp vbpc vbn vbnc vref vdd vss putrail_bias
+XPH clk p1 p1b p2 p2b vdd vss putrail_phases
+
+* input chopper, wide enough to stay near 4 kOhm beside 1.9 pF of pair gates
+XCH1 inp inn ip in p1 p1b p2 p2b vdd vss putrail_chopper wn=20 wp=40 fn=4 fp=8
+XIN ip in tl tr bl br nsw vbp vref vdd vss putrail_input
+
+* fold-node choppers, PMOS doing the work near vdd and NMOS near vss
+XCH2 tl tr tlc trc p1 p1b p2 p2b vdd vss putrail_chopper wn=2 wp=8 fn=1 fp=2
+XCH3 bl br blc brc p1 p1b p2 p2b vdd vss putrail_chopper wn=4 wp=2 fn=1 fp=1
+
+* summing stage, cascodes of 16 times the area and the same W/L, because their
+* mismatch moves the unchopped fold nodes by an offset of 23 uV sigma at 8 um x 0.5 um
+XSUM tl tr bl br tlc trc blc brc nsw gp gn vbp vbpc vbnc vabp vabn vdd vss putrail_summing
++ wcas=32 lcas=2 fcas=8
+XAB gp gn vabp vabn vbp vbn vdd vss putrail_classab
+XOUT gp gn out vdd vss putrail_output
+XDET ibias gp gn vabp vabn vdd vss putrail_biasdet
+
+* estimated wire loads, from the extracted putrail where the net exists there
+CWIP ip vss 50f
+CWIN in vss 50f
+CWINP inp vss 50f
+CWINN inn vss 50f
+CWTL tl vss 50f
+CWTR tr vss 50f
+CWTLC tlc vss 50f
+CWTRC trc vss 50f
+CWBL bl vss 40f
+CWBR br vss 40f
+CWBLC blc vss 40f
+CWBRC brc vss 40f
+CWGP gp vss 150f
+CWGN gn vss 100f
+CWOUT out vss 90f
+.ends putrail_chop
