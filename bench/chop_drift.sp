@@ -1,13 +1,15 @@
 PutRailBuffer chopped correction drift with the clock stopped
 
 .param mode=0
-.param fch=50k
+.param fch=25k
 .param level=1
 .param preset=0
 .param clock_start=20u
 .param stop_time=2m
-.param clock_stop={clock_start + 5/fch + (level > 0.5 ? 0.25/fch : 0.75/fch)}
+.param high={level}
+.param clock_stop={clock_start + 5/fch + (high > 0.5 ? 0.25/fch : 0.75/fch)}
 .csparam clock_stop={clock_stop}
+.csparam fch={fch}
 .csparam stop_time={stop_time}
 
 xdut inp out out mode clk ibias vdd 0 putrail_chop
@@ -27,7 +29,7 @@ rmode modesource mode 1k
 * Clock running for five periods, then stopped at the level given
 * The stop falls in the middle of a half period at that level, so it adds no edge.
 vclockrun clockrun 0 pulse(0 {vdd} {clock_start} 1n 1n {0.5/fch - 1n} {1/fch})
-bclock clocksource 0 v={time > clock_stop ? level*vdd : v(clockrun)}
+bclock clocksource 0 v={time > clock_stop ? high*vdd : v(clockrun)}
 rclk clocksource clk 1k
 
 * Input at mid-supply
@@ -38,10 +40,14 @@ rin source inp 10k
 cload out 0 10p
 rload out mid 100k
 
-* Integrator preset, forced across the ripple loop's capacitors until 1 us
-* The switch is the testbench's, not the IP's.
-vpreset xdut.xrrl.c1 presetnode dc {preset}
-spreset presetnode xdut.xrrl.c2 presetcontrol 0 presetswitch
+* Integrator preset, forced on the ripple loop's capacitors until 1 us
+* The switches are the testbench's, not the IP's. They place the held
+* correction at the common mode of the loop's demodulator outputs, which the
+* operating point cannot find while the clock stands and the capacitors float.
+bpresetone presetone 0 v=v(xdut.xrrl.ha) + preset/2
+bpresettwo presettwo 0 v=v(xdut.xrrl.ha) - preset/2
+spresetone presetone xdut.xrrl.c1 presetcontrol 0 presetswitch
+spresettwo presettwo xdut.xrrl.c2 presetcontrol 0 presetswitch
 vpresetcontrol presetcontrol 0 pwl(0 1 1u 1 1.001u 0)
 .model presetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
@@ -72,17 +78,20 @@ alterparam preset=$held
 reset
 let tstop = clock_stop + stop_time
 tran 5n $&tstop 0 1u
+let tstop = clock_stop + stop_time
 let correction = v(xdut.xrrl.c1) - v(xdut.xrrl.c2)
 let at_stop = 1e30
 let at_end = 1e30
-meas tran at_stop find correction at=$&clock_stop
-meas tran at_end find correction at=$&tstop
+let t_due = clock_stop + 0.25 / fch
+meas tran at_stop find correction at=$&t_due
+let tend = tstop - 1u
+meas tran at_end find correction at=$&tend
 if at_stop >= 1e30 | at_end >= 1e30
   echo chop_drift: correction not measured
   quit 1
 end
 let drift_uv = abs((at_end - at_stop) * $slope) * 1e6
-echo chop_drift: correction $&at_stop V at the stop and $&at_end V after it
+echo chop_drift: correction $&at_stop V when the next edge is due and $&at_end V at the end
 echo drift_uv = $&drift_uv
 .endc
 

@@ -1,7 +1,7 @@
 PutRailBuffer chopped idle supply current
 
 .param mode=0
-.param fch=50k
+.param fch=25k
 .csparam fch={fch}
 
 * Clock running in slow mode and held high in fast mode

@@ -1,7 +1,7 @@
 PutRailBuffer chopped input noise, choppers standing in p1
 
 .param mode=0
-.param fch=50k
+.param fch=25k
 .csparam fch={fch}
 
 xdut inp out out mode clk ibias vdd 0 putrail_chop

@@ -1,10 +1,10 @@
 PutRailBuffer chopped residual offset and ripple
 
 .param mode=0
-.param fch=50k
+.param fch=25k
 .param preset=0
 .param clock_start=20u
-.param settle=300u
+.param settle=400u
 .param periods=4
 .csparam fch={fch}
 .csparam clock_start={clock_start}
@@ -37,11 +37,14 @@ rin source inp 10k
 cload out 0 10p
 rload out mid 100k
 
-* Integrator preset, forced across the ripple loop's capacitors until 1 us
-* The switch is the testbench's, not the IP's: it places the loop where the
-* standing operating point says it nulls the offset, so that each run starts settled.
-vpreset xdut.xrrl.c1 presetnode dc {preset}
-spreset presetnode xdut.xrrl.c2 presetcontrol 0 presetswitch
+* Integrator preset, forced on the ripple loop's capacitors until 1 us
+* The switches are the testbench's, not the IP's. They place the held
+* correction at the common mode of the loop's demodulator outputs, which the
+* operating point cannot find while the clock stands and the capacitors float.
+bpresetone presetone 0 v=v(xdut.xrrl.ha) + preset/2
+bpresettwo presettwo 0 v=v(xdut.xrrl.ha) - preset/2
+spresetone presetone xdut.xrrl.c1 presetcontrol 0 presetswitch
+spresettwo presettwo xdut.xrrl.c2 presetcontrol 0 presetswitch
 vpresetcontrol presetcontrol 0 pwl(0 1 1u 1 1.001u 0)
 .model presetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
@@ -62,24 +65,26 @@ if abs(slope) < 1e-6
   echo chop_offset: the preset does not move the output
   quit 1
 end
+set slope = "$&slope"
 let null = -$error_zero / slope
 set null = "$&null"
 alterparam preset=$null
 reset
 op
 let error_null = v(out) - v(source)
-let null = $null - error_null / slope
+let null = $null - error_null / $slope
 set null = "$&null"
 echo chop_offset: standing error $error_zero V, preset $null V
 
 * Run from the preset and measure over whole periods after the loop settles
 alterparam preset=$null
 reset
+let tstop = clock_start + settle + periods / fch
+tran 5n $&tstop 0 200n
 let period = 1 / fch
 let half = period / 2
 let tstart = clock_start + settle
 let tstop = tstart + periods * period
-tran 5n $&tstop 0 200n
 let error = v(out) - v(source)
 let mean = 1e30
 meas tran mean avg error from=$&tstart to=$&tstop

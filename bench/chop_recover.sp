@@ -1,7 +1,7 @@
 PutRailBuffer chopped variant start-up and recovery, one event a run
 
 .param mode=0
-.param fch=50k
+.param fch=25k
 .param event=1
 .param window=200u
 .param stop=2m
@@ -23,7 +23,7 @@ PutRailBuffer chopped variant start-up and recovery, one event a run
 .param clocked={event > 8.5 ? 1 : 0}
 .param stopped={event > 9.5 ? 1 : 0}
 .param held={event > 10.5 ? 0 : 1}
-.param clock_stop={window + (held > 0.5 ? 5u : 15u)}
+.param clock_stop={20u + 4/fch + (held > 0.5 ? 0.25 : 0.75)/fch}
 .param length={late > 0.5 ? 2*window : removed > 0.5 ? 50u + stop + window :
 + stopped > 0.5 ? clock_stop + stop : window}
 

@@ -3,21 +3,26 @@
 XBIAS ibias mode vbp vbpc vbn vbnc vref vdd vss putrail_bias
 XPH clk p1 p1b p2 p2b vdd vss putrail_phases
 
-* input chopper, wide enough to stay near 4 kOhm beside 1.9 pF of pair gates
-XCH1 inp inn ip in p1 p1b p2 p2b vdd vss putrail_chopper wn=20 wp=40 fn=4 fp=8
+* input chopper, wide enough for 4.5 kOhm at ss_cold beside 1.9 pF of pair gates,
+* because its resistance sets most of the residual offset
+XCH1 inp inn ip in p1 p1b p2 p2b vdd vss putrail_chopper wn=40 wp=80 fn=8 fp=16
 XIN ip in tl tr bl br nsw vbp vref vdd vss putrail_input
 
 * fold-node choppers, PMOS doing the work near vdd and NMOS near vss
 XCH2 tl tr tlc trc p1 p1b p2 p2b vdd vss putrail_chopper wn=2 wp=8 fn=1 fp=2
 XCH3 bl br blc brc p1 p1b p2 p2b vdd vss putrail_chopper wn=4 wp=2 fn=1 fp=1
 
-* summing stage, cascodes of 16 times the area and the same W/L, because their
+* summing stage, cascodes of 32 times the area and twice the W/L, because their
 * mismatch moves the unchopped fold nodes by an offset of 23 uV sigma at 8 um x 0.5 um
 XSUM tl tr bl br tlc trc blc brc nsw gp gn vbp vbpc vbnc vabp vabn vdd vss putrail_summing
-+ wcas=32 lcas=2 fcas=8
++ wcas=64 lcas=2 fcas=16
 XAB gp gn vabp vabn vbp vbn vdd vss putrail_classab
 XOUT gp gn out vdd vss putrail_output
 XDET ibias gp gn vabp vabn vdd vss putrail_biasdet
+
+* ripple-reduction loop, holding its correction while the clock is absent
+XCD p1 p2 ibias run runb vdd vss putrail_clkdet
+XRRL out inp tl tr p1 p1b p2 p2b run runb mode ibias vref vdd vss putrail_rrl
 
 * estimated wire loads, from the extracted putrail where the net exists there
 CWIP ip vss 50f
