@@ -1213,3 +1213,202 @@ ss, 1.62 V, 0 C with low passives.
 With the output at 0.15 V at ff_hot in slow mode, XMOP now takes 4.3 uA instead
 of 9.6 uA, so gp sits higher and the top cascode XMCR is left 36 mV above its
 Vdsat (Vds 0.096 V, Vdsat 0.059 V). It stays saturated.
+
+Recovery judged away from mid-supply
+------------------------------------
+
+The recovery bench returned the input to mid-supply before it judged each
+event, and mid-supply is also where the load's resistor takes the output of a
+clamped amplifier. An amplifier whose bias detector never released therefore
+passed every event. The input now rests at 0.3 VDD, a low excursion returns to
+0.7 VDD and a high one to 0.3 VDD, so an output left at mid-supply or at the
+rail it came from fails. The bias-late and bias-restored events rest at
+0.3 VDD as well.
+
+The repaired bench counts 0 stuck events on the extracted layout at tt in both
+modes (``signoff sim signoff/putrailbuffer.toml recover --corner tt``, worst
+error 0.037 mV). The planted fault ``tests/faults/bias_copy_grounded.patch``
+ties the gate of the detector's ibias copy XMCN to vss in the netlist and in
+the layout script. The detector then never releases, the output sits at the
+load's mid-supply and every one of the 11 events reads 360 mV at tt in both
+modes (``signoff sim`` on a patched copy).
+
+Summing stage split
+-------------------
+
+``putrail_summing`` has ports for the sources of its four cascodes (tlc, trc,
+blc and brc), apart from the fold nodes tl, tr, bl and br. ``putrail`` ties
+each pair together, so its extracted netlist and its LVS are unchanged
+(``signoff run signoff/putrail_layout.toml --only drc,lvs`` passes). The
+cascodes' size is a parameter of the subcircuit (``wcas``, ``lcas``, ``fcas``)
+whose defaults are the drawn devices, and the chopped variant passes larger
+ones. A wrong default fails LVS, so netgen reads the parameters.
+
+Chopper-stabilised variant
+--------------------------
+
+``putrail_chop`` chops the pair inputs (CH1), the top fold nodes (CH2) and the
+bottom fold nodes (CH3) at 25 kHz from clk. A ripple-reduction loop
+(``putrail_rrl``) senses out against inp through two 0.5 pF capacitors,
+amplifies the ripple in a preamplifier of gain near 9, demodulates a small
+transconductor's current with CH4, integrates it on 5 pF from each of c1 and
+c2 to vss, and sinks a differential correction of up to about 47 nA from tl and
+tr. ``putrail_clkdet`` recharges a 150 fF node in every non-overlap gap of the
+phases and discharges it with about 4.5 nA copied from the ibias diode, so run
+falls 38 us after the last clk edge at tt (33 us to 49 us over the corners).
+While run is low the loop's hold switches are open and its transconductor's
+outputs are shorted together. In fast mode the correction's tail is switched
+off. Every figure in this section is from the schematic at tt.
+
+The failures below were met on the way.
+
+- The cascodes' mismatch is on the unchopped side and sets the voltage of the
+  fold nodes, so it moves the currents of the chopped devices through their
+  output conductance. With the drawn cascodes (8 um by 0.5 um) the standing
+  offset that does not change sign between p1 and p2 had a sigma of 23 uV over
+  8 mismatch samples at mid-supply. At 32 um by 2 um it fell to 4.5 uV over 16
+  samples. The variant now uses 64 um by 2 um (twice the W/L), which costs
+  2 deg of phase margin against 8 deg for 64 um by 4 um.
+- The residual offset over whole chop periods tracked the input chopper's
+  resistance. Over 12 samples its sigma was 35 uV with CH1 at 10 um and
+  20 um, 28 uV at 20 um and 40 um, and 9.2 uV at 40 um and 80 um. With a
+  1 kOhm source the sigma fell from 10.5 uV to 8.1 uV, so charge injection
+  through the source resistor is part of the rest. CH1 is now 40 um and
+  80 um, about 4.5 kOhm at ss_cold.
+- At fch = 50 kHz the residual offset sigma was 13.1 uV over 30 samples with
+  the drawn cascodes doubled in W and 10.5 uV with 64 um by 2 um cascodes. At
+  25 kHz it is 7.3 uV, while the folded noise at 1 kHz rises from 143 nV/rtHz
+  to 147 nV/rtHz. The clock detector needs clk above about 20 kHz.
+- With clk standing, the loop's integrator floats, so the operating point put
+  c1 and c2 at 0 V and the correction pair off. Each bench that needs the loop
+  at a known state forces c1 and c2 through testbench switches to the common
+  mode of the demodulator's outputs, with the difference that nulls the
+  standing offset, and releases them at 1 us.
+- The first hold switches were PMOS, which barely conduct at the integrator's
+  0.85 V to 0.95 V. They are NMOS.
+- With the correction pair's drains the other way round the loop was positive
+  and c1 - c2 ran to 0.5 V.
+- Everything after CH4 is unchopped, so the transconductor's offset current
+  becomes a square wave that ramps c1 - c2 up and down each half period. With
+  a single sense stage that was 11 mV to 15 mV peak to peak, about 1 mV at
+  out. The preamplifier, a second pair of coupling capacitors and a 10 nA
+  transconductor bring it near 150 uV at out.
+- Each chop edge moves the demodulator's node capacitance between c1 and c2,
+  a leak of about 4 Cp fch that caps the loop's gain, so CH4 is of minimum
+  size.
+- The trapezoidal rule rang on the sampling capacitor while the switch
+  tracked, 1.3 mV from one time point to the next. The sampling bench uses
+  Gear integration.
+- The phases' first non-overlap was 4.5 ns at ss_cold, from delay inverters
+  at L 2 um. At L 4 um it is 14.4 ns (9.6 ns at tt, 7.3 ns at ff_hot).
+- An off PMOS at L 0.15 um leaks about 29 nA per um at ff_hot, which took the
+  phases to 300 nA there. Every PMOS of the phases is at L 0.25 um, and the
+  phases take 46 nA at tt and 62 nA at ff_hot at 50 kHz.
+- The detector's first node drooped 0.4 V to 0.6 V per half period and came
+  within 0.1 V of its trip at ss_cold after a start. Five sink devices and a
+  reset stack of W 2 um fixed it.
+
+Correction drift with the clock stopped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift row is missed, 1271 uV against 10 uV. When clk stops, the
+demodulator stands in one phase, and the loop integrates its transconductor's
+output through it until the detector opens the hold switches 38 us later.
+After that the correction holds, within 8 uV of c1 - c2 over 2 ms, about 1 uV at the input. The
+integration window was tried instead of the detector, with the detector's node
+made to fall a fixed time after each edge, so that the loop integrates only
+in a window after each edge and a stop adds nothing.
+
+.. list-table:: Attempts on the drift row (30 samples for the ripple)
+   :header-rows: 1
+
+   * - Attempt
+     - Drift (uV)
+     - Worst ripple (uV)
+     - Kick offset (uV)
+   * - detector opens the loop 38 us after the last edge
+     - 1271
+     - 91
+     - 5601
+   * - 5 us window after each edge
+     - 0.86
+     - 2269
+     - 53
+   * - 5 us window, sense nodes reset in each non-overlap gap
+     - 0.52
+     - 4244
+     - 709
+   * - 13 us window, the SAR tracking after it
+     - 298
+     - 1135
+     - 264
+
+The windows remove the stop's drift, but the loop then sees the ripple for a
+quarter of each half period and its sense capacitors keep the memory of a
+step for milliseconds, because the pseudo-resistors that bias them reach
+gigaohms. The ripple then stays above its 220 uV limit. The first attempt is
+kept because it meets the ripple, the offset and the sampling rows.
+
+SAR kicks
+~~~~~~~~~
+
+The kick row is missed, 5601 uV against 10 uV. The bench runs two conversions
+three half periods apart, so in opposite phases, and again without them, and
+takes the difference of the correction after both (``chop_sample``). The loop
+answers each kick with a jump of about 0.4 mV of c1 - c2, of opposite sign in
+the two phases, and pulls it back with a time constant near 40 us, so the
+difference depends on when it is read. The row's referral multiplies that
+difference by the 500 conversion pairs of one second and assumes that it is
+held, which this loop does not do. Measured as the sum of the two jumps the
+figure was 2306 uV (over 15 us) and 1055 uV (over 5 us), a 4.6 % imbalance.
+With a 5 us integration window and the SAR tracking after it the figure was
+53 uV.
+
+Bench times on the variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The variant's configuration took 67 s for its rows and 15 s for its planted
+fault on 8 cores (``signoff run signoff/putrail_chop.toml``). The table gives
+each run's time in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Shortest (s)
+     - Longest (s)
+   * - chop_drift
+     - 2
+     - 8.0
+     - 8.3
+   * - chop_idle
+     - 2
+     - 2.2
+     - 3.7
+   * - chop_loop
+     - 4
+     - 2.8
+     - 3.6
+   * - chop_noise
+     - 1
+     - 4.0
+     - 4.0
+   * - chop_offset
+     - 30
+     - 9.5
+     - 16.0
+   * - chop_recover
+     - 11
+     - 1.7
+     - 8.3
+   * - chop_sample
+     - 1
+     - 18.4
+     - 18.4
+
+The planted fault ``tests/faults/chop_bottom_phases_crossed.patch`` crosses
+CH3's phases. Below about 0.6 V at the input, where the P pair carries the
+signal, the follower's loop turns positive, and ``chop_recovery`` counts a
+stuck event in 10 of its 11 runs at tt. Only the return to 0.7 VDD, where the
+N pair carries the signal, passes.

@@ -311,3 +311,92 @@ the plan's R1 to R4 above.
      - moderate
      - Rz is zero where the extraction shows both terminals on one net.
      - the Rz fault (``tests/faults/rz_shorted.patch``) failing ``model_pm``
+
+The plan of the chopper-stabilised variant was reviewed twice, once with the
+repairs above (V1 to V5, of which V2 and V4 are above) and once after the bias
+detector and the model were built (F1 to F4). The variant's rows hold at tt
+alone until its corners are closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With the fold nodes both the sources' drains and the cascodes' sources,
+       a chopper can only sit between the pairs and the summing stage, so the
+       bottom mirror, the N-tail copies and the top fold sources stay
+       unchopped: 273 nV/rtHz folded at 1 kHz and about 1.1 mV of offset
+       sigma that no loop sees.
+     - serious
+     - ``putrail_summing`` has ports for its cascodes' sources, which
+       ``putrail`` ties to the fold nodes and ``putrail_chop`` joins through
+       CH2 and CH3. The cascodes' mismatch, left unchopped, was then the
+       largest residual offset, so the variant passes cascodes of 64 um by
+       2 um.
+     - ``chop_noise_1k`` (147 nV/rtHz), ``chop_noise_ecg`` and
+       ``chop_offset_sigma`` (7.3 uV) at tt, and ``putrail``'s sign-off and
+       LVS on the split stage
+   * - V3
+     - With clk held, the ripple loop's demodulator stands still and its sense
+       stage's offset ramps the correction to its limit, 5.3 mV at the input
+       with a 1-sigma offset of the same sign.
+     - serious
+     - ``putrail_clkdet`` opens the integrator's input and holds its charge
+       while clk is absent, and the correction is zero in fast mode.
+     - ``chop_recovery`` events 10 and 11 (clk stopped for 2 ms in each
+       level) and ``chop_drift``, which is missed (see F1)
+   * - V5
+     - A residual-offset run of the extracted amplifier takes about 30 s, so
+       30 samples at four corners would add about 8 minutes to CI.
+     - moderate
+     - 30 samples at tt on the schematic, each run started from a standing
+       operating point with the integrator preset to null its offset, and
+       averaged over four whole periods. The other corners come with the
+       drawn variant.
+     - the variant's bench times in the design notes (9.5 s to 16 s a run)
+   * - F1
+     - A clock detector timed by an off-biased leaker sees a stop only after
+       0.9 ms to 4.3 ms at ss_cold, because the leaker's current spreads 130
+       to 910 times over the corners.
+     - serious
+     - The detector's node is recharged in every non-overlap gap and
+       discharged by about 4.5 nA copied from the ibias diode, so a stop is
+       seen within 33 us to 49 us at every corner. The loop still integrates
+       its own offset during those 38 us at tt, which moves the correction by
+       1271 uV referred to the input. Integration windows after each edge
+       removed the drift but left the ripple above its limit.
+     - ``chop_drift`` at tt, missed and listed in ``signoff/pending`` with its
+       attempts
+   * - F2
+     - The recovery bench judged every event with the input back at
+       mid-supply, where the load's resistor takes a clamped output, so an
+       amplifier whose detector never releases counted 0 stuck events.
+     - serious
+     - Every event is judged with the input at 0.3 VDD or 0.7 VDD, on the
+       side away from the rail it came from.
+     - ``recovery`` and ``recovery_from_fast`` at every corner, and the fault
+       ``tests/faults/bias_copy_grounded.patch`` (XMCN's gate on vss), which
+       fails ``recovery`` with 11 stuck events
+   * - F3
+     - With the SAR's conversions synchronous with clk, every kick lands in
+       one phase and the ripple loop nulls it by adding 0.22 mV to 0.45 mV of
+       real offset.
+     - moderate
+     - The conversion period is an odd number of half chop periods, so
+       consecutive kicks demodulate with opposite signs. The bench runs two
+       such conversions and reports the net change of the correction, times
+       500, referred to the input.
+     - ``chop_kick_offset`` at tt, missed and listed in ``signoff/pending``,
+       and ``chop_sample_error`` (46.8 uV)
+   * - F4
+     - The variant's stuck events as one transient would run 2 to 3.7
+       minutes.
+     - moderate
+     - One event a run of ``chop_recover``, each from the standing operating
+       point or a power-up, with clk held where it is not under test.
+     - ``chop_recovery`` (1.7 s to 8.3 s a run)
