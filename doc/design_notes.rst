@@ -946,7 +946,13 @@ took the few seconds that remain.
      - 280
 
 The faults took most of the added time, because the Rz fault reruns the model
-bench at every corner in both modes. Each run of a bench on the extracted
+bench at every corner in both modes.
+
+The clean-clone run of revision 2db789f, which adds the chopped variant's
+configuration and the grounded bias copy fault, passed in 800 s. pytest ran 165
+tests in 25 s, ``putrail_chop.toml`` took 56 s for its rows and 11 s for its
+fault, and ``putrailbuffer.toml`` took 379 s for its rows and 307 s for its
+four faults. Each run of a bench on the extracted
 netlist took the times below in that CI run, with eight runs in parallel, read
 from the times of each run's files.
 
