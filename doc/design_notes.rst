@@ -1349,6 +1349,10 @@ in a window after each edge and a stop adds nothing.
      - 1135
      - 264
 
+The window attempts took the correction at the stop itself, half a period
+before the missing edge, so the 13 us window's figure still holds part of its
+last window. The first attempt takes it when the missing edge is due.
+
 The windows remove the stop's drift, but the loop then sees the ripple for a
 quarter of each half period and its sense capacitors keep the memory of a
 step for milliseconds, because the pseudo-resistors that bias them reach
