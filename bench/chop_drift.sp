@@ -51,6 +51,10 @@ spresettwo presettwo xdut.xrrl.c2 presetcontrol 0 presetswitch
 vpresetcontrol presetcontrol 0 pwl(0 1 1u 1 1.001u 0)
 .model presetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
+
+* Use Gear integration, because the trapezoidal rule rings on the ripple
+* loop's timer and integrator nodes.
+.option method=gear
 .control
 set num_threads=1
 save out source xdut.xrrl.c1 xdut.xrrl.c2

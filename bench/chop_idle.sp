@@ -37,12 +37,16 @@ rin source inp 10k
 cload out 0 10p
 rload out mid 100k
 
+
+* Use Gear integration, because the trapezoidal rule rings on the ripple
+* loop's timer and integrator nodes.
+.option method=gear
 .control
 set num_threads=1
 save i(vdd) out mid
 
 * Run with a 1 us step, which ngspice refines at each clock edge
-let stop = 400u
+let stop = 800u
 tran 0.1u $&stop 0 1u
 
 * Pick two late windows of whole clock periods, each at most 100 us

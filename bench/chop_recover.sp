@@ -60,6 +60,10 @@ rload out mid 100k
 
 .tran 0.2u {length} 0 0.5u
 
+
+* Use Gear integration, because the trapezoidal rule rings on the ripple
+* loop's timer and integrator nodes.
+.option method=gear
 .control
 set num_threads=1
 save out source

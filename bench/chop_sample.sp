@@ -6,15 +6,24 @@ PutRailBuffer chopped output at the SAR's sampling instants
 .param clock_start=20u
 .param first=200u
 .param spacing={1.5/fch}
-.param delay=13u
-.param track=6u
-.param convert=1
+.param delay=16u
+.param track=3.5u
+.param settle={2/fch}
+.param convert_first=1
+.param convert_second=1
+.param on_first={convert_first*vdd}
+.param on_second={convert_second*vdd}
+.param close_first={first + delay}
+.param open_first={first + delay + track}
+.param close_second={first + spacing + delay}
+.param open_second={first + spacing + delay + track}
 .param reset_level={0.2*vdd}
 .csparam fch={fch}
 .csparam first={first}
 .csparam spacing={spacing}
 .csparam track={track}
 .csparam delay={delay}
+.csparam settle={settle}
 
 xdut inp out out mode clk ibias vdd 0 putrail_chop
 
@@ -41,20 +50,22 @@ rin source inp 10k
 * Load resistor of the ADC
 rload out mid 100k
 
-* Sampling switch, closed 7 us after a chop edge for the track time
-* Conversions are three half periods apart, so consecutive ones fall in opposite
+* Sampling switch, closed 16 us after a chop edge for the track time
+* The two conversions are three half periods apart, so they fall in opposite
 * phases, and each tracks after the ripple loop's window that follows the edge.
 xsn out sample held 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsp out sampleb held vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vsample sample 0 pulse(0 {convert*vdd} {first + delay} 1n 1n {track} {spacing})
-vsampleb sampleb 0 pulse({vdd} {(1 - convert)*vdd} {first + delay} 1n 1n {track} {spacing})
+vsample sample 0 pwl(0 0 {close_first} 0 {close_first + 1n} {on_first} {open_first} {on_first}
++ {open_first + 1n} 0 {close_second} 0 {close_second + 1n} {on_second} {open_second} {on_second}
++ {open_second + 1n} 0)
+bsampleb sampleb 0 v={vdd} - v(sample)
 
 * Sampling capacitor, reset by the previous conversion before each sample
 * Use an ideal switch for the reset, because it stands for the SAR's own DAC and not for the buffer.
 chold held 0 10p
 vreset resetlevel 0 {reset_level}
 sreset resetlevel held resetcontrol 0 resetswitch
-vresetcontrol resetcontrol 0 pulse(1 {1 - convert} {first + delay - 1u} 1n 1n {track + 1.5u} {spacing})
+bresetcontrol resetcontrol 0 v=1 - v(sample) / {vdd}
 .model resetswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * Integrator preset, forced on the ripple loop's capacitors until 1 us
@@ -94,65 +105,64 @@ let null = -$error_zero / slope
 set null = "$&null"
 echo chop_sample: standing error $error_zero V, preset $null V, $slope V at the input a volt of correction
 
-* Run four conversions
+* Run the first conversion alone, the second alone, and neither, from the same preset
 alterparam preset=$null
-reset
-let tstop = first + 4 * spacing
-tran 5n $&tstop 0 200n
+set worst = 0
+foreach run 0 1 2
+  let first_on = (1 - $run) * (2 - $run) / 2
+  let second_on = $run * (2 - $run)
+  set first_on = "$&first_on"
+  set second_on = "$&second_on"
+  alterparam convert_first=$first_on
+  alterparam convert_second=$second_on
+  reset
+  let tstop = first + spacing + settle + 1u
+  tran 5n $&tstop 0 200n
 
-* Compare the output with the input at each sampling instant
-let error = abs(v(out) - v(source))
-let worst = 0
-let k = 0
-while k < 4
-  let instant = first + k * spacing + delay + track - 10n
+  * Compare the output with the input at the conversion's sampling instant
+  let error = abs(v(out) - v(source))
+  let correction = v(xdut.xrrl.c1) - v(xdut.xrrl.c2)
+  let instant = first + $run * spacing + delay + track - 10n
+  let t_first = first + settle
+  let t_second = first + spacing + settle
   let at_instant = 1e30
+  let after_first = 1e30
+  let after_second = 1e30
   meas tran at_instant find error at=$&instant
-  if at_instant >= 1e30
-    echo chop_sample: error at sampling instant $&k not measured
+  meas tran after_first find correction at=$&t_first
+  meas tran after_second find correction at=$&t_second
+  if at_instant >= 1e30 | after_first >= 1e30 | after_second >= 1e30
+    echo chop_sample: run $run not measured
     quit 1
   end
-  if at_instant > worst
-    let worst = at_instant
+
+  * Keep each run's figures, since the next run starts a new plot
+  if $run < 2 & at_instant > $worst
+    set worst = "$&at_instant"
   end
-  let k = k + 1
+  if $run = 0
+    set first_alone = "$&after_first"
+  end
+  if $run = 1
+    set second_alone = "$&after_second"
+  end
+  if $run = 2
+    set first_neither = "$&after_first"
+    set second_neither = "$&after_second"
+  end
 end
 
-* Take the correction once the first two conversions and the windows after them are over
-let t_meas = first + 2 * spacing - 1u
-let with_conversions = 1e30
-meas tran with_conversions find v(xdut.xrrl.c1) at=$&t_meas
-let other = 1e30
-meas tran other find v(xdut.xrrl.c2) at=$&t_meas
-if with_conversions >= 1e30 | other >= 1e30
-  echo chop_sample: correction not measured
-  quit 1
-end
-let error_uv = worst * 1e6
-set error_uv = "$&error_uv"
-let with_conversions = with_conversions - other
-set with_conversions = "$&with_conversions"
+* Take each conversion's change of the correction against the run without conversions
+* Both are read the same time after their own conversion, three windows later.
+let change_first = $first_alone - $first_neither
+let change_second = $second_alone - $second_neither
+let net = change_first + change_second
+echo chop_sample: the conversions changed the correction by $&change_first V and $&change_second V
 
-* Run again without conversions, for the correction that the loop reaches alone
-alterparam convert=0
-reset
-let tstop = first + 4 * spacing
-tran 5n $&tstop 0 200n
-let t_meas = first + 2 * spacing - 1u
-let without = 1e30
-meas tran without find v(xdut.xrrl.c1) at=$&t_meas
-let other = 1e30
-meas tran other find v(xdut.xrrl.c2) at=$&t_meas
-if without >= 1e30 | other >= 1e30
-  echo chop_sample: correction without conversions not measured
-  quit 1
-end
-let net = $with_conversions - (without - other)
-echo chop_sample: the two conversions moved the correction by $&net V
-
-* Refer the change to the input as the offset of a second of conversions at 1 kS/s
+* Refer the net change to the input as the offset of a second of conversions at 1 kS/s
+let error_uv = $worst * 1e6
 let kick_uv = abs(net * $slope) * 500 * 1e6
-echo error_uv = $error_uv
+echo error_uv = $&error_uv
 echo kick_uv = $&kick_uv
 .endc
 

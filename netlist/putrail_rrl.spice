@@ -36,9 +36,9 @@ XRC2 vref vref ga ga sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 XRD1 gb gb vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRD2 vref vref gb gb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* transconductor tail, ibias copy of 10 nA
-XTT1 tt ibias ytt vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTT2 ytt ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* transconductor tail, ibias copy of 20 nA, which makes up the gain that the window takes
+XTT1 tt ibias ytt vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.05 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTT2 ytt ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * transconductor pair, large for matching because its offset ramps c1 - c2 each half period
 * Its small tail sets the loop's time constant on 5 pF.
@@ -46,24 +46,27 @@ XTA oa ga tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps
 XTB ob gb tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * transconductor loads, copies of the common-mode diode, large for matching
-XLA oa pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XLB ob pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* Their mismatch is a current after CH4 that steps c1 - c2 in each window, and
+* it adds an offset at out unless the window is centred in the half period.
+XLA oa pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
+XLB ob pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
 
-* common-mode feedback, holds oa and ob at the level of pg
+* common-mode feedback, holds oa and ob at the level of pg, tail as the transconductor's
 * It senses oa and ob rather than c1 and c2, so that it still holds them
 * while the integrator is open.
-XCT1 ct ibias yct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCT2 yct ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCT1 ct ibias yct vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.05 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCT2 yct ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCA vdd oa ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCB vdd ob ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCR1 pg pg ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCR2 pg pg ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XCD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
 
 * demodulator, minimum switches because oa and ob swap sides each phase
 XCH4 oa ob ha hb p1 p1b p2 p2b vdd vss putrail_chopper wn=0.42 wp=0.42 fn=1 fp=1
 
-* hold switches, NMOS because c1 and c2 sit near 0.95 V, below the PMOS threshold
+* hold switches, closed only in the window, NMOS because c1 and c2 sit near
+* 0.95 V, below the PMOS threshold
 XHA ha run c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHB hb run c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHS ha runb hb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
