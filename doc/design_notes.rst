@@ -1256,15 +1256,17 @@ Chopper-stabilised variant
 ``putrail_chop`` chops the pair inputs (CH1), the top fold nodes (CH2) and the
 bottom fold nodes (CH3) at 25 kHz from clk. A ripple-reduction loop
 (``putrail_rrl``) senses out against inp through two 0.5 pF capacitors,
-amplifies the ripple in a preamplifier of gain near 9, demodulates a small
+amplifies the ripple in a preamplifier of gain near 9, demodulates a 20 nA
 transconductor's current with CH4, integrates it on 5 pF from each of c1 and
 c2 to vss, and sinks a differential correction of up to about 47 nA from tl and
-tr. ``putrail_clkdet`` recharges a 150 fF node in every non-overlap gap of the
-phases and discharges it with about 4.5 nA copied from the ibias diode, so run
-falls 38 us after the last clk edge at tt (33 us to 49 us over the corners).
-While run is low the loop's hold switches are open and its transconductor's
-outputs are shorted together. In fast mode the correction's tail is switched
-off. Every figure in this section is from the schematic at tt.
+tr. ``putrail_clkdet`` restarts two timers in every non-overlap gap of the
+phases, each a MIM node recharged to vdd and discharged by nanoamps copied from
+the ibias diode, and asserts run from about 4 us to about 15.5 us after each
+clk edge. The loop integrates only while run is high, so a stopped clock leaves
+the correction held, and the SAR must track outside that window. While run is
+low the loop's hold switches are open and its transconductor's outputs are
+shorted together. In fast mode the correction's tail is switched off. Every
+figure in this section is from the schematic at tt.
 
 The failures below were met on the way.
 
@@ -1310,74 +1312,98 @@ The failures below were met on the way.
 - An off PMOS at L 0.15 um leaks about 29 nA per um at ff_hot, which took the
   phases to 300 nA there. Every PMOS of the phases is at L 0.25 um, and the
   phases take 46 nA at tt and 62 nA at ff_hot at 50 kHz.
-- The detector's first node drooped 0.4 V to 0.6 V per half period and came
-  within 0.1 V of its trip at ss_cold after a start. Five sink devices and a
-  reset stack of W 2 um fixed it.
+- The clock detector's first node drooped 0.4 V to 0.6 V per half period and
+  came within 0.1 V of its trip at ss_cold after a start. Five sink devices
+  and a reset stack of W 2 um fixed it, before the window's timers below
+  replaced that detector.
 
 Correction drift with the clock stopped
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drift row is missed, 1271 uV against 10 uV. When clk stops, the
-demodulator stands in one phase, and the loop integrates its transconductor's
-output through it until the detector opens the hold switches 38 us later.
-After that the correction holds, within 8 uV of c1 - c2 over 2 ms, about 1 uV at the input. The
-integration window was tried instead of the detector, with the detector's node
-made to fall a fixed time after each edge, so that the loop integrates only
-in a window after each edge and a stop adds nothing.
+The first cut of the loop integrated all the time, and the clock detector
+opened it 38 us after the last clk edge. In those 38 us the demodulator stands
+in one phase and the loop integrates its transconductor's output, which moved
+the correction by 1271 uV referred to the input over the 2 ms stop. The loop
+now integrates only in a window after each edge, so a stop adds nothing after
+the last window, and the drift is 0.62 uV. The table gives each attempt, with
+30 samples for the offset and the ripple.
 
-.. list-table:: Attempts on the drift row (30 samples for the ripple)
+.. list-table:: Attempts on the drift row
    :header-rows: 1
 
    * - Attempt
      - Drift (uV)
+     - Offset sigma (uV)
      - Worst ripple (uV)
-     - Kick offset (uV)
-   * - detector opens the loop 38 us after the last edge
+   * - continuous, opened 38 us after the last edge
      - 1271
+     - 7.3
      - 91
-     - 5601
-   * - 5 us window after each edge
+   * - window 0 us to 5 us after each edge
      - 0.86
+     - 22.7
      - 2269
-     - 53
-   * - 5 us window, sense nodes reset in each non-overlap gap
+   * - the same, sense nodes reset in each non-overlap gap
      - 0.52
+     - 24.8
      - 4244
-     - 709
-   * - 13 us window, the SAR tracking after it
+   * - window 0 us to 13 us
      - 298
+     - 21.2
      - 1135
-     - 264
+   * - window 1.5 us to 12 us
+     - 0.38
+     - 16.3
+     - 233
+   * - window 4 us to 15.5 us, 20 nA transconductor, larger loads
+     - 0.62
+     - 6.7
+     - 99
 
-The window attempts took the correction at the stop itself, half a period
-before the missing edge, so the 13 us window's figure still holds part of its
-last window. The first attempt takes it when the missing edge is due.
+Three effects decided the window. A window that starts at the edge integrates
+the edge's glitch, whose sign depends on the direction of the edge, so the
+loop settles away from the null (the first three windows). The transconductor's
+own offset is a current after CH4 that steps c1 - c2 up in one window and down
+in the next, so the correction error at out is low before the window and high
+after it in both phases, and its mean over the half period is zero only when
+the window is centred (16.3 uV of offset sigma with the window from 1.5 us to
+12 us). And the window takes a share of the loop's gain, which the 20 nA
+transconductor gives back. The windows of 0 us to 5 us and 0 us to 13 us took
+the correction at the stop itself, inside the last window for the second of
+them, before the bench took it when the missing edge is due.
 
-The windows remove the stop's drift, but the loop then sees the ripple for a
-quarter of each half period and its sense capacitors keep the memory of a
-step for milliseconds, because the pseudo-resistors that bias them reach
-gigaohms. The ripple then stays above its 220 uV limit. The first attempt is
-kept because it meets the ripple, the offset and the sampling rows.
+Two more failures came with the window. The window opened for a few
+nanoseconds in every gap, because the late timer's detector fell one inverter
+earlier than the early timer's path rose, and 32 fF on the late detector's
+output delays it. With the trapezoidal rule the timer nodes rang and the late
+timer stalled near 1 V after the last edge, which stretched the last window to
+31 us, so every transient bench of the variant uses Gear integration.
 
 SAR kicks
 ~~~~~~~~~
 
-The kick row is missed, 5601 uV against 10 uV. The bench runs two conversions
-three half periods apart, so in opposite phases, and again without them, and
-takes the difference of the correction after both (``chop_sample``). The loop
-answers each kick with a jump of about 0.4 mV of c1 - c2, of opposite sign in
-the two phases, and pulls it back with a time constant near 40 us, so the
-difference depends on when it is read. The row's referral multiplies that
-difference by the 500 conversion pairs of one second and assumes that it is
-held, which this loop does not do. Measured as the sum of the two jumps the
-figure was 2306 uV (over 15 us) and 1055 uV (over 5 us), a 4.6 % imbalance.
-With a 5 us integration window and the SAR tracking after it the figure was
-53 uV.
+The kick row is missed, 3756 uV against 10 uV. The bench runs the first
+conversion alone, the second alone, and neither, three half periods apart, so
+in opposite phases, each tracking from 16 us to 19.5 us after its edge, outside
+the loop's window. Read 80 us after its own conversion, against the run
+without conversions, the first moves c1 - c2 by +90 uV (p1) and the second by
+-19 uV (p2). The row multiplies their sum by the 500 pairs of one second and
+refers it to the input (0.106 V a volt of correction), which assumes that the
+change is held, while this loop pulls it back through the ripple it causes.
+The kicks still reach the loop after its window has closed, since the output
+and the sense stage recover from a 0.6 V step over the following windows, and
+in p1 and p2 they recover differently. Earlier attempts measured it
+differently: with the continuous loop and tracking 0.5 us after the edge, 5601
+uV as the difference after both conversions and 1055 uV to 2306 uV as the sum
+of the two jumps; with windows of 5 us and 13 us, 53 uV and 264 uV as the
+difference after both conversions, read at one time. Two series pseudo-resistors
+on each AC-coupled node, to keep the sense stage from losing charge during the
+kick, changed the figure by less than 3 %.
 
 Bench times on the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The variant's configuration took 67 s for its rows and 15 s for its planted
+The variant's configuration took 91 s for its rows and 13 s for its planted
 fault on 8 cores (``signoff run signoff/putrail_chop.toml``). The table gives
 each run's time in that run.
 
@@ -1390,32 +1416,35 @@ each run's time in that run.
      - Longest (s)
    * - chop_drift
      - 2
-     - 8.0
-     - 8.3
+     - 10.0
+     - 10.1
    * - chop_idle
      - 2
-     - 2.2
-     - 3.7
+     - 2.7
+     - 13.6
    * - chop_loop
      - 4
-     - 2.8
-     - 3.6
+     - 2.7
+     - 3.5
    * - chop_noise
      - 1
-     - 4.0
-     - 4.0
+     - 3.1
+     - 3.1
    * - chop_offset
      - 30
-     - 9.5
-     - 16.0
+     - 14.9
+     - 21.8
    * - chop_recover
      - 11
-     - 1.7
-     - 8.3
+     - 1.5
+     - 9.1
    * - chop_sample
      - 1
-     - 18.4
-     - 18.4
+     - 26.7
+     - 26.7
+
+The idle bench first ran 400 us, and with the window the current still moved
+by 2.3 % between its two windows. It now runs 800 us.
 
 The planted fault ``tests/faults/chop_bottom_phases_crossed.patch`` crosses
 CH3's phases. Below about 0.6 V at the input, where the P pair carries the

@@ -339,17 +339,19 @@ alone until its corners are closed.
        largest residual offset, so the variant passes cascodes of 64 um by
        2 um.
      - ``chop_noise_1k`` (147 nV/rtHz), ``chop_noise_ecg`` and
-       ``chop_offset_sigma`` (7.3 uV) at tt, and ``putrail``'s sign-off and
+       ``chop_offset_sigma`` (6.7 uV) at tt, and ``putrail``'s sign-off and
        LVS on the split stage
    * - V3
      - With clk held, the ripple loop's demodulator stands still and its sense
        stage's offset ramps the correction to its limit, 5.3 mV at the input
        with a 1-sigma offset of the same sign.
      - serious
-     - ``putrail_clkdet`` opens the integrator's input and holds its charge
-       while clk is absent, and the correction is zero in fast mode.
-     - ``chop_recovery`` events 10 and 11 (clk stopped for 2 ms in each
-       level) and ``chop_drift``, which is missed (see F1)
+     - The loop integrates only in a window from about 4 us to 15.5 us after
+       each clk edge, which ``putrail_clkdet`` times from the non-overlap gaps,
+       so a stopped clock leaves the correction held, and the correction is
+       zero in fast mode.
+     - ``chop_drift`` (0.62 uV over 2 ms in either level) and ``chop_recovery``
+       events 10 and 11
    * - V5
      - A residual-offset run of the extracted amplifier takes about 30 s, so
        30 samples at four corners would add about 8 minutes to CI.
@@ -364,14 +366,12 @@ alone until its corners are closed.
        0.9 ms to 4.3 ms at ss_cold, because the leaker's current spreads 130
        to 910 times over the corners.
      - serious
-     - The detector's node is recharged in every non-overlap gap and
-       discharged by about 4.5 nA copied from the ibias diode, so a stop is
-       seen within 33 us to 49 us at every corner. The loop still integrates
-       its own offset during those 38 us at tt, which moves the correction by
-       1271 uV referred to the input. Integration windows after each edge
-       removed the drift but left the ripple above its limit.
-     - ``chop_drift`` at tt, missed and listed in ``signoff/pending`` with its
-       attempts
+     - The timers are MIM nodes recharged in every non-overlap gap and
+       discharged by nanoamps copied from the ibias diode. A detector that
+       opened the loop after a stop still let it integrate its own offset for
+       38 us (1271 uV at the input), so the loop now integrates only inside a
+       window after each edge and needs no detection at all.
+     - ``chop_drift`` at tt, 0.62 uV, and its attempts in the design notes
    * - F2
      - The recovery bench judged every event with the input back at
        mid-supply, where the load's resistor takes a clamped output, so an
@@ -388,15 +388,17 @@ alone until its corners are closed.
        real offset.
      - moderate
      - The conversion period is an odd number of half chop periods, so
-       consecutive kicks demodulate with opposite signs. The bench runs two
-       such conversions and reports the net change of the correction, times
-       500, referred to the input.
+       consecutive kicks fall in opposite phases, and the SAR tracks after the
+       loop's window. The bench runs each of two such conversions alone and
+       reports the sum of their changes of the correction, times 500,
+       referred to the input. The two changes differ (+90 uV and -19 uV of
+       c1 - c2), so the row is missed.
      - ``chop_kick_offset`` at tt, missed and listed in ``signoff/pending``,
-       and ``chop_sample_error`` (46.8 uV)
+       and ``chop_sample_error`` (138 uV)
    * - F4
      - The variant's stuck events as one transient would run 2 to 3.7
        minutes.
      - moderate
      - One event a run of ``chop_recover``, each from the standing operating
        point or a power-up, with clk held where it is not under test.
-     - ``chop_recovery`` (1.7 s to 8.3 s a run)
+     - ``chop_recovery`` (1.5 s to 9.1 s a run)

@@ -89,7 +89,7 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
 
 ## Chopper-stabilised ECG variant
 
-`putrail_chop` is the same amplifier with its input stage chopped from a chip clock, for the ECG channel. CH1 swaps the inputs ahead of both pairs, CH2 swaps the top fold nodes (tl, tr) against the top cascodes' sources and CH3 swaps the bottom fold nodes (bl, br) against the bottom cascodes' sources, so the pairs, the top fold sources, the N-tail copies and the bottom mirror all have their offset and 1/f noise moved to the chopping frequency. A ripple-reduction loop senses the ripple that the chopped offset leaves on out, demodulates it with a fourth chopper, integrates it on MIM capacitors and sinks a correcting current from tl and tr, where the offset is DC. A clock detector opens the loop's integrator while clk stands still, and the correction is zero in fast mode. The variant reuses the block files of `putrail`, and its summing stage carries larger cascodes (64 um by 2 um), whose mismatch is not chopped.
+`putrail_chop` is the same amplifier with its input stage chopped from a chip clock, for the ECG channel. CH1 swaps the inputs ahead of both pairs, CH2 swaps the top fold nodes (tl, tr) against the top cascodes' sources and CH3 swaps the bottom fold nodes (bl, br) against the bottom cascodes' sources, so the pairs, the top fold sources, the N-tail copies and the bottom mirror all have their offset and 1/f noise moved to the chopping frequency. A ripple-reduction loop senses the ripple that the chopped offset leaves on out, demodulates it with a fourth chopper, integrates it on MIM capacitors and sinks a correcting current from tl and tr, where the offset is DC. The loop integrates only in a window from about 4 us to 15.5 us after each clk edge, which `putrail_clkdet` times from the phases, so a stopped clock leaves the correction held. The correction is zero in fast mode. The variant reuses the block files of `putrail`, and its summing stage carries larger cascodes (64 um by 2 um), whose mismatch is not chopped.
 
 ```
  clk --->+----------------+ p1 p1b p2 p2b (non-overlapping)
@@ -100,7 +100,7 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
          +-----+       |               | bl,br +-----+ blc,brc | putrail_summing|                             |
                        |               |------>| CH3 |-------->|                |                             |
                        +---------------+       +-----+         +----------------+                             |
-        +----------------+ run  +-------------+ correction into tl, tr                                        |
+        +----------------+window+-------------+ correction into tl, tr                                        |
         | putrail_clkdet |----->| putrail_rrl |<-------------- senses out against inp ------------------------+
         +----------------+      +-------------+
 ```
@@ -112,7 +112,7 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
 
 The subcircuit `putrail_chop` has the port order `inp inn out mode clk ibias vdd vss`. Its blocks are `putrail_chopper` (four transmission gates, sized by parameters for each node), `putrail_phases`, `putrail_clkdet` and `putrail_rrl`.
 
-The variant is designed for clk at 25 kHz, and the clock detector needs clk above about 20 kHz. In slow mode the clock must run, and in fast mode it is held at either level. The SAR's conversions must be synchronous with clk, with a conversion period of an odd number of half chop periods (for example 49 half periods, 980 us, near 1 kS/s), so that consecutive sampling instants fall in opposite phases. The output settles within about 2 us of a chop edge, and the sampling bench closes the sampling switch 13 us after an edge and samples 6 us later, 1 us before the next edge.
+The variant is designed for clk at 25 kHz, whose half period of 20 us holds the loop's window. In slow mode the clock must run, and in fast mode it is held at either level. The SAR's conversions must be synchronous with clk, with a conversion period of an odd number of half chop periods (for example 49 half periods, 980 us, near 1 kS/s), so that consecutive sampling instants fall in opposite phases. The SAR must track after the loop's window and sample before the next edge: the sampling bench closes the sampling switch 16 us after an edge and samples 3.5 us later.
 
 ### Results
 
@@ -120,21 +120,21 @@ The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Supply current, slow mode, chopping, bias and clock sources excluded | at most 8 | 4.8304 | uA | tt mode=0 | 4.8304 | 4.8304 | met on the schematic | `chop_idle` |
-| Supply current, fast mode, clk held high, bias and clock sources excluded | at most 40 | 23.27 | uA | tt mode=1 | 23.27 | 23.27 | met on the schematic | `chop_idle` |
+| Supply current, slow mode, chopping, bias and clock sources excluded | at most 8 | 5.0857 | uA | tt mode=0 | 5.0857 | 5.0857 | met on the schematic | `chop_idle` |
+| Supply current, fast mode, clk held high, bias and clock sources excluded | at most 40 | 23.294 | uA | tt mode=1 | 23.294 | 23.294 | met on the schematic | `chop_idle` |
 | Unity-gain frequency into the load, slow mode, choppers standing in p1 and in p2 | at least 150 | 260.01 | kHz | tt mode=0 phase=0 | 260.01 | 260.01 | met on the schematic | `chop_loop` |
 | Unity-gain frequency into the load, fast mode, clk held in either level | at least 800 | 1742.2 | kHz | tt mode=1 phase=0 | 1742.2 | 1742.2 | met on the schematic | `chop_loop` |
 | Follower phase margin, choppers standing in p1 and in p2 | at least 55 | 63.629 | deg | tt mode=0 phase=0 | 63.629 | 69.603 | met on the schematic | `chop_loop` |
 | Slow-mode input noise at 1 kHz, chopping, estimated from the folded standing .noise spectrum | at most 150 | 147.2 | nV/rtHz | tt mode=0 | 147.2 | 147.2 | met on the schematic | `chop_noise` |
 | Slow-mode input noise from 0.5 Hz to 150 Hz, chopping, estimated from the folded standing .noise spectrum | at most 2 | 1.8042 | uVrms | tt mode=0 | 1.8042 | 1.8042 | met on the schematic | `chop_noise` |
-| Residual input offset, chopping, sigma of 30 mismatch samples | at most 10 | 7.3497 | uV | tt mode=0, sigma of 30 samples | 7.3497 | 7.3497 | met on the schematic | `chop_offset` |
-| Settled ripple at fch on out after the loop settles, peak to peak, every one of 30 mismatch samples | at most 220 | 90.808 | uV | tt mode=0 sample 12 | 6.7882 | 90.808 | met on the schematic | `chop_offset` |
-| Output against the input at the SAR's sampling instants, chopping | at most 220 | 46.752 | uV | tt mode=0 | 46.752 | 46.752 | met on the schematic | `chop_sample` |
-| Offset that a second of conversions at 1 kS/s adds through the loop's correction | at most 10 | 5601 | uV | tt mode=0 | 5601 | 5601 | missed on the schematic | `chop_sample` |
-| Drift of the loop's correction over 2 ms with clk stopped high and low, referred to the input | at most 10 | 1271 | uV | tt level=1 mode=0 | 1214 | 1271 | missed on the schematic | `chop_drift` |
+| Residual input offset, chopping, sigma of 30 mismatch samples | at most 10 | 6.7372 | uV | tt mode=0, sigma of 30 samples | 6.7372 | 6.7372 | met on the schematic | `chop_offset` |
+| Settled ripple at fch on out after the loop settles, peak to peak, every one of 30 mismatch samples | at most 220 | 99.429 | uV | tt mode=0 sample 6 | 1.9873 | 99.429 | met on the schematic | `chop_offset` |
+| Output against the input at the SAR's sampling instants, chopping | at most 220 | 138.29 | uV | tt mode=0 | 138.29 | 138.29 | met on the schematic | `chop_sample` |
+| Offset that a second of conversions at 1 kS/s adds through the loop's correction | at most 10 | 3756.5 | uV | tt mode=0 | 3756.5 | 3756.5 | missed on the schematic | `chop_sample` |
+| Drift of the loop's correction over 2 ms with clk stopped high and low, referred to the input | at most 10 | 0.62007 | uV | tt level=0 mode=0 | 0.5895 | 0.62007 | met on the schematic | `chop_drift` |
 | Power-up, rail inputs, mode changes, bias late and removed, clk starting and stopped, judged away from mid-supply | at most 0 | 0 | events | tt event=1 | 0 | 0 | met on the schematic | `chop_recover` |
 
-Two rows are missed, and `signoff/pending` lists them with their best figures and what was tried. The correction drifts by 1271 uV referred to the input over a 2 ms clock stop, because the loop integrates its own transconductor's offset through the standing demodulator for the 38 us that the detector takes to see the stop. The kick row multiplies the net change of the correction over two conversions by the 500 pairs of one second, and this loop pulls each kick's change back within about 40 us, so the figure of 5601 uV is not held in operation. The design notes give both analyses and the attempts. The planted fault `tests/faults/chop_bottom_phases_crossed.patch` crosses CH3's phases and fails `chop_recovery` in 10 of its 11 events.
+One row is missed, and `signoff/pending` lists it with its best figure and what was tried. Each of two conversions in opposite phases moves the loop's correction after its window has closed, by +90 uV and -19 uV of c1 - c2, and the kick row multiplies their sum by the 500 conversion pairs of one second as if the change were held, which gives 3756 uV against 10 uV. The design notes give the analysis and the attempts. The planted fault `tests/faults/chop_bottom_phases_crossed.patch` crosses CH3's phases and fails `chop_recovery` in 10 of its 11 events.
 
 ## Running the sign-off
 
