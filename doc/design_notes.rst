@@ -948,11 +948,12 @@ took the few seconds that remain.
 The faults took most of the added time, because the Rz fault reruns the model
 bench at every corner in both modes.
 
-The clean-clone run of revision 2db789f, which adds the chopped variant's
-configuration and the grounded bias copy fault, passed in 800 s. pytest ran 165
-tests in 25 s, ``putrail_chop.toml`` took 56 s for its rows and 11 s for its
-fault, and ``putrailbuffer.toml`` took 379 s for its rows and 307 s for its
-four faults. Each run of a bench on the extracted
+The clean-clone run of revision 461b202, which adds the chopped variant's
+configuration and the grounded bias copy fault, passed in 858 s. pytest ran 165
+tests in 27 s, ``putrail_chop.toml`` took 92 s for its rows and 14 s for its
+fault, and ``putrailbuffer.toml`` took 363 s for its rows and 337 s for its
+four faults. That is within a minute of the 15 minutes that CI may take, so the
+variant's corners need shorter runs or fewer samples. Each run of a bench on the extracted
 netlist took the times below in that CI run, with eight runs in parallel, read
 from the times of each run's files.
 
@@ -1355,22 +1356,29 @@ the last window, and the drift is 0.62 uV. The table gives each attempt, with
      - 0.38
      - 16.3
      - 233
-   * - window 4 us to 15.5 us, 20 nA transconductor, larger loads
+   * - window 1.5 us to 12 us, 20 nA transconductor
+     - 0.57
+     - 26.7
+     - 177
+   * - window 4 us to 15.5 us, 20 nA transconductor, loads of four times the area
      - 0.62
      - 6.7
      - 99
 
-Three effects decided the window. A window that starts at the edge integrates
-the edge's glitch, whose sign depends on the direction of the edge, so the
-loop settles away from the null (the first three windows). The transconductor's
-own offset is a current after CH4 that steps c1 - c2 up in one window and down
-in the next, so the correction error at out is low before the window and high
-after it in both phases, and its mean over the half period is zero only when
-the window is centred (16.3 uV of offset sigma with the window from 1.5 us to
-12 us). And the window takes a share of the loop's gain, which the 20 nA
-transconductor gives back. The windows of 0 us to 5 us and 0 us to 13 us took
-the correction at the stop itself, inside the last window for the second of
-them, before the bench took it when the missing edge is due.
+Three effects decided the window. A window that starts at the edge also
+integrates the edge's glitch, and the first three windows left the ripple far
+above its limit, while a start 1.5 us after the edge brought it to 233 uV. The
+transconductor's own offset is a current after CH4 that steps c1 - c2 up in
+one window and down in the next, so the correction error at out is low before
+the window and high after it in both phases. Its mean over the half period is
+then zero only when the window is centred, and with the window from 1.5 us to
+12 us the offset sigma was 16.3 uV, and 26.7 uV once the transconductor carried
+20 nA. Centring the window from 4 us to 15.5 us and giving the transconductor's
+loads four times the area brought it to 6.7 uV. The window also takes a share
+of the loop's gain, which the 20 nA transconductor gives back. The windows of
+0 us to 5 us and 0 us to 13 us took the correction at the stop itself, inside
+the last window for the second of them, before the bench took it when the
+missing edge is due.
 
 Two more failures came with the window. The window opened for a few
 nanoseconds in every gap, because the late timer's detector fell one inverter
