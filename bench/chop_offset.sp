@@ -37,16 +37,8 @@ rin source inp 10k
 cload out 0 10p
 rload out mid 100k
 
-* Integrator preset, forced on the ripple loop's capacitors until 1 us
-* The switches are the testbench's, not the IP's. They place the held
-* correction at the common mode of the loop's demodulator outputs, which the
-* operating point cannot find while the clock stands and the capacitors float.
-bpresetone presetone 0 v=v(xdut.xrrl.ha) + preset/2
-bpresettwo presettwo 0 v=v(xdut.xrrl.ha) - preset/2
-spresetone presetone xdut.xrrl.c1 presetcontrol 0 presetswitch
-spresettwo presettwo xdut.xrrl.c2 presetcontrol 0 presetswitch
-vpresetcontrol presetcontrol 0 pwl(0 1 1u 1 1.001u 0)
-.model presetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+* Ripple loop preset, held until 1 us
+.include $ROOT/bench/chop_preset.inc
 
 
 * Use Gear integration, because the trapezoidal rule rings on the ripple
@@ -56,29 +48,8 @@ vpresetcontrol presetcontrol 0 pwl(0 1 1u 1 1.001u 0)
 set num_threads=1
 save out source xdut.xrrl.c1 xdut.xrrl.c2
 
-* Find the preset that nulls the standing offset, in two secant steps
-let step = 10m
-op
-let error_zero = v(out) - v(source)
-set error_zero = "$&error_zero"
-alterparam preset=10m
-reset
-op
-let slope = (v(out) - v(source) - $error_zero) / step
-if abs(slope) < 1e-6
-  echo chop_offset: the preset does not move the output
-  quit 1
-end
-set slope = "$&slope"
-let null = -$error_zero / slope
-set null = "$&null"
-alterparam preset=$null
-reset
-op
-let error_null = v(out) - v(source)
-let null = $null - error_null / $slope
-set null = "$&null"
-echo chop_offset: standing error $error_zero V, preset $null V
+* Find the preset that nulls the standing offset
+source $ROOT/bench/chop_preset.script
 
 * Run from the preset and measure over whole periods after the loop settles
 alterparam preset=$null

@@ -68,16 +68,8 @@ sreset resetlevel held resetcontrol 0 resetswitch
 bresetcontrol resetcontrol 0 v=1 - v(sample) / {vdd}
 .model resetswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* Integrator preset, forced on the ripple loop's capacitors until 1 us
-* The switches are the testbench's, not the IP's. They place the held
-* correction at the common mode of the loop's demodulator outputs, which the
-* operating point cannot find while the clock stands and the capacitors float.
-bpresetone presetone 0 v=v(xdut.xrrl.ha) + preset/2
-bpresettwo presettwo 0 v=v(xdut.xrrl.ha) - preset/2
-spresetone presetone xdut.xrrl.c1 presetcontrol 0 presetswitch
-spresettwo presettwo xdut.xrrl.c2 presetcontrol 0 presetswitch
-vpresetcontrol presetcontrol 0 pwl(0 1 1u 1 1.001u 0)
-.model presetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+* Ripple loop preset, held until 1 us
+.include $ROOT/bench/chop_preset.inc
 
 * Use Gear integration, because the trapezoidal rule rings on the 10 pF
 * capacitor while the switch tracks.
@@ -87,23 +79,8 @@ vpresetcontrol presetcontrol 0 pwl(0 1 1u 1 1.001u 0)
 set num_threads=1
 save out source held xdut.xrrl.c1 xdut.xrrl.c2
 
-* Find the preset that nulls the standing offset, and the input-referred weight of the correction
-let step = 10m
-op
-let error_zero = v(out) - v(source)
-set error_zero = "$&error_zero"
-alterparam preset=10m
-reset
-op
-let slope = (v(out) - v(source) - $error_zero) / step
-if abs(slope) < 1e-6
-  echo chop_sample: the preset does not move the output
-  quit 1
-end
-set slope = "$&slope"
-let null = -$error_zero / slope
-set null = "$&null"
-echo chop_sample: standing error $error_zero V, preset $null V, $slope V at the input a volt of correction
+* Find the preset that nulls the standing offset
+source $ROOT/bench/chop_preset.script
 
 * Run the first conversion alone, the second alone, and neither, from the same preset
 alterparam preset=$null

@@ -1326,7 +1326,7 @@ opened it 38 us after the last clk edge. In those 38 us the demodulator stands
 in one phase and the loop integrates its transconductor's output, which moved
 the correction by 1271 uV referred to the input over the 2 ms stop. The loop
 now integrates only in a window after each edge, so a stop adds nothing after
-the last window, and the drift is 0.62 uV. The table gives each attempt, with
+the last window, and the drift is 0.64 uV. The table gives each attempt, with
 30 samples for the offset and the ripple.
 
 .. list-table:: Attempts on the drift row
@@ -1361,7 +1361,7 @@ the last window, and the drift is 0.62 uV. The table gives each attempt, with
      - 26.7
      - 177
    * - window 4 us to 15.5 us, 20 nA transconductor, loads of four times the area
-     - 0.62
+     - 0.64
      - 6.7
      - 99
 
@@ -1390,7 +1390,7 @@ timer stalled near 1 V after the last edge, which stretched the last window to
 SAR kicks
 ~~~~~~~~~
 
-The kick row is missed, 3756 uV against 10 uV. The bench runs the first
+The kick row is missed, 3769 uV against 10 uV. The bench runs the first
 conversion alone, the second alone, and neither, three half periods apart, so
 in opposite phases, each tracking from 16 us to 19.5 us after its edge, outside
 the loop's window. Read 80 us after its own conversion, against the run
@@ -1406,7 +1406,10 @@ uV as the difference after both conversions and 1055 uV to 2306 uV as the sum
 of the two jumps; with windows of 5 us and 13 us, 53 uV and 264 uV as the
 difference after both conversions, read at one time. Two series pseudo-resistors
 on each AC-coupled node, to keep the sense stage from losing charge during the
-kick, changed the figure by less than 3 %.
+kick, changed the figure by less than 3 %. The three decks that preset the
+loop share ``bench/chop_preset.inc`` and ``bench/chop_preset.script``, whose
+second secant step moved the kick figure from 3756 uV to 3769 uV and the drift
+from 0.62 uV to 0.64 uV.
 
 Bench times on the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -350,7 +350,7 @@ alone until its corners are closed.
        each clk edge, which ``putrail_clkdet`` times from the non-overlap gaps,
        so a stopped clock leaves the correction held, and the correction is
        zero in fast mode.
-     - ``chop_drift`` (0.62 uV over 2 ms in either level) and ``chop_recovery``
+     - ``chop_drift`` (0.64 uV over 2 ms in either level) and ``chop_recovery``
        events 10 and 11
    * - V5
      - A residual-offset run of the extracted amplifier takes about 30 s, so
@@ -371,7 +371,7 @@ alone until its corners are closed.
        opened the loop after a stop still let it integrate its own offset for
        38 us (1271 uV at the input), so the loop now integrates only inside a
        window after each edge and needs no detection at all.
-     - ``chop_drift`` at tt, 0.62 uV, and its attempts in the design notes
+     - ``chop_drift`` at tt, 0.64 uV, and its attempts in the design notes
    * - F2
      - The recovery bench judged every event with the input back at
        mid-supply, where the load's resistor takes a clamped output, so an
