@@ -29,7 +29,7 @@ The subcircuit `putrail` has the port order `inp inn out mode ibias vdd vss`. Ea
 
 ## Results
 
-Every figure in the table comes from one run, the sign-off `signoff run signoff/putrailbuffer.toml` that `.ci/run` made in a clean clone of revision 1d96753 with an empty HOME, which ended SIGNOFF PASS. The clean-clone run of revision 461b202, after the recovery bench was changed to judge every event with the input at 0.3 VDD or 0.7 VDD, ended SIGNOFF PASS with the same figure in every row. The table is that run's `spec/table.md`, with a Source column added that gives the netlist and the bench of each row. Later revisions change documents and tidy the model bench's code (one raw file read once, one expression shortened), which gave the same model figures at tt in slow mode. No figure comes from the schematic. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The three model rows compare the Verilog-A model, whose parameters the `model` bench takes at each corner and mode from runs of the same extracted transistors, with those transistors. The project's own rows hold the supply current at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V, the loop with the input at 0.15 V and VDD minus 0.15 V, the supply current with no current into ibias, the recovery events starting from fast mode, the model's phase margin and the model's UGF at the input edges.
+Every figure in the table comes from one run, the sign-off `signoff run signoff/putrailbuffer.toml` that `.ci/run` made in a clean clone of revision 1d96753 with an empty HOME, which ended SIGNOFF PASS. The clean-clone run of revision c416385, after the recovery bench was changed to judge every event with the input at 0.3 VDD or 0.7 VDD, ended SIGNOFF PASS with the same figure in every row. The table is that run's `spec/table.md`, with a Source column added that gives the netlist and the bench of each row. Later revisions change documents and tidy the model bench's code (one raw file read once, one expression shortened), which gave the same model figures at tt in slow mode. No figure comes from the schematic. Every figure of the transistors comes from the extracted layout (Magic's extraction of `build/gds/putrail.gds`, capacitance only), because the cell carries its layout key. The three model rows compare the Verilog-A model, whose parameters the `model` bench takes at each corner and mode from runs of the same extracted transistors, with those transistors. The project's own rows hold the supply current at every corner with the input at 0.15 V, mid-supply and VDD minus 0.15 V, the loop with the input at 0.15 V and VDD minus 0.15 V, the supply current with no current into ibias, the recovery events starting from fast mode, the model's phase margin and the model's UGF at the input edges.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Every figure in the table comes from one run, the sign-off `signoff run signoff/
 | Model follower phase margin in the specified load | at least 55 | 67.618 | deg | ss_cold mode=0 | 67.618 | 82.791 | met | model against extracted, bench `model` |
 | Model against transistor unity-gain frequency, input at 0.15 V and VDD - 0.15 V, worse edge | at most 15 | 8.5556 | % | ss_cold mode=1 | 1.811 | 8.5556 | met | model against extracted, bench `model` |
 
-The two stretch rows are missed and gate nothing, and `signoff/pending` lists them with their best figures. The four planted faults are each caught in the run of revision 461b202. The swapped P pair fails `follower_error` (1469.6 mV at every corner), the strap across Rz fails `model_pm` in fast mode at ss_cold (49.6 deg) and tt (51.9 deg), the bias detector's PMOS clamps driven from the wrong inverter fail `idd_off` (1240 nA to 5379 nA at every corner), and the detector's ibias copy with its gate on vss, which never releases the clamps, fails `recovery` with 11 stuck events at every corner. The figures of the schematic, the runs at the crossings of the specification's ranges and the bias detector's levels and times are in `doc/design_notes.rst`.
+The two stretch rows are missed and gate nothing, and `signoff/pending` lists them with their best figures. The four planted faults are each caught in the run of revision c416385. The swapped P pair fails `follower_error` (1469.6 mV at every corner), the strap across Rz fails `model_pm` in fast mode at ss_cold (49.6 deg) and tt (51.9 deg), the bias detector's PMOS clamps driven from the wrong inverter fail `idd_off` (1240 nA to 5379 nA at every corner), and the detector's ibias copy with its gate on vss, which never releases the clamps, fails `recovery` with 11 stuck events at every corner. The figures of the schematic, the runs at the crossings of the specification's ranges and the bias detector's levels and times are in `doc/design_notes.rst`.
 
 The datasheet of both modes, with its curves and the figures that no row covers (slew rate, swing, settling of the sampling capacitor, noise over the ECG band, CMRR, PSRR, the power-down and the current of each branch), is [`doc/datasheet.md`](doc/datasheet.md).
 
@@ -116,7 +116,7 @@ The variant is designed for clk at 25 kHz, whose half period of 20 us holds the 
 
 ### Results
 
-The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision 461b202 with an empty HOME, with the bench of each row added. Every figure is from the variant's schematic, with junction areas and estimated wire loads, at tt alone. The corners, mismatch at the corners, the layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2.
+The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision c416385 with an empty HOME, with the bench of each row added. Every figure is from the variant's schematic, with junction areas and estimated wire loads, at tt alone. The corners, mismatch at the corners, the layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -130,11 +130,11 @@ The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.c
 | Residual input offset, chopping, sigma of 30 mismatch samples | at most 10 | 6.7372 | uV | tt mode=0, sigma of 30 samples | 6.7372 | 6.7372 | met on the schematic | `chop_offset` |
 | Settled ripple at fch on out after the loop settles, peak to peak, every one of 30 mismatch samples | at most 220 | 99.429 | uV | tt mode=0 sample 6 | 1.9873 | 99.429 | met on the schematic | `chop_offset` |
 | Output against the input at the SAR's sampling instants, chopping | at most 220 | 138.29 | uV | tt mode=0 | 138.29 | 138.29 | met on the schematic | `chop_sample` |
-| Offset that a second of conversions at 1 kS/s adds through the loop's correction | at most 10 | 3756.5 | uV | tt mode=0 | 3756.5 | 3756.5 | missed on the schematic | `chop_sample` |
-| Drift of the loop's correction over 2 ms with clk stopped high and low, referred to the input | at most 10 | 0.62007 | uV | tt level=0 mode=0 | 0.5895 | 0.62007 | met on the schematic | `chop_drift` |
+| Offset that a second of conversions at 1 kS/s adds through the loop's correction | at most 10 | 3768.8 | uV | tt mode=0 | 3768.8 | 3768.8 | missed on the schematic | `chop_sample` |
+| Drift of the loop's correction over 2 ms with clk stopped high and low, referred to the input | at most 10 | 0.63535 | uV | tt level=0 mode=0 | 0.60151 | 0.63535 | met on the schematic | `chop_drift` |
 | Power-up, rail inputs, mode changes, bias late and removed, clk starting and stopped, judged away from mid-supply | at most 0 | 0 | events | tt event=1 | 0 | 0 | met on the schematic | `chop_recover` |
 
-One row is missed, and `signoff/pending` lists it with its best figure and what was tried. Each of two conversions in opposite phases moves the loop's correction after its window has closed, by +90 uV and -19 uV of c1 - c2, and the kick row multiplies their sum by the 500 conversion pairs of one second as if the change were held, which gives 3756 uV against 10 uV. The design notes give the analysis and the attempts. The planted fault `tests/faults/chop_bottom_phases_crossed.patch` crosses CH3's phases and fails `chop_recovery` in 10 of its 11 events.
+One row is missed, and `signoff/pending` lists it with its best figure and what was tried. Each of two conversions in opposite phases moves the loop's correction after its window has closed, by +90 uV and -19 uV of c1 - c2, and the kick row multiplies their sum by the 500 conversion pairs of one second as if the change were held, which gives 3769 uV against 10 uV. The design notes give the analysis and the attempts. The planted fault `tests/faults/chop_bottom_phases_crossed.patch` crosses CH3's phases and fails `chop_recovery` in 10 of its 11 events.
 
 ## Running the sign-off
 
@@ -147,7 +147,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, `putrail_layout.toml` judges the drawn cell's DRC, LVS and area, and `putrail_chop.toml` holds the chopped variant's rows on its schematic. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Four targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 858 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, `putrail_layout.toml` judges the drawn cell's DRC, LVS and area, and `putrail_chop.toml` holds the chopped variant's rows on its schematic. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Four targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 856 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 
