@@ -945,17 +945,17 @@ took the few seconds that remain.
    * - the same, the P-pair fault, the Rz fault and the clamp fault
      - 280
 
-The faults took most of the added time, because the Rz fault reruns the model
-bench at every corner in both modes.
-
 The clean-clone run of revision c416385, which adds the chopped variant's
 configuration and the grounded bias copy fault, passed in 856 s. pytest ran 165
 tests in 31 s, ``putrail_chop.toml`` took 96 s for its rows and 13 s for its
 fault, and ``putrailbuffer.toml`` took 366 s for its rows and 325 s for its
 four faults. That is within a minute of the 15 minutes that CI may take, so the
-variant's corners need shorter runs or fewer samples. Each run of a bench on the extracted
-netlist took the times below in that CI run, with eight runs in parallel, read
-from the times of each run's files.
+variant's corners need shorter runs or fewer samples.
+
+In the run of revision 1d96753 the faults took most of the added time, because
+the Rz fault reruns the model bench at every corner in both modes. Each run of
+a bench on the extracted netlist took the times below in that CI run, with
+eight runs in parallel, read from the times of each run's files.
 
 .. list-table::
    :header-rows: 1
