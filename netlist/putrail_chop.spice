@@ -1,7 +1,7 @@
 * PutRailBuffer chopper-stabilised ECG variant
 .subckt putrail_chop inp inn out mode clk ibias vdd vss
 XBIAS ibias mode vbp vbpc vbn vbnc vref vdd vss putrail_bias
-XPH clk p1 p1b p2 p2b vdd vss putrail_phases
+XPH clk p1 p1b p2 p2b clkt clkd vdd vss putrail_phases
 
 * input chopper, wide enough for 4.5 kOhm at ss_cold beside 1.9 pF of pair gates,
 * because its resistance sets most of the residual offset
@@ -20,9 +20,9 @@ XAB gp gn vabp vabn vbp vbn vdd vss putrail_classab
 XOUT gp gn out vdd vss putrail_output
 XDET ibias gp gn vabp vabn vdd vss putrail_biasdet
 
-* ripple-reduction loop, holding its correction while the clock is absent
-XCD p1 p2 ibias run runb vdd vss putrail_clkdet
-XRRL out inp tl tr p1 p1b p2 p2b run runb mode ibias vref vdd vss putrail_rrl
+* ripple-reduction loop, sampled at every edge and moving charge only after it
+XSTB p1 p1b p2 p2b clkt clkd mode ibias rst trka trkab trkb trkbb xfer xferb vdd vss putrail_strobes
+XRRL out inp tl tr rst trka trkab trkb trkbb xfer xferb mode ibias vref vdd vss putrail_rrl
 
 * estimated wire loads, from the extracted putrail where the net exists there
 CWIP ip vss 50f

@@ -1,11 +1,18 @@
 * PutRailBuffer ripple-reduction loop
-.subckt putrail_rrl out inp tl tr p1 p1b p2 p2b run runb mode ibias vref vdd vss
+.subckt putrail_rrl out inp tl tr rst trka trkab trkb trkbb xfer xferb mode ibias vref vdd vss
 
-* sense capacitors, 0.5 pF each against about 40 fF of pair gate
+* sense capacitors, 0.5 pF each against about 40 fF of preamplifier gate
 XCSA out sa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCSB inp sb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* gate bias from vref through pseudo-resistors
+* sense nodes shorted at every clk edge, before the choppers move
+* The preamplifier then sees the change of out against inp since the last
+* edge, so its input holds no difference for longer than one half period.
+* Only the difference is reset, because a reset to vref would kick inp and
+* out by their common-mode error through the sense capacitors.
+XRS sa rst sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sense common mode from vref through pseudo-resistors
 XRA1 sa sa vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRA2 vref vref sa sa sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRB1 sb sb vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -19,41 +26,44 @@ XST2 yst ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XSA pb sa st vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XSB pa sb st vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* preamplifier loads, diodes of five fingers against cross-coupled pairs of four
-* The cross-coupled devices cancel four fifths of the diodes' conductance,
-* which gives a gain near 9 with its pole far above fch.
+* preamplifier loads, diodes of five fingers against cross-coupled pairs of three
+* The cross-coupled devices cancel three fifths of the diodes' conductance.
+* Four of five gave more gain but rang the loop at ss_cold, where that
+* positive feedback nears a latch.
 XDA pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
 XDB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XXA pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XXB pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XXA pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XXB pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* coupling to the transconductor, 0.5 pF against its 0.1 pF of gate, which removes the
-* preamplifier's offset
-XKA pa ga sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XKB pb gb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRC1 ga ga vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRC2 vref vref ga ga sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD1 gb gb vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD2 vref vref gb gb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sample holds, A at the end of p1 and B at the end of p2, on one shared plate
+* With both holds open, ha - hb is the p1 sample less the p2 sample, so the
+* preamplifier's offset and the reset's charge injection cancel.
+XCHA ha sx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCHB hb sx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* transconductor tail, ibias copy of 20 nA, which makes up the gain that the window takes
-XTT1 tt ibias ytt vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.05 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XTT2 ytt ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* track switches, transmission gates because pa and pb sit near 1 V
+XTAN ha trka pa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAP ha trkab pa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAX sx trka pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAY sx trkab pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBN hb trkb pa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBP hb trkbb pa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBX sx trkb pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBY sx trkbb pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* transconductor pair, large for matching because its offset ramps c1 - c2 each half period
-* Its small tail sets the loop's time constant on 5 pF.
-XTA oa ga tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTB ob gb tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* transconductor tail, ibias copy of about 10 nA, which sets the loop gain
+XTT1 tt ibias ytt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTT2 ytt ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* transconductor loads, copies of the common-mode diode, large for matching
-* Their mismatch is a current after CH4 that steps c1 - c2 in each window, and
-* it adds an offset at out unless the window is centred in the half period.
+* transconductor pair, large for matching because its offset leaves ripple
+XTA oa ha tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XTB ob hb tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* transconductor loads, copies of the common-mode diode
 XLA oa pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
 XLB ob pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
 
-* common-mode feedback, holds oa and ob at the level of pg, tail as the transconductor's
-* It senses oa and ob rather than c1 and c2, so that it still holds them
-* while the integrator is open.
+* common-mode feedback, holds oa and ob at the level of pg
 XCT1 ct ibias yct vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.05 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCT2 yct ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCA vdd oa ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -62,18 +72,25 @@ XCR1 pg pg ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=
 XCR2 pg pg ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
 
-* demodulator, minimum switches because oa and ob swap sides each phase
-XCH4 oa ob ha hb p1 p1b p2 p2b vdd vss putrail_chopper wn=0.42 wp=0.42 fn=1 fp=1
+* transfer switches, closed only in the transfer pulse after each edge
+XHA oa xfer c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHAP oa xferb c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHB ob xfer c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHBP ob xferb c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold switches, closed only in the window, NMOS because c1 and c2 sit near
-* 0.95 V, below the PMOS threshold
-XHA ha run c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHB hb run c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHS ha runb hb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* transconductor outputs shorted between transfers, so that they stay near the common mode
+XHS oa xferb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHSP oa xfer ob vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* integrator, 5 pF each side
-XCI1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCI2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* integrator, 5 pF between c1 and c2 in two halves of opposite orientation
+* A floating capacitor leaves the common mode light, so the transconductor's
+* feedback sets it within the first transfer after power-up.
+XCI1 c1 c2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCI2 c2 c1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* common-mode capacitors, which keep the switches' charge off the common mode
+XCG1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCG2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * correction pair, 80 nA tail switched off in fast mode
 * Narrow and long, so it leaves weak inversion and spans about 7 mV at the input.
