@@ -109,3 +109,15 @@ def band_noise(frequency, density, fch, low, high, points=61):
     """Folded noise over the band from low to high, in Vrms."""
     grid = np.geomspace(low, high, points)
     return math.sqrt(integrate(grid, fold(frequency, density, fch, grid), low, high))
+
+
+def chopped_density(frequency, chopped, unchopped, fch, at):
+    """Density (V^2/Hz) at the frequencies at, the chopped share folded and the rest added as it stands."""
+    frequency, unchopped = check_spectrum(frequency, unchopped)
+    return fold(frequency, chopped, fch, at) + interpolate(frequency, unchopped, at)
+
+
+def chopped_band_noise(frequency, chopped, unchopped, fch, low, high, points=61):
+    """Noise over the band from low to high, in Vrms, the chopped share folded."""
+    grid = np.geomspace(low, high, points)
+    return math.sqrt(integrate(grid, chopped_density(frequency, chopped, unchopped, fch, grid), low, high))

@@ -1317,6 +1317,46 @@ The failures below were met on the way.
   came within 0.1 V of its trip at ss_cold after a start. Five sink devices
   and a reset stack of W 2 um fixed it, before the window's timers below
   replaced that detector.
+- The noise estimate first folded the whole input-referred spectrum, as if
+  every device sat between the choppers. ``chopnoise`` now splits the .noise
+  spectrum by device (ngspice keeps each device's output noise when .noise is
+  given a summary step), refers each device to the input with the bench's own
+  gain, folds only the input pairs and their tails, the top fold sources, the
+  N-tail copies, the bottom mirror and the correction pair (XGA, XGB), and adds
+  the rest as it stands. At tt the unchopped devices give 2.4 nV/rtHz at
+  1 kHz, so the split moves the figure by well under 1 %.
+- With the clock standing, the noise bench left c1 and c2 near 0 V and the
+  correction pair off, so its noise into tl and tr was missing. The bench now
+  runs the loop from power-up with clk running, and holds c1 and c2 at their
+  mean levels through noiseless 1 GOhm resistors for the .noise operating
+  point. The correction pair then gives 8 % of the folded noise at tt. A
+  0.6 ms run was too short, because the integrator's common mode still rose
+  (0.77 V at 0.6 ms against 0.95 V settled at tt), and at ff_hot c1 and c2
+  settle only after about 1.7 ms. The run is 2.4 ms, and the bench stops
+  without a figure if either level moves by more than 5 mV over its last five
+  periods.
+- With the first tail of five master units the folded noise at 1 kHz was
+  145 nV/rtHz at tt and missed 150 nV/rtHz at ss_hot and ff_hot. The thermal
+  noise current of the kit's devices follows the drain current rather than
+  gm here, so a longer or narrower bottom mirror did not lower its share, and
+  only a larger tail against a fold current that grows by half as much does.
+  A seven-unit tail with 3.75-unit fold sources gave 125.7 nV/rtHz at tt, but
+  the higher input gm raised the slow UGF from 220 kHz to 277 kHz at ss_cold
+  and the phase margin fell to 53.7 deg. More fold current (4.75 units) cost
+  another 1.7 deg. The tail is now 6.5 units with 3.5-unit fold sources, and
+  the bottom mirror is 4 um by 8 um (the drawn gate area at a quarter of the
+  W/L), which gives back about 2 deg. The parameters (``ftail`` of
+  ``putrail_input``, and ``ftop``, its junction areas, ``wbot`` and ``lbot``
+  of ``putrail_summing``) default to the drawn devices.
+- Two rows still miss with that choice. The fast-mode phase margin at ff_hot
+  is 53.6 deg (68.9 deg with the five-unit tail and the drawn mirror), and
+  the ECG band at ff_hot reads 2.06 uVrms. At ff_hot the loop's standing
+  correction holds c1 - c2 at 24 mV, so the correction pair is unbalanced and
+  the flicker of its tail (XGT1, XGT2) and of the bias master (XMSA, XMSB),
+  which the split adds unfolded, reaches the output differentially. The
+  seven-unit tail with the drawn mirror held both noise rows at every corner
+  (1.69 uVrms at ff_hot, where c1 - c2 settled near 0.3 mV), but not the slow
+  phase margin at tt.
 
 Correction drift with the clock stopped
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

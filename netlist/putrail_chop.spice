@@ -6,7 +6,8 @@ XPH clk p1 p1b p2 p2b vdd vss putrail_phases
 * input chopper, wide enough for 4.5 kOhm at ss_cold beside 1.9 pF of pair gates,
 * because its resistance sets most of the residual offset
 XCH1 inp inn ip in p1 p1b p2 p2b vdd vss putrail_chopper wn=40 wp=80 fn=8 fp=16
-XIN ip in tl tr bl br nsw vbp vref vdd vss putrail_input
+* tail of 6.5 master units for a lower white floor, short of the phase margin's limit
+XIN ip in tl tr bl br nsw vbp vref vdd vss putrail_input ftail=26
 
 * fold-node choppers, PMOS doing the work near vdd and NMOS near vss
 XCH2 tl tr tlc trc p1 p1b p2 p2b vdd vss putrail_chopper wn=2 wp=8 fn=1 fp=2
@@ -14,8 +15,10 @@ XCH3 bl br blc brc p1 p1b p2 p2b vdd vss putrail_chopper wn=4 wp=2 fn=1 fp=1
 
 * summing stage, cascodes of 32 times the area and twice the W/L, because their
 * mismatch moves the unchopped fold nodes by an offset of 23 uV sigma at 8 um x 0.5 um
+* Top fold sources of 3.5 units carry half the larger tail. The bottom mirror at
+* 4 um by 8 um keeps the drawn area and gains phase margin at a lower W/L.
 XSUM tl tr bl br tlc trc blc brc nsw gp gn vbp vbpc vbnc vabp vabn vdd vss putrail_summing
-+ wcas=64 lcas=2 fcas=16
++ wcas=64 lcas=2 fcas=16 ftop=14 adtop=8.12 astop=9.28 pdtop=60.06 pstop=68.64 wbot=4 lbot=8
 XAB gp gn vabp vabn vbp vbn vdd vss putrail_classab
 XOUT gp gn out vdd vss putrail_output
 XDET ibias gp gn vabp vabn vdd vss putrail_biasdet

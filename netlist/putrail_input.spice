@@ -1,9 +1,12 @@
 * PutRailBuffer complementary input pairs
 .subckt putrail_input inp inn tl tr bl br nsw vbp vref vdd vss
++ ftail=20
 
 * P tail, five master units (0.5 uA slow, 3 uA fast), self-cascoded
-XMPT zt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-XMPTC ps vbp zt vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* Four fingers of 4 um make a master unit. ftail must be even, so that
+* the source regions stay one more than the drain regions.
+XMPT zt vbp vdd vdd sky130_fd_pr__pfet_01v8 w={4*ftail} l=4 nf={ftail} ad={0.58*ftail} as={0.58*ftail+1.16} pd={4.29*ftail} ps={4.29*ftail+8.58}
+XMPTC ps vbp zt vdd sky130_fd_pr__pfet_01v8 w={4*ftail} l=0.5 nf={ftail} ad={0.58*ftail} as={0.58*ftail+1.16} pd={4.29*ftail} ps={4.29*ftail+8.58}
 
 * P pair, 100 um2 each for offset, bulk on the shared source
 XMP1 br inp ps ps sky130_fd_pr__pfet_01v8 w=290 l=0.35 nf=40 ad=42.05 as=44.1525 pd=301.6 ps=316.68

@@ -1,12 +1,13 @@
 * PutRailBuffer folded-cascode summing stage
 .subckt putrail_summing tl tr bl br tlc trc blc brc nsw gp gn vbp vbpc vbnc vabp vabn vdd vss
-+ wcas=8 lcas=0.5 fcas=2
++ wcas=8 lcas=0.5 fcas=2 ftop=11 adtop=6.96 astop=6.96 pdtop=51.48 pstop=51.48 wbot=8 lbot=4
 
 * top fold sources, 2.75 master units of branch current, self-cascoded
-XMTL ztl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=4 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
-XMTLC tl vbp ztl vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
-XMTR ztr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=4 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
-XMTRC tr vbp ztr vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+* Each carries half the tail and a quarter unit, in 4 um fingers.
+XMTL ztl vbp vdd vdd sky130_fd_pr__pfet_01v8 w={4*ftop} l=4 nf={ftop} ad={adtop} as={astop} pd={pdtop} ps={pstop}
+XMTLC tl vbp ztl vdd sky130_fd_pr__pfet_01v8 w={4*ftop} l=0.5 nf={ftop} ad={adtop} as={astop} pd={pdtop} ps={pstop}
+XMTR ztr vbp vdd vdd sky130_fd_pr__pfet_01v8 w={4*ftop} l=4 nf={ftop} ad={adtop} as={astop} pd={pdtop} ps={pstop}
+XMTRC tr vbp ztr vdd sky130_fd_pr__pfet_01v8 w={4*ftop} l=0.5 nf={ftop} ad={adtop} as={astop} pd={pdtop} ps={pstop}
 
 * N-tail tracking, half the N tail into each top node
 XMKT kd nsw vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
@@ -31,6 +32,6 @@ XMBCL fb vbnc blc vss sky130_fd_pr__nfet_01v8 w={wcas} l={lcas} nf={fcas} ad={0.
 XMBCR gn vbnc brc vss sky130_fd_pr__nfet_01v8 w={wcas} l={lcas} nf={fcas} ad={0.145*wcas} as={0.29*wcas} pd={wcas+0.29*fcas} ps={2*wcas+0.58*fcas}
 
 * bottom mirror, diode through the left cascode, IC below 3 in fast mode
-XMBL bl fb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMBR br fb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBL bl fb vss vss sky130_fd_pr__nfet_01v8 w={wbot} l={lbot} nf=2 ad={0.145*wbot} as={0.29*wbot} pd={wbot+0.58} ps={2*wbot+1.16}
+XMBR br fb vss vss sky130_fd_pr__nfet_01v8 w={wbot} l={lbot} nf=2 ad={0.145*wbot} as={0.29*wbot} pd={wbot+0.58} ps={2*wbot+1.16}
 .ends putrail_summing

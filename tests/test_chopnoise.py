@@ -13,23 +13,73 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from chopnoise import fold  # noqa: E402
+from chopnoise import devices, fold  # noqa: E402
 
 FCH = 50e3
 SPECTRUM_HZ = np.geomspace(0.1, 1e7, 401)
 
 
-def noise_raw(frequency, amplitude, fch):
-    """Write a noise plot as ngspice's ascii raw file, the density in V/rtHz."""
-    names = [("frequency", "frequency"), ("inoise_spectrum", "voltage"), ("chop_hz", "voltage")]
+CHOPPED_PAIR = "onoise.m.xdut.xin.xmn1.msky130_fd_pr__nfet_01v8"
+UNCHOPPED_CASCODE = "onoise.m.xdut.xsum.xmcl.msky130_fd_pr__pfet_01v8"
+LOAD = "onoise_rload"
+
+
+def listed_devices():
+    """Output noise vector names of every device that the split must find."""
+    names = []
+    for block, members in devices.CHOPPED.items():
+        for member in members or ("xmp5",):
+            names.append(f"onoise.m.xdut.{block}.{member}.msky130_fd_pr__nfet_01v8")
+    return names
+
+
+def noise_raw(frequency, amplitude, fch, parts=None, gain=1.0, generators=True):
+    """Write a noise plot as ngspice's ascii raw file, every density in V/rtHz.
+
+    amplitude is the input-referred total. parts maps device vectors to their
+    input-referred amplitudes, which the file holds at the output, times gain;
+    by default all but a billionth of the noise comes from one input device and
+    the rest from the load. Every other listed device is written silent, and each
+    device gets generator vectors as ngspice writes them unless generators is false.
+    """
+    amplitude = np.asarray(amplitude, dtype=float)
+    if parts is None:
+        parts = {CHOPPED_PAIR: amplitude * math.sqrt(1 - 1e-9), LOAD: amplitude * math.sqrt(1e-9)}
+    columns = {"frequency": np.asarray(frequency, dtype=float),
+               "inoise_spectrum": amplitude,
+               "onoise_spectrum": gain * amplitude,
+               "chop_hz": np.full(len(frequency), fch)}
+    silent = np.zeros(len(frequency))
+    for name in listed_devices() + [LOAD]:
+        columns.setdefault(name, silent)
+    for name, part in parts.items():
+        columns[name] = gain * np.asarray(part, dtype=float)
+    if generators:
+        for name in [name for name in columns if name.startswith("onoise.m.")]:
+            columns[name + ".id"] = columns[name] / math.sqrt(2)
+            columns[name + ".1overf"] = columns[name] / math.sqrt(2)
+        columns[LOAD + "_thermal"] = columns[LOAD]
+
+    names = list(columns)
     lines = ["Title: * chop_noise test", "Date: Fri Dec 25 09:32:47  2026",
              "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage'}"
+              for index, name in enumerate(names)]
     lines.append("Values:")
-    for index, (point, value) in enumerate(zip(frequency, amplitude)):
-        lines += [f" {index}\t{point:.15e}", f"\t{value:.15e}", f"\t{fch:.15e}", ""]
+    for point in range(len(frequency)):
+        values = [columns[name][point] for name in names]
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+        lines.append("")
     return ("\n".join(lines) + "\n").encode()
+
+
+def folded_flicker(white, corner, fch, at):
+    """Fold of white * (1 + corner / f) at one frequency, term by term."""
+    harmonics = np.arange(1, 400001, 2, dtype=float)
+    return white + white * corner * 8 / math.pi ** 2 * np.sum(
+        (1 / (harmonics ** 2 * (harmonics * fch + at)))[::-1])
 
 
 def run_post(directory):
@@ -198,3 +248,117 @@ def test_non_positive_density_fails(tmp_path, bad):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "not positive" in result.stderr
+
+
+# Split by device
+
+@pytest.mark.parametrize("name, chopped", [
+    ("onoise.m.xdut.xin.xmn1.msky130_fd_pr__nfet_01v8", True),
+    ("onoise.m.xdut.xin.xmpt.msky130_fd_pr__pfet_01v8", True),
+    ("onoise.m.xdut.xin.xmp5.msky130_fd_pr__pfet_01v8", True),
+    ("onoise.m.xdut.xsum.xmtl.msky130_fd_pr__pfet_01v8", True),
+    ("onoise.m.xdut.xsum.xmkd.msky130_fd_pr__pfet_01v8", True),
+    ("onoise.m.xdut.xsum.xmbr.msky130_fd_pr__nfet_01v8", True),
+    ("onoise.m.xdut.xrrl.xga.msky130_fd_pr__nfet_01v8", True),
+    ("onoise.m.xdut.xrrl.xgb.msky130_fd_pr__nfet_01v8", True),
+    ("onoise.m.xdut.xsum.xmcl.msky130_fd_pr__pfet_01v8", False),
+    ("onoise.m.xdut.xsum.xmbcr.msky130_fd_pr__nfet_01v8", False),
+    ("onoise.m.xdut.xsum.xmfp.msky130_fd_pr__pfet_01v8", False),
+    ("onoise.m.xdut.xrrl.xgt1.msky130_fd_pr__nfet_01v8", False),
+    ("onoise.m.xdut.xrrl.xta.msky130_fd_pr__nfet_01v8", False),
+    ("onoise.m.xdut.xch1.xna.msky130_fd_pr__nfet_01v8", False),
+    ("onoise.m.xdut.xab.xmap.msky130_fd_pr__pfet_01v8", False),
+    ("onoise.m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8", False),
+    ("onoise.m.xdut.xbias.xmpd.msky130_fd_pr__pfet_01v8", False),
+    ("onoise_r.xdut.xout.xrz.x0.rbody", False),
+    ("onoise_rload", False),
+])
+def test_device_side(name, chopped):
+    assert devices.is_chopped(devices.device_path(name)) is chopped
+
+
+def test_generators_are_not_devices():
+    names = ["onoise_spectrum", "inoise_spectrum", CHOPPED_PAIR, CHOPPED_PAIR + ".id",
+             CHOPPED_PAIR + ".1overf", LOAD, LOAD + "_thermal", LOAD + "_1overf",
+             "onoise_r.xdut.xout.xrz.x0.rbody", "onoise_r.xdut.xout.xrz.x0.rbody_thermal"]
+    assert sorted(devices.device_totals(names)) == sorted(
+        [CHOPPED_PAIR, LOAD, "onoise_r.xdut.xout.xrz.x0.rbody"])
+
+
+@pytest.mark.parametrize("gain", [1.0, 40.0])
+def test_post_folds_only_the_chopped_side(tmp_path, gain):
+    white = 1e-14
+    corner = 200e3
+    unchopped = 0.5e-14
+    chopped = white * (1 + corner / SPECTRUM_HZ)
+    parts = {CHOPPED_PAIR: np.sqrt(chopped), UNCHOPPED_CASCODE: np.full_like(SPECTRUM_HZ, math.sqrt(unchopped))}
+    raw_file = noise_raw(SPECTRUM_HZ, np.sqrt(chopped + unchopped), FCH, parts, gain=gain)
+    (tmp_path / "chop_noise.raw").write_bytes(raw_file)
+    result = run_post(tmp_path)
+    assert result.returncode == 0
+
+    # Fold the chopped source term by term and add the white one as it stands
+    spot = folded_flicker(white, corner, FCH, 1e3) + unchopped
+    grid = np.geomspace(0.5, 150, 401)
+    folded = np.array([folded_flicker(white, corner, FCH, point) for point in grid])
+    band = np.sum((folded[1:] + folded[:-1]) / 2 * np.diff(grid)) + unchopped * 149.5
+    print(f"expected {math.sqrt(spot) * 1e9:.5g} nV/rtHz and {math.sqrt(band) * 1e6:.5g} uVrms")
+    assert figure(result.stdout, "en_1k_nv") == pytest.approx(math.sqrt(spot) * 1e9, rel=1e-3)
+    assert figure(result.stdout, "en_ecg_uv") == pytest.approx(math.sqrt(band) * 1e6, rel=1e-3)
+
+
+def test_post_adds_unchopped_flicker_unfolded(tmp_path):
+    white = 1e-14
+    flicker = 1e-12
+    chopped = np.full_like(SPECTRUM_HZ, white)
+    unchopped = flicker / SPECTRUM_HZ
+    parts = {CHOPPED_PAIR: np.sqrt(chopped), UNCHOPPED_CASCODE: np.sqrt(unchopped)}
+    (tmp_path / "chop_noise.raw").write_bytes(noise_raw(SPECTRUM_HZ, np.sqrt(chopped + unchopped), FCH, parts))
+    result = run_post(tmp_path)
+    assert result.returncode == 0
+
+    # Expect the cascode's 1/f at 1 kHz as it stands, far above its fold
+    spot = white + flicker / 1e3
+    band = white * 149.5 + flicker * math.log(300)
+    assert figure(result.stdout, "en_1k_nv") == pytest.approx(math.sqrt(spot) * 1e9, rel=1e-3)
+    assert figure(result.stdout, "en_ecg_uv") == pytest.approx(math.sqrt(band) * 1e6, rel=1e-3)
+
+
+def test_raw_without_devices_fails(tmp_path):
+    whole = noise_raw(SPECTRUM_HZ, np.full_like(SPECTRUM_HZ, 100e-9), FCH, generators=False)
+    stripped = whole.replace(b"onoise.m.", b"xnoise.m.").replace(b"onoise_rload", b"xnoise_rload")
+    (tmp_path / "chop_noise.raw").write_bytes(stripped)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "no device noise" in result.stderr
+    assert "en_1k_nv" not in result.stdout
+
+
+def test_devices_short_of_total_fail(tmp_path):
+    amplitude = np.full_like(SPECTRUM_HZ, 100e-9)
+    parts = {CHOPPED_PAIR: amplitude / 2}
+    (tmp_path / "chop_noise.raw").write_bytes(noise_raw(SPECTRUM_HZ, amplitude, FCH, parts))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "add up" in result.stderr
+    assert "en_1k_nv" not in result.stdout
+
+
+def test_missing_chopped_device_fails(tmp_path):
+    whole = noise_raw(SPECTRUM_HZ, np.full_like(SPECTRUM_HZ, 100e-9), FCH)
+    renamed = whole.replace(b".xrrl.xga.", b".xrrl.xgc.")
+    (tmp_path / "chop_noise.raw").write_bytes(renamed)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "xdut.xrrl.xga" in result.stderr
+    assert "en_1k_nv" not in result.stdout
+
+
+def test_negative_device_noise_fails(tmp_path):
+    amplitude = np.full_like(SPECTRUM_HZ, 100e-9)
+    part = amplitude.copy()
+    part[200] = -part[200]
+    (tmp_path / "chop_noise.raw").write_bytes(noise_raw(SPECTRUM_HZ, amplitude, FCH, {CHOPPED_PAIR: part}))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "non-negative" in result.stderr

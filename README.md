@@ -116,7 +116,7 @@ The variant is designed for clk at 25 kHz, whose half period of 20 us holds the 
 
 ### Results
 
-The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision c416385 with an empty HOME, with the bench of each row added. Every figure is from the variant's schematic, with junction areas and estimated wire loads, at tt alone. The corners, mismatch at the corners, the layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2.
+The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision c416385 with an empty HOME, with the bench of each row added. Every figure is from the variant's schematic, with junction areas and estimated wire loads, at tt alone. The corners, mismatch at the corners, the layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop with the clock running and holds its integrator at the settled levels for the .noise operating point.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Bench |
 |---|---|---|---|---|---|---|---|---|
