@@ -8,7 +8,7 @@ OPENVAF ?= openvaf
 # A start of twice the variable count leaves the uncertainty sampling work to do
 INITIAL ?= 18
 
-.PHONY: check test layout balance model signoff crossings datasheet record model-cases size size-lhs clean
+.PHONY: check test layout balance model signoff crossings crossings-chop datasheet record model-cases size size-lhs clean
 
 check: test balance signoff
 
@@ -42,6 +42,10 @@ signoff: layout model
 # Corners at the crossings of the specification's ranges, outside CI
 crossings: layout
 	signoff run crossings/putrail_crossings.toml
+
+# The chopped variant's shortest benches at its crossings, on the schematic, outside CI
+crossings-chop:
+	signoff run crossings/putrail_chop_crossings.toml -j 3
 
 # ECG record through the SAR sampler on the model, and a piece of it on the transistors, outside CI
 record: layout model

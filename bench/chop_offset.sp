@@ -2,9 +2,8 @@ PutRailBuffer chopped residual offset and ripple
 
 .param mode=0
 .param fch=25k
-.param preset=0
 .param clock_start=20u
-.param settle=400u
+.param settle=1.2m
 .param periods=4
 .csparam fch={fch}
 .csparam clock_start={clock_start}
@@ -13,32 +12,29 @@ PutRailBuffer chopped residual offset and ripple
 
 xdut inp out out mode clk ibias vdd 0 putrail_chop
 
-* Supplies
-vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
+* Supplies ramped from zero
+vdd vdd 0 pwl(0 0 10u {vdd})
+vmid mid 0 pwl(0 0 10u {vdd/2})
 
 * Bias current from its own supply
 vbiassupply biassupply 0 1.8
 ibias biassupply ibias 500n
 
 * Mode pin
-vmode modesource 0 {mode*vdd}
+vmode modesource 0 pwl(0 0 10u {mode*vdd})
 rmode modesource mode 1k
 
-* Clock from its own source, standing high for the operating point
-vclksource clksource 0 pulse({vdd} 0 {clock_start} 1n 1n {0.5/fch - 1n} {1/fch})
+* Clock from its own source, starting once the supply is up
+vclksource clksource 0 pulse(0 {vdd} {clock_start} 1n 1n {0.5/fch - 1n} {1/fch})
 rclk clksource clk 1k
 
 * Input at mid-supply
-vin source 0 {vdd/2}
+vin source 0 pwl(0 0 10u {vdd/2})
 rin source inp 10k
 
 * ADC load
 cload out 0 10p
 rload out mid 100k
-
-* Ripple loop preset, held until 1 us
-.include $ROOT/bench/chop_preset.inc
 
 
 * Use Gear integration, because the trapezoidal rule rings on the ripple
@@ -48,12 +44,7 @@ rload out mid 100k
 set num_threads=1
 save out source xdut.xrrl.c1 xdut.xrrl.c2
 
-* Find the preset that nulls the standing offset
-source $ROOT/bench/chop_preset.script
-
-* Run from the preset and measure over whole periods after the loop settles
-alterparam preset=$null
-reset
+* Run from power-up, and measure over whole periods once the loop has settled
 let tstop = clock_start + settle + periods / fch
 tran 5n $&tstop 0 200n
 let period = 1 / fch
@@ -91,8 +82,10 @@ while k < 2 * periods
 end
 
 let vos_uv = mean * 1e6
+let vos_abs_uv = abs(vos_uv)
 let ripple_uv = (highest - lowest) * 1e6
 echo vos_uv = $&vos_uv
+echo vos_abs_uv = $&vos_abs_uv
 echo ripple_uv = $&ripple_uv
 .endc
 

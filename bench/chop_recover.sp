@@ -43,11 +43,14 @@ ibias biassupply ibias pwl(0 {late > 0.5 ? 0 : 500n} {late > 0.5 ? window : 50u}
 vmode modesource 0 pwl(0 {start_mode*vdd} 50u {start_mode*vdd} 51u {end_mode*vdd})
 rmode modesource mode 1k
 
-* Clock through its source impedance, held high where it is not under test
-* It starts at 20 us in events 9 to 11 and stops at a level it already has, so
-* the stop adds no edge of its own.
+* Clock through its source impedance, running from 20 us in slow mode and held
+* high in fast mode where it is not under test
+* The mode changes at 50 us, inside a high half period, so the change adds no
+* edge. In events 10 and 11 the clock stops at a level it already has, for the
+* same reason.
 vclockrun clockrun 0 pulse(0 {vdd} 20u 1n 1n {0.5/fch - 1n} {1/fch})
-bclock clocksource 0 v={clocked < 0.5 ? vdd : stopped > 0.5 && time > clock_stop ? held*vdd : v(clockrun)}
+bclock clocksource 0 v={clocked < 0.5 ? ((time < 50u ? start_mode : end_mode) > 0.5 ? v(vdd) : v(clockrun))
++ : stopped > 0.5 && time > clock_stop ? held*vdd : v(clockrun)}
 rclk clocksource clk 1k
 
 * Input at 0.3 VDD, or at a rail for 100 us and back to the other side of mid-supply
