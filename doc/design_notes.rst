@@ -1289,10 +1289,10 @@ The failures below were met on the way.
   25 kHz it is 7.3 uV, while the folded noise at 1 kHz rises from 143 nV/rtHz
   to 147 nV/rtHz. The clock detector needs clk above about 20 kHz.
 - With clk standing, the loop's integrator floats, so the operating point put
-  c1 and c2 at 0 V and the correction pair off. Each bench that needs the loop
-  at a known state forces c1 and c2 through testbench switches to the common
-  mode of the demodulator's outputs, with the difference that nulls the
-  standing offset, and releases them at 1 us.
+  c1 and c2 at 0 V and the correction pair off. The offset, sampling and drift
+  benches first forced c1 and c2 through testbench switches to the null of the
+  standing offset. That preset hid the loop's own settling, and every bench
+  now starts from power-up instead (see below).
 - The first hold switches were PMOS, which barely conduct at the integrator's
   0.85 V to 0.95 V. They are NMOS.
 - With the correction pair's drains the other way round the loop was positive
@@ -1406,10 +1406,130 @@ uV as the difference after both conversions and 1055 uV to 2306 uV as the sum
 of the two jumps; with windows of 5 us and 13 us, 53 uV and 264 uV as the
 difference after both conversions, read at one time. Two series pseudo-resistors
 on each AC-coupled node, to keep the sense stage from losing charge during the
-kick, changed the figure by less than 3 %. The three decks that preset the
-loop share ``bench/chop_preset.inc`` and ``bench/chop_preset.script``, whose
-second secant step moved the kick figure from 3756 uV to 3769 uV and the drift
-from 0.62 uV to 0.64 uV.
+kick, changed the figure by less than 3 %. Those figures came from a preset
+loop, and the second secant step of the preset moved the kick figure from
+3756 uV to 3769 uV and the drift from 0.62 uV to 0.64 uV.
+
+Benches from power-up
+~~~~~~~~~~~~~~~~~~~~~
+
+No bench presets, forces or holds a node of the ripple loop. Every transient
+bench of the variant ramps the supplies from 0 V in 10 us and starts clk at
+20 us, or starts from the operating point that the circuit leaves, and judges
+only after the loop has settled by itself. Where the loop must hold a
+correction, the bench draws 25 nA from tl (``itl xdut.tl 0 25n``), about
+3.6 mV at the input at tt, or three sigma of the standing offset. The SAR's
+conversions are synchronous with clk, an odd number of half periods apart, and
+its switch tracks from 8 us to 11.5 us after a clk edge at 25 kHz. Those three
+figures are parameters of the sampling and timing decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Start
+     - Judged
+   * - chop_offset
+     - power-up, clk from 20 us
+     - four periods from 820 us, mean and half-period levels
+   * - chop_startup
+     - power-up in slow mode (event 1), or in fast mode with clk held high and
+       then slow mode with clk from 100 us (event 2), 25 nA from tl
+     - ripple over four periods 1 ms after clk starts, mean at 1 ms against
+       2 ms
+   * - chop_sample
+     - power-up, conversions from 820 us, five half periods apart
+     - every held sample, and the last three pairs against a run without
+       conversions
+   * - chop_drift
+     - power-up, clk stopped 400 us after it starts, 25 nA from tl
+     - out against the input when the next edge is due and 2 ms later
+   * - chop_timing
+     - power-up at 1.62 V and 1.98 V
+     - edges 5 to 11, xfer against the SAR's tracking, and xfer in the gaps
+   * - chop_recover
+     - power-up or the standing operating point, clk running in slow mode
+     - the last 2 us of each of 11 events, away from mid-supply
+
+The drift is read as out against the input, so it is referred to the input
+with no weight of the correction to estimate. The kick figure is the mean of
+the held samples over whole pairs against the input, less the mean of out
+against the input at the same instants in a second run without conversions.
+Each held sample is read 5 ns before its switch opens, because the switch's
+own charge injection belongs to the SAR. The start-up mean is the change
+between the two readings, so it catches a loop that is still moving and not a
+settled offset, which the offset rows judge.
+
+The timing bench takes a transfer that is still open at the next edge as
+ending there, which fails the margin. It exits with an error if an edge has no
+transfer at all. Run with the window of today's loop (``run``) in place of
+xfer on a copy of the deck, it read a margin of -8.7 us, since that window ends
+15.7 us to 16.7 us after its edge. The sampling instant of the next edge comes
+16 ns after that edge at tt.
+
+These failures were met with the benches.
+
+- ngspice expands ``$&`` only for a vector, so ``$&abs(reading)`` stopped the
+  sampling deck. The magnitude is taken into a vector first.
+- ``signoff sim`` runs every sample of a row that has samples unless
+  ``--samples`` is given, and the first offset run took 30 runs at once. Give
+  ``--samples 0`` or a small count while working.
+- The loop of this revision has no net xfer, so the timing deck stops with
+  "no such vector" and its two rows are not measured.
+
+The table gives the figures at tt on the loop of this revision, without
+mismatch unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - chop_offset_sigma
+     - 76.3 uV (30 samples, 1.2 ms of settling), 95.5 uV (3 samples, 0.8 ms)
+     - 10 uV
+   * - chop_offset_worst
+     - 231 uV (30 samples)
+     - 30 uV
+   * - chop_ripple
+     - 183 uV (30 samples)
+     - 220 uV
+   * - chop_startup_ripple
+     - 101.7 uV (event 1), 1395.5 uV (event 2)
+     - 220 uV
+   * - chop_startup_mean
+     - 0.22 uV (event 1), 12.8 uV (event 2)
+     - 10 uV
+   * - chop_sample_error
+     - 7963 uV
+     - 220 uV
+   * - chop_kick_offset
+     - 84.9 uV
+     - 10 uV
+   * - chop_drift
+     - 1.95 uV (low), 1.34 uV (high)
+     - 10 uV
+   * - chop_recovery
+     - 0 events, worst error 0.85 mV (event 8)
+     - 0
+
+From power-up this loop settles in about 500 us with 25 nA drawn from tl, and
+then leaves a mean error of -29 uV and a ripple of 101 uV. The one sample
+that was run at both settling times read -180.0 uV after 1.2 ms and -181.7 uV
+after 0.8 ms, so 0.8 ms is enough for it. From fast mode with clk held, the
+correction pair's tail is off and the window never opens, and the ripple is
+still 1.4 mV 1 ms after clk starts. The sampling deck's input rests at
+0.6 VDD, where the output against the input at 11.5 us after each edge grows
+from 4.8 mV to 8 mV over 1.5 ms with or without conversions and with or
+without the 10 pF load, while at mid-supply it stays under 1 uV. Because the
+window of this loop runs from 4 us to 15.5 us, it also integrates every
+conversion.
+
+A copy of the netlist with the gates of the hold switches XHA and XHB on vss,
+so that the integrator never moves, read a start-up ripple of 7239 uV in both
+events at tt, and a start-up mean of 0.21 uV and 0.25 uV, so it is the ripple
+row that catches a loop that never integrates.
 
 Bench times on the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1456,6 +1576,34 @@ each run's time in that run.
 
 The idle bench first ran 400 us, and with the window the current still moved
 by 2.3 % between its two windows. It now runs 800 us.
+
+The benches that start from power-up were timed one run at a time at tt with
+two or three runs at once, each on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - Run time (s)
+   * - chop_offset
+     - 0.98 ms
+     - 26 to 35
+   * - chop_startup
+     - 2.18 ms and 2.26 ms
+     - 56
+   * - chop_sample
+     - 2 runs of 2.33 ms
+     - 119
+   * - chop_drift
+     - 2.43 ms, 2 ms of it with clk stopped
+     - 12 to 13
+   * - chop_timing
+     - 0.26 ms
+     - 10 to 19
+   * - chop_recover
+     - 0.2 ms to 2.25 ms
+     - 2 to 29
 
 The planted fault ``tests/faults/chop_bottom_phases_crossed.patch`` crosses
 CH3's phases. Below about 0.6 V at the input, where the P pair carries the
