@@ -1467,6 +1467,10 @@ xfer on a copy of the deck, it read a margin of -8.7 us, since that window ends
 15.7 us to 16.7 us after its edge. The sampling instant of the next edge comes
 16 ns after that edge at tt.
 
+On the sampled loop, whose transfer pulse xfer follows each clk edge, the
+timing deck reads the end of xfer 2.5 us to 3.1 us after the edge at tt, a
+margin of 5.39 us at 1.62 V and 4.87 us at 1.98 V, and no transfer in a gap.
+
 These failures were met with the benches.
 
 - ngspice expands ``$&`` only for a vector, so ``$&abs(reading)`` stopped the
@@ -1474,11 +1478,11 @@ These failures were met with the benches.
 - ``signoff sim`` runs every sample of a row that has samples unless
   ``--samples`` is given, and the first offset run took 30 runs at once. Give
   ``--samples 0`` or a small count while working.
-- The loop of this revision has no net xfer, so the timing deck stops with
-  "no such vector" and its two rows are not measured.
+- The windowed loop had no net xfer, so the timing deck stopped with
+  "no such vector" and its two rows were not measured.
 
-The table gives the figures at tt on the loop of this revision, without
-mismatch unless stated.
+The table gives the figures at tt on the windowed loop, which the sampled
+loop replaced, without mismatch unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -1514,8 +1518,8 @@ mismatch unless stated.
      - 0 events, worst error 0.85 mV (event 8)
      - 0
 
-From power-up this loop settles in about 500 us with 25 nA drawn from tl, and
-then leaves a mean error of -29 uV and a ripple of 101 uV. The one sample
+From power-up the windowed loop settled in about 500 us with 25 nA drawn from tl, and
+then left a mean error of -29 uV and a ripple of 101 uV. The one sample
 that was run at both settling times read -180.0 uV after 1.2 ms and -181.7 uV
 after 0.8 ms, so 0.8 ms is enough for it. From fast mode with clk held, the
 correction pair's tail is off and the window never opens, and the ripple is
@@ -1529,7 +1533,40 @@ conversion.
 A copy of the netlist with the gates of the hold switches XHA and XHB on vss,
 so that the integrator never moves, read a start-up ripple of 7239 uV in both
 events at tt, and a start-up mean of 0.21 uV and 0.25 uV, so it is the ripple
-row that catches a loop that never integrates.
+row that catches a loop that never integrates. The planted fault
+``tests/faults/chop_integrator_open.patch`` ties off the sampled loop's
+transfer switches in the same way, and reads 7235 uV of start-up ripple and
+0.65 uV of start-up mean in event 1 at tt.
+
+The sampled loop reads these figures at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - chop_offset_worst
+     - -34.9 uV and -47.8 uV (samples 1 and 2)
+     - 30 uV
+   * - chop_ripple
+     - 49.1 uV and 159.9 uV (samples 1 and 2)
+     - 220 uV
+   * - chop_startup_ripple
+     - 181.0 uV (event 1), 167.7 uV (event 2)
+     - 220 uV
+   * - chop_startup_mean
+     - 2.89 uV (event 1), 2.58 uV (event 2)
+     - 10 uV
+   * - chop_drift
+     - 2.50 uV (low), 2.47 uV (high)
+     - 10 uV
+   * - chop_timing
+     - 5.39 us (1.62 V), 4.87 us (1.98 V)
+     - at least 1 us
+   * - chop_gap_windows
+     - 0 at both supplies
+     - 0
 
 Bench times on the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
