@@ -1558,6 +1558,12 @@ The sampled loop reads these figures at tt.
    * - chop_startup_mean
      - 2.89 uV (event 1), 2.58 uV (event 2)
      - 10 uV
+   * - chop_sample_error
+     - 85.0 uV
+     - 220 uV
+   * - chop_kick_offset
+     - 52.2 uV (54.4 uV with conversions, 2.1 uV without)
+     - 10 uV
    * - chop_drift
      - 2.50 uV (low), 2.47 uV (high)
      - 10 uV
