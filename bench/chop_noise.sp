@@ -56,7 +56,7 @@ set num_threads=1
 
 * Run the loop from power-up with the clock running
 save xdut.xrrl.c1 xdut.xrrl.c2
-let stop = 2.4m
+let stop = 0.8m
 tran 0.1u $&stop 0 1u
 
 * Average c1 and c2 over the last five whole clock periods, and the five before

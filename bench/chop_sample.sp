@@ -3,12 +3,12 @@ PutRailBuffer chopped output at the SAR's sampling instants
 .param mode=0
 .param fch=25k
 .param clock_start=20u
-.param settle=800u
+.param settle=500u
 .param halves=5
-.param conversions=16
+.param conversions=10
 .param pairs=3
-.param track_start=8u
-.param track_end=11.5u
+.param track_start=6u
+.param track_end=14u
 .param convert=1
 .param first={clock_start + settle}
 .param spacing={halves/(2*fch)}

@@ -5,8 +5,8 @@ PutRailBuffer chopped ripple loop transfer timing
 .param clock_start=20u
 .param periods=6
 .param skipped=4
-.param track_start=8u
-.param track_end=11.5u
+.param track_start=6u
+.param track_end=14u
 .csparam fch={fch}
 .csparam clock_start={clock_start}
 .csparam periods={periods}

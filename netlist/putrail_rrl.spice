@@ -32,32 +32,51 @@ XSB pa sb st vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps
 * positive feedback nears a latch.
 XDA pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
 XDB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XXA pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XXB pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XXA pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XXB pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
-* sample holds, A at the end of p1 and B at the end of p2, on one shared plate
-* With both holds open, ha - hb is the p1 sample less the p2 sample, so the
-* preamplifier's offset and the reset's charge injection cancel.
-XCHA ha sx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCHB hb sx sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* second stage, coupled through 0.25 pF and shorted with the sense nodes, so
+* that the first stage's offset never reaches it
+XKA pa qa sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XKB pb qb sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XRQ qa rst qb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC1 qa qa vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRC2 vref vref qa qa sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD1 qb qb vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD2 vref vref qb qb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSU1 su ibias ysu vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSU2 ysu ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQA rb qa su vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.61 pd=18.32 ps=20.61
+XQB ra qb su vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.61 pd=18.32 ps=20.61
+XEA ra ra vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XEB rb rb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XFA ra rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XFB rb ra vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* track switches, transmission gates because pa and pb sit near 1 V
-XTAN ha trka pa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAP ha trkab pa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAX sx trka pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAY sx trkab pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTBN hb trkb pa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTBP hb trkbb pa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTBX sx trkb pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTBY sx trkbb pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sample holds, taken at every clk edge with the polarity of the phase that ends
+* The second stage's output alternates with the ripple, so swapping its sides
+* in p2 gives a held sample of one sign, and the transconductor's own offset
+* meets the ripple only through the loop gain.
+XCHP hp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCHN hn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* track switches, transmission gates because ra and rb sit near 1 V
+XTAN hp trka ra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAP hp trkab ra vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAX hn trka rb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAY hn trkab rb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBN hp trkb rb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBP hp trkbb rb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBX hn trkb ra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTBY hn trkbb ra vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * transconductor tail, ibias copy of about 10 nA, which sets the loop gain
 XTT1 tt ibias ytt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTT2 ytt ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * transconductor pair, large for matching because its offset leaves ripple
-XTA oa ha tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XTB ob hb tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XTA oa hp tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XTB ob hn tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * transconductor loads, copies of the common-mode diode
 XLA oa pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
