@@ -3,7 +3,7 @@ PutRailBuffer chopped residual offset and ripple
 .param mode=0
 .param fch=25k
 .param clock_start=20u
-.param settle=700u
+.param settle=600u
 .param periods=4
 .csparam fch={fch}
 .csparam clock_start={clock_start}

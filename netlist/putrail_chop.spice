@@ -5,7 +5,7 @@ XPH clk p1 p1b p2 p2b clkt clkd vdd vss putrail_phases
 
 * input chopper, wide enough for 4.5 kOhm at ss_cold beside 1.9 pF of pair gates,
 * because its resistance sets most of the residual offset
-XCH1 inp inn ip in p1 p1b p2 p2b vdd vss putrail_chopper wn=40 wp=80 fn=8 fp=16
+XCH1 inp inn ip in p1 p1b p2 p2b vdd vss putrail_chopper wn=70 wp=50 fn=14 fp=10
 * tail of 6.5 master units for a lower white floor, short of the phase margin's limit
 XIN ip in tl tr bl br nsw vbp vref vdd vss putrail_input ftail=26
 
@@ -20,7 +20,8 @@ XCH3 bl br blc brc p1 p1b p2 p2b vdd vss putrail_chopper wn=4 wp=2 fn=1 fp=1
 XSUM tl tr bl br tlc trc blc brc nsw gp gn vbp vbpc vbnc vabp vabn vdd vss putrail_summing
 + wcas=64 lcas=2 fcas=16 ftop=14 adtop=8.12 astop=9.28 pdtop=60.06 pstop=68.64 wbot=4 lbot=8
 XAB gp gn vabp vabn vbp vbn vdd vss putrail_classab
-XOUT gp gn out vdd vss putrail_output
+* Miller capacitors of 1.9 pF, because the wider tail's gm cost phase margin in fast mode
+XOUT gp gn out vdd vss putrail_output wcc=31
 XDET ibias gp gn vabp vabn vdd vss putrail_biasdet
 
 * ripple-reduction loop, sampled at every edge and moving charge only after it

@@ -10,7 +10,7 @@ XCSB inp sb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * edge, so its input holds no difference for longer than one half period.
 * Only the difference is reset, because a reset to vref would kick inp and
 * out by their common-mode error through the sense capacitors.
-XRS sa rst sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS sa rst sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sense common mode from vref through pseudo-resistors
 XRA1 sa sa vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -48,10 +48,10 @@ XSU1 su ibias ysu vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XSU2 ysu ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQA rb qa su vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.61 pd=18.32 ps=20.61
 XQB ra qb su vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.61 pd=18.32 ps=20.61
-XEA ra ra vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XEB rb rb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XFA ra rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XFB rb ra vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XEA ra ra vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XEB rb rb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XFA ra rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XFB rb ra vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * sample holds, taken at every clk edge with the polarity of the phase that ends
 * The second stage's output alternates with the ripple, so swapping its sides
