@@ -4,7 +4,7 @@ PutRailBuffer chopped residual offset and ripple
 .param fch=25k
 .param clock_start=20u
 .param settle=600u
-.param periods=4
+.param periods=3
 .csparam fch={fch}
 .csparam clock_start={clock_start}
 .csparam settle={settle}

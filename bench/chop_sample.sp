@@ -3,9 +3,9 @@ PutRailBuffer chopped output at the SAR's sampling instants
 .param mode=0
 .param fch=25k
 .param clock_start=20u
-.param settle=500u
+.param settle=700u
 .param halves=5
-.param conversions=10
+.param conversions=8
 .param pairs=3
 .param track_start=6u
 .param track_end=14u

@@ -25,8 +25,8 @@ XOUT gp gn out vdd vss putrail_output wcc=31
 XDET ibias gp gn vabp vabn vdd vss putrail_biasdet
 
 * ripple-reduction loop, sampled at every edge and moving charge only after it
-XSTB p1 p1b p2 p2b clkt clkd mode ibias rst trka trkab trkb trkbb xfer xferb vdd vss putrail_strobes
-XRRL out inp tl tr rst trka trkab trkb trkbb xfer xferb mode ibias vref vdd vss putrail_rrl
+XSTB p1 p1b p2 p2b clkt clkd mode ibias rst rstb trka trkab trkb trkbb xfer xferb vdd vss putrail_strobes
+XRRL out inp tl tr rst rstb trka trkab trkb trkbb xfer xferb mode ibias vdd vss putrail_rrl
 
 * estimated wire loads, from the extracted putrail where the net exists there
 CWIP ip vss 50f

@@ -1,5 +1,5 @@
 * PutRailBuffer ripple-loop strobes
-.subckt putrail_strobes p1 p1b p2 p2b clkt clkd mode ibias rst trka trkab trkb trkbb xfer xferb vdd vss
+.subckt putrail_strobes p1 p1b p2 p2b clkt clkd mode ibias rst rstb trka trkab trkb trkbb xfer xferb vdd vss
 
 * sense reset, a pulse from each clk edge until the delayed clock follows
 * The phases' latch sees only the delayed clock, so the reset ends before the
