@@ -1,5 +1,6 @@
 # PutRailBuffer
 
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
@@ -31,13 +32,27 @@ build/model/putrail.osdi: model/putrail.va
 	$(OPENVAF) $< -o $@
 
 # Run every configuration, print the open items, fail on FAIL or ERROR
+# The schematic-only variant runs beside the others, because the amplifier's
+# model bench and faults leave most cores idle for minutes. The configurations
+# that extract the layout run one after the other.
+SCHEMATIC_CONFIGS := signoff/putrail_chop.toml
+LAYOUT_CONFIGS := $(filter-out $(SCHEMATIC_CONFIGS),$(CONFIGS))
+
 signoff: layout model
-	@for config in $(CONFIGS); do \
+	@set -o pipefail; status=0; pids=""; \
+	for config in $(SCHEMATIC_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	  (signoff run $$config 2>&1 | sed -u "s/^/[$$name] /") & pids="$$pids $$!"; \
+	done; \
+	for config in $(LAYOUT_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 # Corners at the crossings of the specification's ranges, outside CI
 crossings: layout

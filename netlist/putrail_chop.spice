@@ -26,7 +26,7 @@ XDET ibias gp gn vabp vabn vdd vss putrail_biasdet
 
 * ripple-reduction loop, sampled at every edge and moving charge only after it
 XSTB p1 p1b p2 p2b clkt clkd mode ibias rst rstb trka trkab trkb trkbb xfer xferb vdd vss putrail_strobes
-XRRL out inp tl tr rst rstb trka trkab trkb trkbb xfer xferb mode ibias vdd vss putrail_rrl
+XRRL out inp tl tr rst rstb trka trkab trkb trkbb xfer xferb mode ibias vref vdd vss putrail_rrl
 
 * estimated wire loads, from the extracted putrail where the net exists there
 CWIP ip vss 50f

@@ -1,5 +1,5 @@
 * PutRailBuffer ripple-reduction loop
-.subckt putrail_rrl out inp tl tr rst rstb trka trkab trkb trkbb xfer xferb mode ibias vdd vss
+.subckt putrail_rrl out inp tl tr rst rstb trka trkab trkb trkbb xfer xferb mode ibias vref vdd vss
 
 * sense capacitors, 0.5 pF each against about 40 fF of preamplifier gate
 XCSA out sa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -15,13 +15,11 @@ XCSB inp sb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRS sa rst sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRSP sa rstb sb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sense common mode from the preamplifier's opposite output through pseudo-resistors
-* This self-biases the pair near its output level at every corner, where vref
-* starved the pair's tail at ss_cold. Its difference is set by the short.
-XRA1 sa sa pb pb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRA2 pb pb sa sa sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB1 sb sb pa pa sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB2 pa pa sb sb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sense common mode from vref through pseudo-resistors
+XRA1 sa sa vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRA2 vref vref sa sa sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1 sb sb vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2 vref vref sb sb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * preamplifier tail, ibias copy of 100 nA
 XST1 st ibias yst vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,27 +35,27 @@ XSB pa sb st vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps
 * positive feedback nears a latch.
 XDA pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
 XDB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XXA pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XXB pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XXA pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XXB pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
-* second stage, coupled through 0.25 pF, shorted with the sense nodes and
-* self-biased as the first, so that the first stage's offset never reaches it
+* second stage, coupled through 0.25 pF and shorted with the sense nodes, so
+* that the first stage's offset never reaches it
 XKA pa qa sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XKB pb qb sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XRQ qa rst qb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRQP qa rstb qb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRC1 qa qa rb rb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRC2 rb rb qa qa sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD1 qb qb ra ra sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD2 ra ra qb qb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRC1 qa qa vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRC2 vref vref qa qa sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD1 qb qb vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD2 vref vref qb qb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSU1 su ibias ysu vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSU2 ysu ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQA rb qa su vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.61 pd=18.32 ps=20.61
 XQB ra qb su vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.61 pd=18.32 ps=20.61
 XEA ra ra vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XEB rb rb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XFA ra rb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XFB rb ra vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XFA ra rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XFB rb ra vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * sample holds, taken at every clk edge with the polarity of the phase that ends
 * The second stage's output alternates with the ripple, so swapping its sides
@@ -88,16 +86,13 @@ XTB ob hn tt vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps
 XLA oa pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
 XLB ob pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
 
-* common-mode feedback, holds oa and ob above the level of pg
-* The reference devices are eight times wider than the sensing ones, which
-* lifts c1 and c2 by about 70 mV and keeps the correction pair's tail out of
-* triode at ss_cold.
+* common-mode feedback, holds oa and ob at the level of pg
 XCT1 ct ibias yct vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.05 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCT2 yct ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8.4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCA vdd oa ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCB vdd ob ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR1 pg pg ct vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 nf=4 ad=0.49 as=0.73 pd=4.84 ps=7.26
-XCR2 pg pg ct vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 nf=4 ad=0.49 as=0.73 pd=4.84 ps=7.26
+XCR1 pg pg ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCR2 pg pg ct vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.6
 
 * transfer switches, closed only in the transfer pulse after each edge
