@@ -3,7 +3,7 @@ PutRailBuffer chopped residual offset and ripple
 .param mode=0
 .param fch=25k
 .param clock_start=20u
-.param settle=600u
+.param settle=900u
 .param periods=3
 .csparam fch={fch}
 .csparam clock_start={clock_start}

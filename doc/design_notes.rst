@@ -1450,6 +1450,127 @@ kick, changed the figure by less than 3 %. Those figures came from a preset
 loop, and the second secant step of the preset moved the kick figure from
 3756 uV to 3769 uV and the drift from 0.62 uV to 0.64 uV.
 
+Sampled ripple loop
+~~~~~~~~~~~~~~~~~~~
+
+The windowed loop above met its rows only from a preset correction. Probes of
+the schematic at tt showed why it could not settle by itself. Its sense chain
+was AC-coupled through pseudo-resistors of milliseconds to seconds, so a
+power-up with the input at 0.3 VDD left 335 mV across the sense capacitors and
+the transconductor saturated for milliseconds. Its window was timed by MIM
+nodes discharged by ibias copies, so its end moved from 11.9 us to past the
+next edge over the corners.
+
+The loop is now sampled at the clk edges, and nothing in it holds a difference
+for longer than one half period. At each clk edge, before the choppers move,
+the sense nodes sa and sb are shorted, and so are the second stage's inputs qa
+and qb, which are coupled to the first stage through 0.25 pF. The second
+stage's output then carries the change of out against inp since the last edge,
+with the first stage's offset removed. It is held on hp and hn at the edge,
+with its sides swapped at the end of p2, so the held sample has one sign
+whichever phase ended. In a transfer pulse of about 2.5 us after each edge a
+10 nA transconductor moves charge from the held sample into a 5 pF floating
+integrator between c1 and c2. Outside the pulses the integrator is isolated,
+so a stopped clock moves no charge. The pulse works on held samples, so its
+length sets only the loop gain and may spread over the corners.
+``putrail_strobes`` makes the short, the two tracks and the pulse from the
+phases and from the buffered and delayed clk, and turns the pulse off in fast
+mode. The phases' latch sees clk through two L 8 um inverters, which gives the
+short about 30 ns before the input chopper moves.
+
+The failures below were met on the way, in this order. Each figure is from the
+schematic, with 25 nA drawn from tl (3.6 mV at the input at tt, about three
+sigma) and the input at 0.3 VDD, unless it names mismatch samples.
+
+- A reset of sa and sb to vref in the non-overlap gap kicked inp and out by
+  the sense nodes' common-mode error through the sense capacitors. inp
+  recovered through the 10 kOhm source after the reset had ended, so each edge
+  left a different offset of several millivolts on sa - sb. Only the
+  difference is now reset, by one switch between sa and sb, and pseudo-resistors
+  to vref set the common mode.
+- The reset in the gap also took in the input chopper's own charge kick of
+  about 40 mV on inp. The short now runs from the clk edge until the delayed
+  clk follows, before the input chopper moves.
+- A first short made from two L 2 um inverters lasted about 2.5 ns, and
+  ngspice stepped over it (one time step from the edge to 5.4 ns), so in the
+  simulation the sense nodes were never reset. The 30 ns short is resolved at
+  every edge.
+- The first transfer switches were NMOS alone. The integrator's common mode
+  settled at 1.25 V, where body effect leaves an NMOS with its gate at 1.8 V
+  barely on, so no charge moved. They are transmission gates.
+- With a floating integrator capacitor and nothing else on c1 and c2, the
+  common mode had a few femtofarads, and the switches' charge pushed it to
+  1.63 V. Two 0.13 pF capacitors to vss hold it, and the transconductor's
+  common-mode feedback still sets it within 100 us of power-up.
+- The transconductor's outputs are shorted between transfers and then meet c1
+  and c2 again, which takes about 0.1 % of c1 - c2 each time. That leak left
+  93 uV peak to peak of ripple at tt with one stage, where the loop gain per
+  transfer was only about 0.1. Switching the transconductor's tail and loads
+  off between transfers instead let its common-mode feedback lose the level
+  (c1 and c2 fell to 0.35 V and the correction pair turned off), and was not
+  kept.
+- The first stage's cross-coupled loads of four fingers against diodes of five
+  rang the loop at ss_cold for more than a millisecond (+1.27 mV of overshoot
+  at 0.66 ms), and three fingers against five were too slow at tt (400 uV
+  left at 1 ms with a 5 nA transconductor).
+- Two held samples, taken at the ends of p1 and p2 and differenced, cancel the
+  stages' offsets, but with two stages the difference spans four half periods,
+  and the loop overshot by 1.7 mV after its slew at tt. One held sample of
+  swapped polarity spans three, and the loop settles without overshoot in
+  0.35 ms to 0.6 ms at every corner.
+- With one held sample the second stage's output offset alternates with the
+  swap, so the integrator steps up and down in time with the phases, and the
+  chopped correction turns that into an offset. Over 30 mismatch samples at tt
+  the offset sigma was 22 uV (worst -71.6 uV). Second-stage inputs of 16 um by
+  2 um and loads at L 8 um brought it to 8.8 uV over 16 samples.
+- The input chopper's PMOS of twice the NMOS width pumped charge into inp,
+  which left a systematic offset of about -25 uV through the 10 kOhm source
+  (the windowed loop showed -23 uV to -35 uV as well). At 60 um and 60 um it
+  was about -13 uV, and at 70 um of NMOS and 50 um of PMOS the 16 samples lay
+  from -24 uV to +10 uV. The sense short was cut from W 2 um to 0.5 um,
+  because its charge reaches out through the sense capacitor at every edge.
+- At ss_cold with the input at 0.6 VDD and no offset, the loop took over a
+  millisecond to remove a 460 uV ripple that power-up left, and the sampling
+  row read 436 uV there. After that power-up the sense nodes sat near 0.9 V
+  for milliseconds, where the NMOS short stayed off at ss_cold, so sa - sb kept
+  42 mV and the first stage saturated. The shorts are now transmission gates,
+  and the ripple left at 1 ms from that power-up is 2 uV to 12 uV at the four
+  corners. A further attempt biased each stage's inputs from its opposite
+  output instead of vref (the second stage's tail node sat at 53 mV at
+  ss_cold), lifted the integrator's common mode by 70 mV and returned both
+  stages to loads of three fingers. It settled faster from that power-up but
+  made the sign-off worse (offset sigma 10.9 uV at tt and 13.2 uV at ff_hot,
+  720 uV of ripple in one ss_cold sample, 236 uV of start-up ripple at
+  ss_cold), and was not kept.
+- The wider tail left 53.5 deg of phase margin in fast mode at ff_hot. Miller
+  capacitors of 1.9 pF (``wcc=31``, 1.7 pF in ``putrail``) give 60.4 deg there,
+  and the slow UGF stays above 217 kHz.
+
+.. list-table:: Start-up attempts, ripple peak to peak 1 ms after clk starts
+   :header-rows: 1
+
+   * - Attempt
+     - tt (uV)
+     - ss_cold (uV)
+   * - one stage, loads 4 of 5, two held samples, 10 nA
+     - 93
+     - 700, ringing
+   * - one stage, loads 4 of 5, two held samples, 5 nA
+     - 38 (at 2 ms)
+     - 500, ringing, settled at 1.6 ms
+   * - one stage, loads 3 of 5, two held samples, 5 nA
+     - 400, still settling
+     - 160
+   * - one stage, loads 3 of 5, two held samples, 10 nA
+     - 132
+     - 300
+   * - two stages, two held samples, 10 nA
+     - 1700 overshoot at 0.34 ms, 15 at 1.2 ms
+     - 40
+   * - two stages, one held sample of swapped polarity, 10 nA
+     - 63
+     - 31
+
 Benches from power-up
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -1578,7 +1699,8 @@ row that catches a loop that never integrates. The planted fault
 transfer switches in the same way, and reads 7235 uV of start-up ripple and
 0.65 uV of start-up mean in event 1 at tt.
 
-The sampled loop reads these figures at tt.
+The first sampled loop, with one preamplifier stage and two held samples, read
+these figures at tt.
 
 .. list-table::
    :header-rows: 1

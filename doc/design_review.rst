@@ -402,3 +402,67 @@ alone until its corners are closed.
      - One event a run of ``chop_recover``, each from the standing operating
        point or a power-up, with clk held where it is not under test.
      - ``chop_recovery`` (1.5 s to 9.1 s a run)
+   * - W1
+     - The ripple loop's window ended at an absolute time, a MIM node
+       discharged by an ibias copy to an inverter's trip, so its end moved
+       from 11.9 us (ff_hot, 1.62 V) to past the next edge (ss_hot), across
+       the SAR's tracking from 16 us, and at ss_cold it also opened for about
+       2 ns after every edge.
+     - serious
+     - The loop samples the error at the clk edges and moves its charge only
+       in a transfer pulse after each edge, from a held sample. The SAR tracks
+       from 6 us to 14 us after an edge, between the end of the transfer and
+       the next sample, so a kick has settled before the loop sees the output.
+     - ``chop_timing`` (margin to tracking and from tracking to the next
+       sample, at least 1 us) and ``chop_gap_windows`` (no transfer in a
+       non-overlap gap), at every corner with vdd at 1.62 V and 1.98 V
+   * - W2
+     - Every bench that judged the loop preset its correction, so no row saw
+       the loop itself, and with the window tied off the offset and ripple rows
+       still passed.
+     - serious
+     - No bench presets, forces or holds a node of the loop. The offset,
+       ripple, sampling, drift and start-up benches run from power-up with clk
+       running and judge after the loop's own settling. A bench current drawn
+       from tl stands for a three-sigma offset where a row needs one.
+     - ``chop_startup_ripple`` and the fault
+       ``tests/faults/chop_integrator_open.patch`` (the transfer switches'
+       gates tied off), which fails it
+   * - W3
+     - The loop did not settle by itself. Its sense chain was AC-coupled
+       through pseudo-resistors of milliseconds to seconds, so a power-up left
+       335 mV across it and the transconductor saturated for milliseconds,
+       with 5 mV to 20 mV of ripple on out.
+     - serious
+     - The sense nodes and the second stage's inputs are shorted at every
+       clk edge, before the choppers move, so nothing holds a difference for
+       longer than one half period. A floating integrator with
+       small capacitors to vss keeps the common mode within the first 100 us.
+     - ``chop_startup_ripple`` and ``chop_startup_mean`` at every corner, from
+       power-up and after a change from fast to slow mode
+   * - W4
+     - The folded noise rows failed at the hot corners, the noise bench left
+       the correction pair off, and the fold treated every device as chopped.
+     - serious
+     - The tail is 6.5 master units and the top fold sources 3.5, the bottom
+       mirror is 4 um by 8 um, the noise bench runs the loop before its
+       operating point, and ``chopnoise`` folds only the devices between the
+       choppers, adding the rest unfolded from ngspice's per-device output.
+     - ``chop_noise_1k`` and ``chop_noise_ecg`` at every corner, and the
+       folding tests in ``tests/test_chopnoise.py``
+   * - W5
+     - The offset row judged the spread about the mean, and the mean itself
+       was held to nothing.
+     - moderate
+     - A row on every sample's offset magnitude.
+     - ``chop_offset_worst`` (30 samples at tt) and
+       ``chop_offset_worst_corners`` (10 at each other corner)
+   * - W6
+     - The kick row multiplied one conversion's change of the correction by
+       500, as if each change were held.
+     - moderate
+     - Conversions five half periods apart run from the loop's own settled
+       state until it settles again. The mean of the held samples over whole
+       pairs is compared with the output at the same instants without
+       conversions.
+     - ``chop_kick_offset`` and ``chop_sample_error`` at every corner

@@ -29,10 +29,9 @@ XST2 yst ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XSA pb sa st vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XSB pa sb st vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* preamplifier loads, diodes of five fingers against cross-coupled pairs of three
-* The cross-coupled devices cancel three fifths of the diodes' conductance.
-* Four of five gave more gain but rang the loop at ss_cold, where that
-* positive feedback nears a latch.
+* preamplifier loads, diodes of five fingers against cross-coupled pairs of four
+* The cross-coupled devices cancel four fifths of the diodes' conductance,
+* which gives a gain near 11 at tt.
 XDA pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
 XDB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
 XXA pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
@@ -40,6 +39,10 @@ XXB pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 p
 
 * second stage, coupled through 0.25 pF and shorted with the sense nodes, so
 * that the first stage's offset never reaches it
+* Its pair and loads are large and its cross-coupled loads weak, because its
+* output offset alternates with the held sample's polarity and would step the
+* integrator in time with the phases, which the chopped correction turns into
+* an offset at out.
 XKA pa qa sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XKB pb qb sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XRQ qa rst qb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

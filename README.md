@@ -89,10 +89,12 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
 
 ## Chopper-stabilised ECG variant
 
-`putrail_chop` is the same amplifier with its input stage chopped from a chip clock, for the ECG channel. CH1 swaps the inputs ahead of both pairs, CH2 swaps the top fold nodes (tl, tr) against the top cascodes' sources and CH3 swaps the bottom fold nodes (bl, br) against the bottom cascodes' sources, so the pairs, the top fold sources, the N-tail copies and the bottom mirror all have their offset and 1/f noise moved to the chopping frequency. A ripple-reduction loop senses the ripple that the chopped offset leaves on out, demodulates it with a fourth chopper, integrates it on MIM capacitors and sinks a correcting current from tl and tr, where the offset is DC. The loop integrates only in a window from about 4 us to 15.5 us after each clk edge, which `putrail_clkdet` times from the phases, so a stopped clock leaves the correction held. The correction is zero in fast mode. The variant reuses the block files of `putrail`, and its summing stage carries larger cascodes (64 um by 2 um), whose mismatch is not chopped.
+`putrail_chop` is the same amplifier with its input stage chopped from a chip clock, for the ECG channel. CH1 swaps the inputs ahead of both pairs, CH2 swaps the top fold nodes (tl, tr) against the top cascodes' sources and CH3 swaps the bottom fold nodes (bl, br) against the bottom cascodes' sources, so the pairs, the top fold sources, the N-tail copies and the bottom mirror all have their offset and 1/f noise moved to the chopping frequency. A ripple-reduction loop nulls the ripple that the chopped offset leaves on out by sinking a correcting current from tl and tr, where the offset is DC. The correction is zero in fast mode. The variant reuses the block files of `putrail` with a wider tail (6.5 master units), top fold sources of 3.5 units, a bottom mirror of 4 um by 8 um, Miller capacitors of 1.9 pF and larger cascodes (64 um by 2 um), whose mismatch is not chopped.
+
+The ripple loop is sampled at the clk edges. At each edge the sense nodes, coupled to out and inp through 0.5 pF, are shorted for about 30 ns before the choppers move, and two preamplifier stages (the second coupled through 0.25 pF and shorted at the same time) amplify the change of out against inp since the last edge. Its output is held at the edge with the polarity of the phase that ends, and in a transfer pulse of about 2.5 us after each edge a 10 nA transconductor moves charge from that held sample into a 5 pF integrator between c1 and c2, which drives the correction pair. Outside the pulses the integrator is isolated, so a stopped clock moves no charge, and the loop settles from power-up within about 0.6 ms at every corner.
 
 ```
- clk --->+----------------+ p1 p1b p2 p2b (non-overlapping)
+ clk --->+----------------+ p1 p1b p2 p2b (non-overlapping), clkt, clkd
          | putrail_phases |------+-------------+------------+-------------------+
          +----------------+      |             |            |                   |
  inp --->+-----+ ip,in +---------v-----+ tl,tr +v----+ tlc,trc +----------------+ gp,gn
@@ -100,9 +102,9 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
          +-----+       |               | bl,br +-----+ blc,brc | putrail_summing|                             |
                        |               |------>| CH3 |-------->|                |                             |
                        +---------------+       +-----+         +----------------+                             |
-        +----------------+window+-------------+ correction into tl, tr                                        |
-        | putrail_clkdet |----->| putrail_rrl |<-------------- senses out against inp ------------------------+
-        +----------------+      +-------------+
+        +-----------------+ rst, tracks, xfer +-------------+ correction into tl, tr                          |
+        | putrail_strobes |------------------>| putrail_rrl |<---------- senses out against inp --------------+
+        +-----------------+                   +-------------+
 ```
 
 | Port | Direction | Description |
@@ -110,9 +112,18 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
 | inp, inn, out, mode, ibias, vdd, vss | as `putrail` | |
 | clk | input | Chopping clock, 0 V to VDD, 25 kHz. Held at either level, the choppers stand still |
 
-The subcircuit `putrail_chop` has the port order `inp inn out mode clk ibias vdd vss`. Its blocks are `putrail_chopper` (four transmission gates, sized by parameters for each node), `putrail_phases`, `putrail_clkdet` and `putrail_rrl`.
+The subcircuit `putrail_chop` has the port order `inp inn out mode clk ibias vdd vss`. Its blocks are `putrail_chopper` (four transmission gates, sized by parameters for each node), `putrail_phases`, `putrail_strobes` and `putrail_rrl`.
 
-The variant is designed for clk at 25 kHz, whose half period of 20 us holds the loop's window. In slow mode the clock must run, and in fast mode it is held at either level. The SAR's conversions must be synchronous with clk, with a conversion period of an odd number of half chop periods (for example 49 half periods, 980 us, near 1 kS/s), so that consecutive sampling instants fall in opposite phases. The SAR must track after the loop's window and sample before the next edge: the sampling bench closes the sampling switch 16 us after an edge and samples 3.5 us later.
+### Clock and SAR timing
+
+The variant is designed for clk at 25 kHz. In slow mode the clock must run, and in fast mode it is held at either level. The rules below keep the SAR's kicks out of the ripple loop.
+
+| Rule | Value |
+|---|---|
+| Conversions | synchronous with clk, a conversion period of an odd number of half chop periods (for example 49 half periods, 980 us, near 1 kS/s), so that consecutive sampling instants fall in opposite phases |
+| Tracking | from 6 us to 14 us after a clk edge, sampling at 14 us |
+| Loop's transfer pulse | ends 2.2 us to 3.6 us after an edge over the corners and supplies, so tracking starts at least 1 us later |
+| Loop's sampling instant | the next clk edge, 6 us after the SAR samples, by which time out has recovered from the kick |
 
 ### Results
 
