@@ -49,7 +49,7 @@ def set_parameter(lines, instances, param, value, where="netlist"):
         start, end = _find(lines, instance, where)
         text = " ".join([lines[start]] + [line.strip()[1:] for line in lines[start + 1:end]])
         body, comment = (re.split(r"\s(?=[$;])", text, maxsplit=1) + [""])[:2]
-        tokens = TOKEN.findall(re.sub(r"\s*=\s*", "=", body))
+        tokens = _resolve(TOKEN.findall(re.sub(r"\s*=\s*", "=", body)), defaults(lines), instance, where)
         model = [token for token in tokens if "=" not in token][-1]
         if param.lower() == "w" and "fet" in model.lower() and _get(tokens, "nf") is not None:
             tokens = _whole_fingers(tokens, value, instance, where)
@@ -59,6 +59,45 @@ def set_parameter(lines, instances, param, value, where="netlist"):
             tokens = _junctions(tokens, instance, where)
         lines[start:end] = [" ".join(tokens + ([comment] if comment else []))]
     return lines
+
+
+def defaults(lines):
+    """Return the parameter defaults of the subcircuit that the lines hold."""
+    values = {}
+    inside = False
+    for line in lines:
+        words = line.strip()
+        if words.lower().startswith(".subckt"):
+            inside = True
+        elif not (inside and words.startswith("+")):
+            if inside:
+                break
+            continue
+        for token in TOKEN.findall(re.sub(r"\s*=\s*", "=", words.lstrip("+"))):
+            key, equals, value = token.partition("=")
+            if equals:
+                values[key.lower()] = value
+    return values
+
+
+def _resolve(tokens, values, instance, where):
+    """Replace each {expression} value by its number at the subcircuit's defaults.
+
+    The sizing flow sizes the amplifier that the defaults describe, so a
+    device written in the defaults' terms is edited as its default device."""
+    resolved = []
+    for token in tokens:
+        key, equals, value = token.partition("=")
+        if equals and value.startswith("{") and value.endswith("}"):
+            expression = value[1:-1]
+            names = set(re.findall(r"[A-Za-z_]\w*", expression))
+            missing = names - set(values)
+            if missing or not re.fullmatch(r"[\w.+\-*/() ]+", expression):
+                raise EditError(f"{where}: {instance} has {token}, which the defaults do not resolve")
+            number = eval(expression, {"__builtins__": {}}, {name: float(values[name]) for name in names})
+            token = f"{key}={_number(number)}"
+        resolved.append(token)
+    return resolved
 
 
 def _find(lines, instance, where):

@@ -139,3 +139,21 @@ def test_outputs_thresholds_and_limits():
     assert limits["ugf_fast"]["min"] == 800.0 and len(limits["ugf_fast"]["corners"]) == 4
     assert sorted(limits) == ["gain_fast", "gain_slow", "idd_fast", "idd_slow", "pm_fast", "pm_slow",
                               "ugf_fast", "ugf_slow"]
+
+
+def test_expressions_resolve_at_the_defaults():
+    lines = [".subckt tail ps vbp vdd ftail=20",
+             "XMPT ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w={4*ftail} l=4 nf={ftail} ad=1 as=1 pd=1 ps=1",
+             ".ends tail"]
+    edited = netedit.set_parameter(lines, ["XMPT"], "w", 100.0)
+    print(edited[1])
+    assert "nf=25" in edited[1] and "w=100" in edited[1]
+    assert netedit.defaults(lines) == {"ftail": "20"}
+
+
+def test_unresolved_expression_fails():
+    lines = [".subckt tail ps vbp vdd ftail=20",
+             "XMPT ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w={4*fwide} l=4 nf=20",
+             ".ends tail"]
+    with pytest.raises(netedit.EditError):
+        netedit.set_parameter(lines, ["XMPT"], "w", 100.0)

@@ -158,7 +158,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, `putrail_layout.toml` judges the drawn cell's DRC, LVS and area, and `putrail_chop.toml` holds the chopped variant's rows on its schematic. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Five targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make crossings-chop` runs the chopped variant's shortest benches at its own crossings on the schematic (`crossings/putrail_chop_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 856 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, `putrail_layout.toml` judges the drawn cell's DRC, LVS and area, and `putrail_chop.toml` holds the chopped variant's rows on its schematic. The variant's configuration runs beside the other two, which run one after the other because both extract the layout, and each configuration's lines are prefixed with its name. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Five targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make crossings-chop` runs the chopped variant's shortest benches at its own crossings on the schematic (`crossings/putrail_chop_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 856 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 
