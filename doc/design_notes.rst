@@ -1571,6 +1571,13 @@ sigma) and the input at 0.3 VDD, unless it names mismatch samples.
      - 63
      - 31
 
+The variant's tail, top fold sources, bottom mirror and Miller capacitors are
+parameters of the shared block files, whose defaults are the drawn devices.
+The sizing flow's netlist editor then failed its test on the amplifier's own
+netlists (XMPT needs numeric w and nf), because it read ``{4*ftail}`` as text.
+It now evaluates such values at the subcircuit's defaults before it edits a
+device, and fails on an expression that the defaults do not resolve.
+
 Benches from power-up
 ~~~~~~~~~~~~~~~~~~~~~
 
