@@ -96,6 +96,16 @@ def figure(text, name):
     return float(found[0])
 
 
+def assert_post_fails(directory, raw, message):
+    """Write raw as the run's output, run the post and expect it to fail with message and no figure."""
+    if raw is not None:
+        (directory / "chop_noise.raw").write_bytes(raw)
+    result = run_post(directory)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "en_1k_nv" not in result.stdout
+
+
 # Folding
 
 def test_white_spectrum_folds_to_itself():
@@ -200,17 +210,11 @@ def test_post_takes_fch_from_run(tmp_path):
 
 
 def test_missing_raw_fails(tmp_path):
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "not found" in result.stderr
-    assert "en_1k_nv" not in result.stdout
+    assert_post_fails(tmp_path, None, "not found")
 
 
 def test_empty_raw_fails(tmp_path):
-    (tmp_path / "chop_noise.raw").write_bytes(b"")
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "empty" in result.stderr
+    assert_post_fails(tmp_path, b"", "empty")
 
 
 @pytest.mark.parametrize("cut", [0, 1])
@@ -225,29 +229,20 @@ def test_garbled_raw_fails(tmp_path, cut):
 
 def test_raw_without_fch_fails(tmp_path):
     whole = noise_raw(SPECTRUM_HZ, np.full_like(SPECTRUM_HZ, 100e-9), FCH)
-    (tmp_path / "chop_noise.raw").write_bytes(whole.replace(b"chop_hz", b"chop_xx"))
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "chop_hz" in result.stderr
+    assert_post_fails(tmp_path, whole.replace(b"chop_hz", b"chop_xx"), "chop_hz")
 
 
 @pytest.mark.parametrize("top", [1e6, 4.9e6])
 def test_short_spectrum_fails(tmp_path, top):
     frequency = np.geomspace(0.1, top, 200)
-    (tmp_path / "chop_noise.raw").write_bytes(noise_raw(frequency, np.full_like(frequency, 100e-9), FCH))
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "below 100 fch" in result.stderr
+    assert_post_fails(tmp_path, noise_raw(frequency, np.full_like(frequency, 100e-9), FCH), "below 100 fch")
 
 
 @pytest.mark.parametrize("bad", [0.0, -100e-9])
 def test_non_positive_density_fails(tmp_path, bad):
     amplitude = np.full_like(SPECTRUM_HZ, 100e-9)
     amplitude[300] = bad
-    (tmp_path / "chop_noise.raw").write_bytes(noise_raw(SPECTRUM_HZ, amplitude, FCH))
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "not positive" in result.stderr
+    assert_post_fails(tmp_path, noise_raw(SPECTRUM_HZ, amplitude, FCH), "not positive")
 
 
 # Split by device
@@ -327,38 +322,23 @@ def test_post_adds_unchopped_flicker_unfolded(tmp_path):
 def test_raw_without_devices_fails(tmp_path):
     whole = noise_raw(SPECTRUM_HZ, np.full_like(SPECTRUM_HZ, 100e-9), FCH, generators=False)
     stripped = whole.replace(b"onoise.m.", b"xnoise.m.").replace(b"onoise_rload", b"xnoise_rload")
-    (tmp_path / "chop_noise.raw").write_bytes(stripped)
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "no device noise" in result.stderr
-    assert "en_1k_nv" not in result.stdout
+    assert_post_fails(tmp_path, stripped, "no device noise")
 
 
 def test_devices_short_of_total_fail(tmp_path):
     amplitude = np.full_like(SPECTRUM_HZ, 100e-9)
     parts = {CHOPPED_PAIR: amplitude / 2}
-    (tmp_path / "chop_noise.raw").write_bytes(noise_raw(SPECTRUM_HZ, amplitude, FCH, parts))
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "add up" in result.stderr
-    assert "en_1k_nv" not in result.stdout
+    assert_post_fails(tmp_path, noise_raw(SPECTRUM_HZ, amplitude, FCH, parts), "add up")
 
 
 def test_missing_chopped_device_fails(tmp_path):
     whole = noise_raw(SPECTRUM_HZ, np.full_like(SPECTRUM_HZ, 100e-9), FCH)
     renamed = whole.replace(b".xrrl.xga.", b".xrrl.xgc.")
-    (tmp_path / "chop_noise.raw").write_bytes(renamed)
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "xdut.xrrl.xga" in result.stderr
-    assert "en_1k_nv" not in result.stdout
+    assert_post_fails(tmp_path, renamed, "xdut.xrrl.xga")
 
 
 def test_negative_device_noise_fails(tmp_path):
     amplitude = np.full_like(SPECTRUM_HZ, 100e-9)
     part = amplitude.copy()
     part[200] = -part[200]
-    (tmp_path / "chop_noise.raw").write_bytes(noise_raw(SPECTRUM_HZ, amplitude, FCH, {CHOPPED_PAIR: part}))
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "non-negative" in result.stderr
+    assert_post_fails(tmp_path, noise_raw(SPECTRUM_HZ, amplitude, FCH, {CHOPPED_PAIR: part}), "non-negative")
