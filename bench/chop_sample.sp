@@ -47,7 +47,7 @@ rin source inp 10k
 * Load resistor of the ADC, whose sampling capacitor is the capacitive load
 rload out mid 100k
 
-* Sampling switch, tracking from 8 us to 11.5 us after a clk edge
+* Sampling switch, tracking from track_start to track_end after a clk edge
 * Conversions are an odd number of half periods apart, so they fall in p1 and
 * p2 by turns.
 xsn out sample held 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1588,7 +1588,7 @@ only after the loop has settled by itself. Where the loop must hold a
 correction, the bench draws 25 nA from tl (``itl xdut.tl 0 25n``), about
 3.6 mV at the input at tt, or three sigma of the standing offset. The SAR's
 conversions are synchronous with clk, an odd number of half periods apart, and
-its switch tracks from 8 us to 11.5 us after a clk edge at 25 kHz. Those three
+its switch tracks from 6 us to 14 us after a clk edge at 25 kHz. Those three
 figures are parameters of the sampling and timing decks.
 
 .. list-table::
@@ -1599,14 +1599,16 @@ figures are parameters of the sampling and timing decks.
      - Judged
    * - chop_offset
      - power-up, clk from 20 us
-     - four periods from 820 us, mean and half-period levels
+     - three periods from 900 us after clk starts, mean and half-period
+       levels
    * - chop_startup
      - power-up in slow mode (event 1), or in fast mode with clk held high and
        then slow mode with clk from 100 us (event 2), 25 nA from tl
      - ripple over four periods 1 ms after clk starts, mean at 1 ms against
        2 ms
    * - chop_sample
-     - power-up, conversions from 820 us, five half periods apart
+     - power-up, eight conversions from 700 us after clk starts, five half
+       periods apart
      - every held sample, and the last three pairs against a run without
        conversions
    * - chop_drift
