@@ -952,6 +952,18 @@ fault, and ``putrailbuffer.toml`` took 366 s for its rows and 325 s for its
 four faults. That is within a minute of the 15 minutes that CI may take, so the
 variant's corners need shorter runs or fewer samples.
 
+The clean-clone run of revision 0008a8e, with every variant row at every
+corner and the variant's second planted fault, passed in 1465 s (24.4
+minutes). pytest ran 194 tests in 32 s, ``putrail_layout.toml`` took 55 s,
+``putrail_chop.toml`` took 1140 s for its rows and 201 s for its faults, and
+``putrailbuffer.toml``, running beside it on the same cores, took 976 s for its
+rows and 404 s for its faults. That is inside the 30 minutes that the
+specification aims at and over the 15 minutes of the earlier budget. The
+variant's 60 offset runs take 4834 s of CPU, and each runs about 1 ms of
+clocked transient, because it judges only after the loop has settled by
+itself, over three periods from 0.9 ms after clk starts; 10 samples at each extreme corner is already the least count those
+rows take.
+
 In the run of revision 1d96753 the faults took most of the added time, because
 the Rz fault reruns the model bench at every corner in both modes. Each run of
 a bench on the extracted netlist took the times below in that CI run, with
@@ -1542,6 +1554,54 @@ sigma) and the input at 0.3 VDD, unless it names mismatch samples.
   made the sign-off worse (offset sigma 10.9 uV at tt and 13.2 uV at ff_hot,
   720 uV of ripple in one ss_cold sample, 236 uV of start-up ripple at
   ss_cold), and was not kept.
+- With every row at every corner (CI run of revision 0008a8e), only the worst
+  offset at the extreme corners was missed: the ten ff_hot samples lay from
+  -35.2 uV to -6.1 uV, a mean of -17.2 uV, where tt's 30 lay about -7.3 uV.
+  The mean moves with the input chopper's NMOS to PMOS ratio, as the charge
+  that the two pump into inp through the 10 kOhm source should, and the spread
+  over the samples grew wherever a switch was narrowed below 50 um, which
+  points to the switches' resistance against the pairs' gates. The table gives the runs of
+  ``chop_offset`` with the first 10 samples at tt and ff_hot (sigma over n,
+  so below the sign-off's). NMOS of 100 um and PMOS of 50 um are kept. At
+  ss_cold and ss_hot their 10 samples read means of +3.7 uV and +0.6 uV and a
+  worst of 12.4 uV.
+
+.. list-table:: Input chopper sizes, offset over 10 mismatch samples (uV)
+   :header-rows: 1
+
+   * - NMOS / PMOS (um)
+     - tt mean, spread
+     - ff_hot mean, spread
+     - Worst
+   * - 70 / 50
+     - -6.4, 6.9
+     - -17.2, 8.6
+     - 35.2
+   * - 75 / 45
+     - -1.0, 6.5
+     - -9.9, 8.9
+     - 30.5
+   * - 80 / 40
+     - +2.3, 7.2
+     - -2.9, 9.5
+     - 27.1 (ff_hot sigma 10.02 over n - 1)
+   * - 50 / 36
+     - -5.4, 8.8
+     - -13.9, 8.8
+     - 34.6
+   * - 56 / 28
+     - -1.9, 7.7
+     - +0.2, 10.5
+     - 19.1 (ff_hot sigma 11.1 over n - 1)
+   * - 90 / 50
+     - +0.4, 6.4
+     - -5.1, 9.2
+     - 21.8
+   * - 100 / 50
+     - +4.3, 6.4
+     - +1.4, 8.9
+     - 17.7
+
 - The wider tail left 53.5 deg of phase margin in fast mode at ff_hot. Miller
   capacitors of 1.9 pF (``wcc=31``, 1.7 pF in ``putrail``) give 60.4 deg there,
   and the slow UGF stays above 217 kHz.
@@ -1638,8 +1698,32 @@ xfer on a copy of the deck, it read a margin of -8.7 us, since that window ends
 16 ns after that edge at tt.
 
 On the sampled loop, whose transfer pulse xfer follows each clk edge, the
-timing deck reads the end of xfer 2.5 us to 3.1 us after the edge at tt, a
-margin of 5.39 us at 1.62 V and 4.87 us at 1.98 V, and no transfer in a gap.
+timing deck read the end of xfer 2.5 us to 3.1 us after the edge at tt, a
+margin of 5.39 us at 1.62 V and 4.87 us at 1.98 V against tracking from 8 us,
+and no transfer in a gap. Tracking now runs from 6 us to 14 us, and the CI run
+of revision 0008a8e read these margins, with no transfer in a gap at any
+corner or supply. xfer ends 2.1 us to 4.5 us after its edge, latest at ss_hot
+and 1.98 V, since the transfer timer is discharged from the supply to its
+detector's trip by an ibias copy.
+
+.. list-table:: chop_timing margin (us), schematic, CI run of 0008a8e
+   :header-rows: 1
+
+   * - Corner
+     - 1.62 V
+     - 1.98 V
+   * - tt
+     - 3.43
+     - 2.88
+   * - ss_cold
+     - 2.63
+     - 2.01
+   * - ss_hot
+     - 2.31
+     - 1.53
+   * - ff_hot
+     - 3.88
+     - 3.41
 
 These failures were met with the benches.
 
@@ -1745,12 +1829,58 @@ these figures at tt.
      - 0 at both supplies
      - 0
 
+Crossings of the variant
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings-chop`` runs the variant's shortest benches (idle, loop,
+timing and the 11 recovery events) on the schematic at ff with 1.62 V, 70 C
+and low passives (ff_hot_low), and at ss with 1.98 V, 0 C and high passives
+(ss_cold_high). With the input chopper at 100 um and 50 um it passed every
+row in 145 s on 3 cores. Its thinnest figure is the fast-mode phase margin at
+ff_hot_low, 55.1 deg against 55, where ff_hot at 1.98 V gives 60.4 deg. The
+run of revision 0008a8e, with the chopper at 70 um and 50 um, read the same
+figures within 0.1 deg and 1 %.
+
+.. list-table:: make crossings-chop, schematic
+   :header-rows: 1
+
+   * - Row
+     - ff_hot_low
+     - ss_cold_high
+   * - chop_idd_slow (uA)
+     - 5.69
+     - 4.99
+   * - chop_idd_fast (uA)
+     - 25.7
+     - 24.9
+   * - chop_ugf_slow (kHz)
+     - 302.7
+     - 274.9
+   * - chop_ugf_fast (kHz)
+     - 1823
+     - 2072
+   * - chop_pm, slow and fast (deg)
+     - 59.3, 55.1
+     - 61.9, 69.7
+   * - chop_timing (us)
+     - 3.90
+     - 2.03
+   * - chop_gap_windows
+     - 0
+     - 0
+   * - chop_recovery (events)
+     - 0 of 11
+     - 0 of 11
+
 Bench times on the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The variant's configuration took 91 s for its rows and 13 s for its planted
-fault on 8 cores (``signoff run signoff/putrail_chop.toml``). The table gives
-each run's time in that run.
+In the clean-clone CI run of revision 0008a8e, with every row at every
+corner, the variant's configuration took 1140 s for its rows and 201 s for its
+two planted faults, beside ``putrailbuffer.toml`` on the same 8 cores. The
+table gives each run's time in that run, read from the times of each run's
+files, with every core busy. The offset runs take more than half
+of the variant's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1759,34 +1889,61 @@ each run's time in that run.
      - Runs
      - Shortest (s)
      - Longest (s)
+     - Sum (s)
    * - chop_drift
-     - 2
-     - 10.0
-     - 10.1
+     - 8
+     - 28.9
+     - 45.7
+     - 300
    * - chop_idle
-     - 2
-     - 2.7
-     - 13.6
+     - 8
+     - 5.5
+     - 50.0
+     - 199
    * - chop_loop
-     - 4
-     - 2.7
-     - 3.5
+     - 16
+     - 3.9
+     - 12.3
+     - 109
    * - chop_noise
-     - 1
-     - 3.1
-     - 3.1
+     - 4
+     - 51.5
+     - 63.0
+     - 233
    * - chop_offset
-     - 30
-     - 14.9
-     - 21.8
+     - 60
+     - 63.1
+     - 98.3
+     - 4834
    * - chop_recover
-     - 11
-     - 1.5
-     - 9.1
+     - 44
+     - 2.8
+     - 96.5
+     - 942
    * - chop_sample
-     - 1
-     - 26.7
-     - 26.7
+     - 4
+     - 150.9
+     - 195.8
+     - 670
+   * - chop_startup
+     - 8
+     - 155.4
+     - 196.3
+     - 1374
+   * - chop_timing
+     - 8
+     - 15.2
+     - 29.0
+     - 177
+
+In that run ngspice found the standing operating point of ``chop_recover``'s
+event 6 (fast mode with clk held, then slow mode) at tt and ff_hot only by its
+transient fallback, after gmin and source stepping failed, and the sign-off
+noted it. The event judges the recovery from whatever state the circuit
+starts in, and both runs recovered.
+
+At the tt-only stage, before the corners were added, the configuration took
+91 s for its rows and 13 s for its planted fault.
 
 The idle bench first ran 400 us, and with the window the current still moved
 by 2.3 % between its two windows. It now runs 800 us.

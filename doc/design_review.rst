@@ -392,16 +392,17 @@ alone until its corners are closed.
        loop's window. The bench runs each of two such conversions alone and
        reports the sum of their changes of the correction, times 500,
        referred to the input. The two changes differ (+90 uV and -19 uV of
-       c1 - c2), so the row is missed.
-     - ``chop_kick_offset`` at tt, missed and listed in ``signoff/pending``,
-       and ``chop_sample_error`` (138 uV)
+       c1 - c2), so the row was missed on the windowed loop. The sampled
+       loop (W1) and the settled measure (W6) replaced both.
+     - ``chop_kick_offset`` and ``chop_sample_error`` at every corner, as W6
+       gives them
    * - F4
      - The variant's stuck events as one transient would run 2 to 3.7
        minutes.
      - moderate
      - One event a run of ``chop_recover``, each from the standing operating
        point or a power-up, with clk held where it is not under test.
-     - ``chop_recovery`` (1.5 s to 9.1 s a run)
+     - ``chop_recovery``, 11 runs at each corner
    * - W1
      - The ripple loop's window ended at an absolute time, a MIM node
        discharged by an ibias copy to an inverter's trip, so its end moved

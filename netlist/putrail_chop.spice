@@ -5,7 +5,10 @@ XPH clk p1 p1b p2 p2b clkt clkd vdd vss putrail_phases
 
 * input chopper, wide enough for 4.5 kOhm at ss_cold beside 1.9 pF of pair gates,
 * because its resistance sets most of the residual offset
-XCH1 inp inn ip in p1 p1b p2 p2b vdd vss putrail_chopper wn=70 wp=50 fn=14 fp=10
+* NMOS of twice the PMOS width, so that their charges at each edge about cancel
+* and pump no mean current through the source resistance (70/50 um left -17 uV
+* at ff_hot); a narrower PMOS raised the spread over mismatch samples
+XCH1 inp inn ip in p1 p1b p2 p2b vdd vss putrail_chopper wn=100 wp=50 fn=20 fp=10
 * tail of 6.5 master units for a lower white floor, short of the phase margin's limit
 XIN ip in tl tr bl br nsw vbp vref vdd vss putrail_input ftail=26
 

@@ -91,7 +91,7 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
 
 `putrail_chop` is the same amplifier with its input stage chopped from a chip clock, for the ECG channel. CH1 swaps the inputs ahead of both pairs, CH2 swaps the top fold nodes (tl, tr) against the top cascodes' sources and CH3 swaps the bottom fold nodes (bl, br) against the bottom cascodes' sources, so the pairs, the top fold sources, the N-tail copies and the bottom mirror all have their offset and 1/f noise moved to the chopping frequency. A ripple-reduction loop nulls the ripple that the chopped offset leaves on out by sinking a correcting current from tl and tr, where the offset is DC. The correction is zero in fast mode. The variant reuses the block files of `putrail` with a wider tail (6.5 master units), top fold sources of 3.5 units, a bottom mirror of 4 um by 8 um, Miller capacitors of 1.9 pF and larger cascodes (64 um by 2 um), whose mismatch is not chopped.
 
-The ripple loop is sampled at the clk edges. At each edge the sense nodes, coupled to out and inp through 0.5 pF, are shorted for about 30 ns before the choppers move, and two preamplifier stages (the second coupled through 0.25 pF and shorted at the same time) amplify the change of out against inp since the last edge. Its output is held at the edge with the polarity of the phase that ends, and in a transfer pulse of about 2.5 us after each edge a 10 nA transconductor moves charge from that held sample into a 5 pF integrator between c1 and c2, which drives the correction pair. Outside the pulses the integrator is isolated, so a stopped clock moves no charge, and the loop settles from power-up within about 0.6 ms at every corner.
+The ripple loop is sampled at the clk edges. At each edge the sense nodes, coupled to out and inp through 0.5 pF, are shorted for about 30 ns before the choppers move, and two preamplifier stages (the second coupled through 0.25 pF and shorted at the same time) amplify the change of out against inp since the last edge. Its output is held at the edge with the polarity of the phase that ends, and in a transfer pulse of about 2.5 us after each edge a 10 nA transconductor moves charge from that held sample into a 5 pF integrator between c1 and c2, which drives the correction pair. Outside the pulses the integrator is isolated, so a stopped clock moves no charge. Nothing in the sense chain holds a difference for longer than one half period, so the loop settles by itself: 1 ms after clk starts from power-up, with an offset of about three sigma, the ripple left on out is at most 91 uV peak to peak at every corner (`chop_startup_ripple` below).
 
 ```
  clk --->+----------------+ p1 p1b p2 p2b (non-overlapping), clkt, clkd
@@ -122,30 +122,38 @@ The variant is designed for clk at 25 kHz. In slow mode the clock must run, and 
 |---|---|
 | Conversions | synchronous with clk, a conversion period of an odd number of half chop periods (for example 49 half periods, 980 us, near 1 kS/s), so that consecutive sampling instants fall in opposite phases |
 | Tracking | from 6 us to 14 us after a clk edge, sampling at 14 us |
-| Loop's transfer pulse | ends 2.2 us to 3.6 us after an edge over the corners and supplies, so tracking starts at least 1 us later |
+| Loop's transfer pulse | ends 2.1 us to 4.5 us after an edge over the corners at 1.62 V and 1.98 V (latest at ss_hot and 1.98 V), so tracking starts at least 1.5 us later (`chop_timing` below) |
 | Loop's sampling instant | the next clk edge, 6 us after the SAR samples, by which time out has recovered from the kick |
 
 ### Results
 
-The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision c416385 with an empty HOME, with the bench of each row added. Every figure is from the variant's schematic, with junction areas and estimated wire loads, at tt alone. The corners, mismatch at the corners, the layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop with the clock running and holds its integrator at the settled levels for the .noise operating point.
+The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision 0008a8e with an empty HOME, with the bench of each row added by `doc/variant_table.py` (`python3 doc/variant_table.py build/signoff/putrail_chop/spec/table.md`). Every figure is from the variant's schematic, with junction areas and estimated wire loads, at every corner (tt, ss_cold, ss_hot and ff_hot). The offset and ripple rows run 30 mismatch samples at tt and 10 at each other corner. Every transient bench starts from power-up with clk running, or from the operating point that the circuit leaves, and judges after the loop has settled by itself; none presets a node of the loop. The layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop for 0.8 ms from power-up with the clock running, and then holds the integrator at the levels that the loop settled to (the mean of its last five periods) for the .noise operating point, since a standing clock leaves c1 and c2 floating.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Supply current, slow mode, chopping, bias and clock sources excluded | at most 8 | 5.0857 | uA | tt mode=0 | 5.0857 | 5.0857 | met on the schematic | `chop_idle` |
-| Supply current, fast mode, clk held high, bias and clock sources excluded | at most 40 | 23.294 | uA | tt mode=1 | 23.294 | 23.294 | met on the schematic | `chop_idle` |
-| Unity-gain frequency into the load, slow mode, choppers standing in p1 and in p2 | at least 150 | 260.01 | kHz | tt mode=0 phase=0 | 260.01 | 260.01 | met on the schematic | `chop_loop` |
-| Unity-gain frequency into the load, fast mode, clk held in either level | at least 800 | 1742.2 | kHz | tt mode=1 phase=0 | 1742.2 | 1742.2 | met on the schematic | `chop_loop` |
-| Follower phase margin, choppers standing in p1 and in p2 | at least 55 | 63.629 | deg | tt mode=0 phase=0 | 63.629 | 69.603 | met on the schematic | `chop_loop` |
-| Slow-mode input noise at 1 kHz, chopping, estimated from the folded standing .noise spectrum | at most 150 | 147.2 | nV/rtHz | tt mode=0 | 147.2 | 147.2 | met on the schematic | `chop_noise` |
-| Slow-mode input noise from 0.5 Hz to 150 Hz, chopping, estimated from the folded standing .noise spectrum | at most 2 | 1.8042 | uVrms | tt mode=0 | 1.8042 | 1.8042 | met on the schematic | `chop_noise` |
-| Residual input offset, chopping, sigma of 30 mismatch samples | at most 10 | 6.7372 | uV | tt mode=0, sigma of 30 samples | 6.7372 | 6.7372 | met on the schematic | `chop_offset` |
-| Settled ripple at fch on out after the loop settles, peak to peak, every one of 30 mismatch samples | at most 220 | 99.429 | uV | tt mode=0 sample 6 | 1.9873 | 99.429 | met on the schematic | `chop_offset` |
-| Output against the input at the SAR's sampling instants, chopping | at most 220 | 138.29 | uV | tt mode=0 | 138.29 | 138.29 | met on the schematic | `chop_sample` |
-| Offset that a second of conversions at 1 kS/s adds through the loop's correction | at most 10 | 3768.8 | uV | tt mode=0 | 3768.8 | 3768.8 | missed on the schematic | `chop_sample` |
-| Drift of the loop's correction over 2 ms with clk stopped high and low, referred to the input | at most 10 | 0.63535 | uV | tt level=0 mode=0 | 0.60151 | 0.63535 | met on the schematic | `chop_drift` |
+| Supply current, slow mode, chopping, bias and clock sources excluded | at most 8 | 6.6435 | uA | ff_hot mode=0 | 4.4413 | 6.6435 | met on the schematic | `chop_idle` |
+| Supply current, fast mode, clk held high, bias and clock sources excluded | at most 40 | 29.088 | uA | ff_hot mode=1 | 22.017 | 29.088 | met on the schematic | `chop_idle` |
+| Unity-gain frequency into the load, slow mode, choppers standing in p1 and in p2 | at least 150 | 217.37 | kHz | ss_hot mode=0 phase=0 | 217.37 | 336.1 | met on the schematic | `chop_loop` |
+| Unity-gain frequency into the load, fast mode, clk held in either level | at least 800 | 1545.8 | kHz | ss_hot mode=1 phase=0 | 1545.8 | 2078.1 | met on the schematic | `chop_loop` |
+| Follower phase margin, choppers standing in p1 and in p2 | at least 55 | 59.017 | deg | ss_cold mode=0 phase=0 | 59.017 | 69.647 | met on the schematic | `chop_loop` |
+| Slow-mode input noise at 1 kHz, chopping, estimated from the folded standing .noise spectrum | at most 150 | 147.84 | nV/rtHz | ss_hot mode=0 | 119.63 | 147.84 | met on the schematic | `chop_noise` |
+| Slow-mode input noise from 0.5 Hz to 150 Hz, chopping, estimated from the folded standing .noise spectrum | at most 2 | 1.8118 | uVrms | ss_hot mode=0 | 1.4669 | 1.8118 | met on the schematic | `chop_noise` |
+| Residual input offset, chopping, sigma of 30 mismatch samples at tt | at most 10 | 8.5745 | uV | tt mode=0, sigma of 30 samples | 8.5745 | 8.5745 | met on the schematic | `chop_offset` |
+| Residual input offset, chopping, sigma of 10 mismatch samples at each extreme corner | at most 10 | 9.0158 | uV | ff_hot mode=0, sigma of 10 samples | 6.4937 | 9.0158 | met on the schematic | `chop_offset` |
+| Residual input offset magnitude, chopping, every one of 30 mismatch samples at tt | at most 30 | 20.702 | uV | tt mode=0 sample 2 | 1.3397 | 20.702 | met on the schematic | `chop_offset` |
+| Residual input offset magnitude, chopping, every one of 10 mismatch samples at each extreme corner | at most 30 | 35.194 | uV | ff_hot mode=0 sample 2 | 0.2123 | 35.194 | missed on the schematic | `chop_offset` |
+| Settled ripple at fch on out, peak to peak, every one of 30 mismatch samples at tt | at most 220 | 86.735 | uV | tt mode=0 sample 30 | 9.6535 | 86.735 | met on the schematic | `chop_offset` |
+| Settled ripple at fch on out, peak to peak, every one of 10 mismatch samples at each extreme corner | at most 220 | 124 | uV | ss_cold mode=0 sample 3 | 2.3408 | 124 | met on the schematic | `chop_offset` |
+| Ripple at fch on out 1 ms after clk starts, peak to peak, from power-up in slow mode and from fast mode with clk held | at most 220 | 90.776 | uV | ss_cold event=1 | 19.235 | 90.776 | met on the schematic | `chop_startup` |
+| Change of the mean error between 1 ms and 2 ms after clk starts, from power-up in slow mode and from fast mode with clk held | at most 10 | 2.5967 | uV | tt event=2 | 0.62184 | 2.5967 | met on the schematic | `chop_startup` |
+| Held sample against the input at the SAR's sampling instants, five half periods apart | at most 220 | 62.263 | uV | ss_cold mode=0 | 2.8503 | 62.263 | met on the schematic | `chop_sample` |
+| Mean of the held samples over whole pairs against the output without conversions, after the loop settles again | at most 10 | 0.81663 | uV | tt mode=0 | 0.28219 | 0.81663 | met on the schematic | `chop_sample` |
+| Drift of the output against the input over 2 ms with clk stopped high and low, offset of about three sigma | at most 10 | 3.8354 | uV | ff_hot level=0 mode=0 | 0.468 | 3.8354 | met on the schematic | `chop_drift` |
+| Least margin from the end of xfer to the start of tracking, and from the end of tracking to the next sampling instant | at least 1 | 1.5251 | us | ss_hot vdd=1.98 | 1.5251 | 3.8759 | met on the schematic | `chop_timing` |
+| Half periods in which xfer is high while p1 and p2 are both low | at most 0 | 0 | windows | tt vdd=1.62 | 0 | 0 | met on the schematic | `chop_timing` |
 | Power-up, rail inputs, mode changes, bias late and removed, clk starting and stopped, judged away from mid-supply | at most 0 | 0 | events | tt event=1 | 0 | 0 | met on the schematic | `chop_recover` |
 
-One row is missed, and `signoff/pending` lists it with its best figure and what was tried. Each of two conversions in opposite phases moves the loop's correction after its window has closed, by +90 uV and -19 uV of c1 - c2, and the kick row multiplies their sum by the 500 conversion pairs of one second as if the change were held, which gives 3769 uV against 10 uV. The design notes give the analysis and the attempts. The planted fault `tests/faults/chop_bottom_phases_crossed.patch` crosses CH3's phases and fails `chop_recovery` in 10 of its 11 events.
+One row is missed, and `signoff/pending` lists it with its best figure and what was tried: two of the ten ff_hot samples read 30.6 uV and 35.2 uV of offset against 30 uV. The ff_hot samples carry a systematic offset near -25 uV that the input chopper's charge leaves through the 10 kOhm source, and the loop, which nulls the ripple, does not remove it. The design notes give the analysis and the attempts. Two planted faults guard the variant: `tests/faults/chop_bottom_phases_crossed.patch` crosses CH3's phases and fails `chop_recovery`, and `tests/faults/chop_integrator_open.patch` ties off the loop's transfer switches, so that the integrator never moves, and fails `chop_startup_ripple`.
 
 ## Running the sign-off
 
@@ -158,7 +166,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, `putrail_layout.toml` judges the drawn cell's DRC, LVS and area, and `putrail_chop.toml` holds the chopped variant's rows on its schematic. The variant's configuration runs beside the other two, which run one after the other because both extract the layout, and each configuration's lines are prefixed with its name. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Five targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make crossings-chop` runs the chopped variant's shortest benches at its own crossings on the schematic (`crossings/putrail_chop_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 856 s on 8 cores (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, `putrail_layout.toml` judges the drawn cell's DRC, LVS and area, and `putrail_chop.toml` holds the chopped variant's rows on its schematic. The variant's configuration runs beside the other two, which run one after the other because both extract the layout, and each configuration's lines are prefixed with its name. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Five targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make crossings-chop` runs the chopped variant's shortest benches at its own crossings on the schematic (`crossings/putrail_chop_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 1465 s (24.4 minutes) on 8 cores in the clean-clone run of revision 0008a8e, inside the 30 minutes that the specification aims at, and most of it is the variant's transient runs at every corner (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 
