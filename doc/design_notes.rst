@@ -964,6 +964,13 @@ clocked transient, because it judges only after the loop has settled by
 itself, over three periods from 0.9 ms after clk starts; 10 samples at each extreme corner is already the least count those
 rows take.
 
+The clean-clone run of revision a38a617, which widens the input chopper's
+NMOS and with it meets every variant row, passed in 1457 s (24.3 minutes),
+with all three configurations signed off (SIGNOFF PASS). pytest ran 194 tests
+in 31 s, ``putrail_layout.toml`` took 51 s, ``putrail_chop.toml`` took 1153 s
+for its rows and 207 s for its faults, and ``putrailbuffer.toml`` took 954 s
+for its rows and 433 s for its faults.
+
 In the run of revision 1d96753 the faults took most of the added time, because
 the Rz fault reruns the model bench at every corner in both modes. Each run of
 a bench on the extracted netlist took the times below in that CI run, with
@@ -1564,7 +1571,9 @@ sigma) and the input at 0.3 VDD, unless it names mismatch samples.
   ``chop_offset`` with the first 10 samples at tt and ff_hot (sigma over n,
   so below the sign-off's). NMOS of 100 um and PMOS of 50 um are kept. At
   ss_cold and ss_hot their 10 samples read means of +3.7 uV and +0.6 uV and a
-  worst of 12.4 uV.
+  worst of 12.4 uV, and the CI run of revision a38a617 met every variant row
+  at every corner with them (worst offset 20.6 uV over tt's 30 samples and
+  14.8 uV over the other corners' 10, sigma at most 9.4 uV).
 
 .. list-table:: Input chopper sizes, offset over 10 mismatch samples (uV)
    :header-rows: 1
@@ -1701,29 +1710,29 @@ On the sampled loop, whose transfer pulse xfer follows each clk edge, the
 timing deck read the end of xfer 2.5 us to 3.1 us after the edge at tt, a
 margin of 5.39 us at 1.62 V and 4.87 us at 1.98 V against tracking from 8 us,
 and no transfer in a gap. Tracking now runs from 6 us to 14 us, and the CI run
-of revision 0008a8e read these margins, with no transfer in a gap at any
+of revision a38a617 read these margins, with no transfer in a gap at any
 corner or supply. xfer ends 2.1 us to 4.5 us after its edge, latest at ss_hot
 and 1.98 V, since the transfer timer is discharged from the supply to its
 detector's trip by an ibias copy.
 
-.. list-table:: chop_timing margin (us), schematic, CI run of 0008a8e
+.. list-table:: chop_timing margin (us), schematic, CI run of a38a617
    :header-rows: 1
 
    * - Corner
      - 1.62 V
      - 1.98 V
    * - tt
-     - 3.43
-     - 2.88
+     - 3.38
+     - 2.87
    * - ss_cold
-     - 2.63
-     - 2.01
+     - 2.61
+     - 2.03
    * - ss_hot
-     - 2.31
+     - 2.32
      - 1.53
    * - ff_hot
-     - 3.88
-     - 3.41
+     - 3.90
+     - 3.44
 
 These failures were met with the benches.
 
@@ -1835,9 +1844,10 @@ Crossings of the variant
 ``make crossings-chop`` runs the variant's shortest benches (idle, loop,
 timing and the 11 recovery events) on the schematic at ff with 1.62 V, 70 C
 and low passives (ff_hot_low), and at ss with 1.98 V, 0 C and high passives
-(ss_cold_high). With the input chopper at 100 um and 50 um it passed every
-row in 145 s on 3 cores. Its thinnest figure is the fast-mode phase margin at
-ff_hot_low, 55.1 deg against 55, where ff_hot at 1.98 V gives 60.4 deg. The
+(ss_cold_high). On the netlists of revision a38a617, with the input chopper at
+100 um and 50 um, it passed every row in 145 s on 3 cores. Its thinnest
+figure is the fast-mode phase margin at ff_hot_low, 55.1 deg against 55, where
+ff_hot at 1.98 V gives 60.4 deg. The
 run of revision 0008a8e, with the chopper at 70 um and 50 um, read the same
 figures within 0.1 deg and 1 %.
 
@@ -1875,12 +1885,13 @@ figures within 0.1 deg and 1 %.
 Bench times on the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the clean-clone CI run of revision 0008a8e, with every row at every
-corner, the variant's configuration took 1140 s for its rows and 201 s for its
+In the clean-clone CI run of revision a38a617, with every row at every
+corner, the variant's configuration took 1153 s for its rows and 207 s for its
 two planted faults, beside ``putrailbuffer.toml`` on the same 8 cores. The
 table gives each run's time in that run, read from the times of each run's
-files, with every core busy. The offset runs take more than half
-of the variant's CPU time.
+files, with every core busy. The offset runs take more than half of the
+variant's CPU time. The run of revision 0008a8e, with the narrower input
+chopper, took 1140 s and 201 s, and each bench's sum lay within 21 % of these.
 
 .. list-table::
    :header-rows: 1
@@ -1892,55 +1903,55 @@ of the variant's CPU time.
      - Sum (s)
    * - chop_drift
      - 8
-     - 28.9
-     - 45.7
-     - 300
+     - 26.5
+     - 60.6
+     - 341
    * - chop_idle
      - 8
-     - 5.5
-     - 50.0
-     - 199
+     - 3.8
+     - 46.7
+     - 170
    * - chop_loop
      - 16
-     - 3.9
-     - 12.3
-     - 109
+     - 3.3
+     - 9.0
+     - 90
    * - chop_noise
      - 4
-     - 51.5
-     - 63.0
-     - 233
+     - 47.8
+     - 60.5
+     - 210
    * - chop_offset
      - 60
-     - 63.1
-     - 98.3
-     - 4834
+     - 64.5
+     - 107.5
+     - 4894
    * - chop_recover
      - 44
-     - 2.8
-     - 96.5
-     - 942
+     - 3.2
+     - 124.1
+     - 1135
    * - chop_sample
      - 4
-     - 150.9
-     - 195.8
-     - 670
+     - 162.1
+     - 236.4
+     - 760
    * - chop_startup
      - 8
-     - 155.4
-     - 196.3
-     - 1374
+     - 129.7
+     - 178.3
+     - 1181
    * - chop_timing
      - 8
-     - 15.2
-     - 29.0
-     - 177
+     - 17.6
+     - 22.7
+     - 160
 
 In that run ngspice found the standing operating point of ``chop_recover``'s
-event 6 (fast mode with clk held, then slow mode) at tt and ff_hot only by its
+event 6 (fast mode with clk held, then slow mode) at ff_hot only by its
 transient fallback, after gmin and source stepping failed, and the sign-off
-noted it. The event judges the recovery from whatever state the circuit
-starts in, and both runs recovered.
+noted it (in the run of 0008a8e, at tt and ff_hot). The event judges the
+recovery from whatever state the circuit starts in, and it recovered.
 
 At the tt-only stage, before the corners were added, the configuration took
 91 s for its rows and 13 s for its planted fault.
