@@ -42,7 +42,7 @@ rload out mid 100k
 .option method=gear
 .control
 set num_threads=1
-save out source xdut.xrrl.c1 xdut.xrrl.c2
+save out source
 
 * Run from power-up, and measure over whole periods once the loop has settled
 let tstop = clock_start + settle + periods / fch

@@ -1650,9 +1650,14 @@ device, and fails on an expression that the defaults do not resolve.
 Benches from power-up
 ~~~~~~~~~~~~~~~~~~~~~
 
-No bench presets, forces or holds a node of the ripple loop. Every transient
-bench of the variant ramps the supplies from 0 V in 10 us and starts clk at
-20 us, or starts from the operating point that the circuit leaves, and judges
+No bench that judges the ripple loop presets, forces or holds a node of it.
+The noise bench alone holds the integrator, through 1 GOhm, at the levels that
+the loop settled to in its own run from power-up, and only for the .noise
+operating point, where a standing clock would leave c1 and c2 floating; it
+judges noise and not the loop, and it stops if those levels still move. The
+timing bench reads xfer, p1 and p2 inside the variant and drives none of
+them. Every transient bench of the variant ramps the supplies from 0 V in
+10 us and starts clk at 20 us, or starts from the operating point that the circuit leaves, and judges
 only after the loop has settled by itself. Where the loop must hold a
 correction, the bench draws 25 nA from tl (``itl xdut.tl 0 25n``), about
 3.6 mV at the input at tt, or three sigma of the standing offset. The SAR's

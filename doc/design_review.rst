@@ -422,7 +422,9 @@ alone until its corners are closed.
        the loop itself, and with the window tied off the offset and ripple rows
        still passed.
      - serious
-     - No bench presets, forces or holds a node of the loop. The offset,
+     - No bench that judges the loop presets, forces or holds a node of it.
+       Only the noise bench holds the integrator, at the levels of its own
+       run from power-up, for its .noise operating point. The offset,
        ripple, sampling, drift and start-up benches run from power-up with clk
        running and judge after the loop's own settling. A bench current drawn
        from tl stands for a three-sigma offset where a row needs one.

@@ -45,11 +45,12 @@ def set_parameter(lines, instances, param, value, where="netlist"):
     which is rounded to whole fingers, so matched devices and ratio partners
     stay drawn alike. A MOS whose w or nf changes gets new junction areas."""
     lines = list(lines)
+    values = defaults(lines)
     for instance in instances:
         start, end = _find(lines, instance, where)
         text = " ".join([lines[start]] + [line.strip()[1:] for line in lines[start + 1:end]])
         body, comment = (re.split(r"\s(?=[$;])", text, maxsplit=1) + [""])[:2]
-        tokens = _resolve(TOKEN.findall(re.sub(r"\s*=\s*", "=", body)), defaults(lines), instance, where)
+        tokens = _resolve(_tokens(body), values, instance, where)
         model = [token for token in tokens if "=" not in token][-1]
         if param.lower() == "w" and "fet" in model.lower() and _get(tokens, "nf") is not None:
             tokens = _whole_fingers(tokens, value, instance, where)
@@ -59,6 +60,11 @@ def set_parameter(lines, instances, param, value, where="netlist"):
             tokens = _junctions(tokens, instance, where)
         lines[start:end] = [" ".join(tokens + ([comment] if comment else []))]
     return lines
+
+
+def _tokens(text):
+    """Split a netlist line into words and name=value pairs."""
+    return TOKEN.findall(re.sub(r"\s*=\s*", "=", text))
 
 
 def defaults(lines):
@@ -73,7 +79,7 @@ def defaults(lines):
             if inside:
                 break
             continue
-        for token in TOKEN.findall(re.sub(r"\s*=\s*", "=", words.lstrip("+"))):
+        for token in _tokens(words.lstrip("+")):
             key, equals, value = token.partition("=")
             if equals:
                 values[key.lower()] = value

@@ -146,7 +146,6 @@ def test_expressions_resolve_at_the_defaults():
              "XMPT ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w={4*ftail} l=4 nf={ftail} ad=1 as=1 pd=1 ps=1",
              ".ends tail"]
     edited = netedit.set_parameter(lines, ["XMPT"], "w", 100.0)
-    print(edited[1])
     assert "nf=25" in edited[1] and "w=100" in edited[1]
     assert netedit.defaults(lines) == {"ftail": "20"}
 

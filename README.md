@@ -127,7 +127,7 @@ The variant is designed for clk at 25 kHz. In slow mode the clock must run, and 
 
 ### Results
 
-The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision a38a617 with an empty HOME, with the bench of each row added by `doc/variant_table.py` (`python3 doc/variant_table.py build/signoff/putrail_chop/spec/table.md`). Every figure is from the variant's schematic, with junction areas and estimated wire loads, at every corner (tt, ss_cold, ss_hot and ff_hot). The offset and ripple rows run 30 mismatch samples at tt and 10 at each other corner. Every transient bench starts from power-up with clk running, or from the operating point that the circuit leaves, and judges after the loop has settled by itself; none presets a node of the loop. The layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop for 0.8 ms from power-up with the clock running, and then holds the integrator at the levels that the loop settled to (the mean of its last five periods) for the .noise operating point, since a standing clock leaves c1 and c2 floating.
+The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision a38a617 with an empty HOME, with the bench of each row added by `doc/variant_table.py` (`python3 doc/variant_table.py build/signoff/putrail_chop/spec/table.md`). Every figure is from the variant's schematic, with junction areas and estimated wire loads, at every corner (tt, ss_cold, ss_hot and ff_hot). The offset and ripple rows run 30 mismatch samples at tt and 10 at each other corner. Every transient bench starts from power-up with clk running, or from the operating point that the circuit leaves, and judges after the loop has settled by itself; none that judges the loop presets or forces a node of it. The layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop for 0.8 ms from power-up with the clock running, and then holds the integrator at the levels that the loop settled to (the mean of its last five periods) for the .noise operating point, since a standing clock leaves c1 and c2 floating.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Bench |
 |---|---|---|---|---|---|---|---|---|
