@@ -127,31 +127,31 @@ The variant is designed for clk at 25 kHz. In slow mode the clock must run, and 
 
 ### Results
 
-The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision a38a617 with an empty HOME, with the bench of each row added by `doc/variant_table.py` (`python3 doc/variant_table.py build/signoff/putrail_chop/spec/table.md`). Every figure is from the variant's schematic, with junction areas and estimated wire loads, at every corner (tt, ss_cold, ss_hot and ff_hot). The offset and ripple rows run 30 mismatch samples at tt and 10 at each other corner. Every transient bench starts from power-up with clk running, or from the operating point that the circuit leaves, and judges after the loop has settled by itself; none that judges the loop presets or forces a node of it. The layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop for 0.8 ms from power-up with the clock running, and then holds the integrator at the levels that the loop settled to (the mean of its last five periods) for the .noise operating point, since a standing clock leaves c1 and c2 floating.
+The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision a38a617 with an empty HOME, with a Source column, the netlist and the bench of each row as in the main table, added by `doc/variant_table.py` (`python3 doc/variant_table.py build/signoff/putrail_chop/spec/table.md`). Every figure is from the variant's schematic, with junction areas and estimated wire loads, at every corner (tt, ss_cold, ss_hot and ff_hot). The offset and ripple rows run 30 mismatch samples at tt and 10 at each other corner. Every transient bench starts from power-up with clk running, or from the operating point that the circuit leaves, and judges after the loop has settled by itself; none that judges the loop presets or forces a node of it. The layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop for 0.8 ms from power-up with the clock running, and then holds the integrator at the levels that the loop settled to (the mean of its last five periods) for the .noise operating point, since a standing clock leaves c1 and c2 floating.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Bench |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Supply current, slow mode, chopping, bias and clock sources excluded | at most 8 | 6.6524 | uA | ff_hot mode=0 | 4.446 | 6.6524 | met on the schematic | `chop_idle` |
-| Supply current, fast mode, clk held high, bias and clock sources excluded | at most 40 | 29.088 | uA | ff_hot mode=1 | 22.017 | 29.088 | met on the schematic | `chop_idle` |
-| Unity-gain frequency into the load, slow mode, choppers standing in p1 and in p2 | at least 150 | 217.37 | kHz | ss_hot mode=0 phase=0 | 217.37 | 336.1 | met on the schematic | `chop_loop` |
-| Unity-gain frequency into the load, fast mode, clk held in either level | at least 800 | 1545.6 | kHz | ss_hot mode=1 phase=0 | 1545.6 | 2077.3 | met on the schematic | `chop_loop` |
-| Follower phase margin, choppers standing in p1 and in p2 | at least 55 | 59.038 | deg | ss_cold mode=0 phase=0 | 59.038 | 69.707 | met on the schematic | `chop_loop` |
-| Slow-mode input noise at 1 kHz, chopping, estimated from the folded standing .noise spectrum | at most 150 | 147.83 | nV/rtHz | ss_hot mode=0 | 119.6 | 147.83 | met on the schematic | `chop_noise` |
-| Slow-mode input noise from 0.5 Hz to 150 Hz, chopping, estimated from the folded standing .noise spectrum | at most 2 | 1.8117 | uVrms | ss_hot mode=0 | 1.4665 | 1.8117 | met on the schematic | `chop_noise` |
-| Residual input offset, chopping, sigma of 30 mismatch samples at tt | at most 10 | 7.9382 | uV | tt mode=0, sigma of 30 samples | 7.9382 | 7.9382 | met on the schematic | `chop_offset` |
-| Residual input offset, chopping, sigma of 10 mismatch samples at each extreme corner | at most 10 | 9.3852 | uV | ff_hot mode=0, sigma of 10 samples | 6.4645 | 9.3852 | met on the schematic | `chop_offset` |
-| Residual input offset magnitude, chopping, every one of 30 mismatch samples at tt | at most 30 | 20.642 | uV | tt mode=0 sample 18 | 0.19135 | 20.642 | met on the schematic | `chop_offset` |
-| Residual input offset magnitude, chopping, every one of 10 mismatch samples at each extreme corner | at most 30 | 14.791 | uV | ff_hot mode=0 sample 1 | 0.31958 | 14.791 | met on the schematic | `chop_offset` |
-| Settled ripple at fch on out, peak to peak, every one of 30 mismatch samples at tt | at most 220 | 100.26 | uV | tt mode=0 sample 30 | 13.112 | 100.26 | met on the schematic | `chop_offset` |
-| Settled ripple at fch on out, peak to peak, every one of 10 mismatch samples at each extreme corner | at most 220 | 136.29 | uV | ss_cold mode=0 sample 3 | 2.3013 | 136.29 | met on the schematic | `chop_offset` |
-| Ripple at fch on out 1 ms after clk starts, peak to peak, from power-up in slow mode and from fast mode with clk held | at most 220 | 101.86 | uV | ss_cold event=1 | 26.473 | 101.86 | met on the schematic | `chop_startup` |
-| Change of the mean error between 1 ms and 2 ms after clk starts, from power-up in slow mode and from fast mode with clk held | at most 10 | 2.8709 | uV | ff_hot event=1 | 0.16963 | 2.8709 | met on the schematic | `chop_startup` |
-| Held sample against the input at the SAR's sampling instants, five half periods apart | at most 220 | 59.906 | uV | ss_cold mode=0 | 2.9617 | 59.906 | met on the schematic | `chop_sample` |
-| Mean of the held samples over whole pairs against the output without conversions, after the loop settles again | at most 10 | 0.85576 | uV | ss_hot mode=0 | 0.53077 | 0.85576 | met on the schematic | `chop_sample` |
-| Drift of the output against the input over 2 ms with clk stopped high and low, offset of about three sigma | at most 10 | 3.8647 | uV | ff_hot level=0 mode=0 | 0.5026 | 3.8647 | met on the schematic | `chop_drift` |
-| Least margin from the end of xfer to the start of tracking, and from the end of tracking to the next sampling instant | at least 1 | 1.5347 | us | ss_hot vdd=1.98 | 1.5347 | 3.9009 | met on the schematic | `chop_timing` |
-| Half periods in which xfer is high while p1 and p2 are both low | at most 0 | 0 | windows | tt vdd=1.62 | 0 | 0 | met on the schematic | `chop_timing` |
-| Power-up, rail inputs, mode changes, bias late and removed, clk starting and stopped, judged away from mid-supply | at most 0 | 0 | events | tt event=1 | 0 | 0 | met on the schematic | `chop_recover` |
+| Supply current, slow mode, chopping, bias and clock sources excluded | at most 8 | 6.6524 | uA | ff_hot mode=0 | 4.446 | 6.6524 | met on the schematic | schematic, bench `chop_idle` |
+| Supply current, fast mode, clk held high, bias and clock sources excluded | at most 40 | 29.088 | uA | ff_hot mode=1 | 22.017 | 29.088 | met on the schematic | schematic, bench `chop_idle` |
+| Unity-gain frequency into the load, slow mode, choppers standing in p1 and in p2 | at least 150 | 217.37 | kHz | ss_hot mode=0 phase=0 | 217.37 | 336.1 | met on the schematic | schematic, bench `chop_loop` |
+| Unity-gain frequency into the load, fast mode, clk held in either level | at least 800 | 1545.6 | kHz | ss_hot mode=1 phase=0 | 1545.6 | 2077.3 | met on the schematic | schematic, bench `chop_loop` |
+| Follower phase margin, choppers standing in p1 and in p2 | at least 55 | 59.038 | deg | ss_cold mode=0 phase=0 | 59.038 | 69.707 | met on the schematic | schematic, bench `chop_loop` |
+| Slow-mode input noise at 1 kHz, chopping, estimated from the folded standing .noise spectrum | at most 150 | 147.83 | nV/rtHz | ss_hot mode=0 | 119.6 | 147.83 | met on the schematic | schematic, bench `chop_noise` |
+| Slow-mode input noise from 0.5 Hz to 150 Hz, chopping, estimated from the folded standing .noise spectrum | at most 2 | 1.8117 | uVrms | ss_hot mode=0 | 1.4665 | 1.8117 | met on the schematic | schematic, bench `chop_noise` |
+| Residual input offset, chopping, sigma of 30 mismatch samples at tt | at most 10 | 7.9382 | uV | tt mode=0, sigma of 30 samples | 7.9382 | 7.9382 | met on the schematic | schematic, bench `chop_offset` |
+| Residual input offset, chopping, sigma of 10 mismatch samples at each extreme corner | at most 10 | 9.3852 | uV | ff_hot mode=0, sigma of 10 samples | 6.4645 | 9.3852 | met on the schematic | schematic, bench `chop_offset` |
+| Residual input offset magnitude, chopping, every one of 30 mismatch samples at tt | at most 30 | 20.642 | uV | tt mode=0 sample 18 | 0.19135 | 20.642 | met on the schematic | schematic, bench `chop_offset` |
+| Residual input offset magnitude, chopping, every one of 10 mismatch samples at each extreme corner | at most 30 | 14.791 | uV | ff_hot mode=0 sample 1 | 0.31958 | 14.791 | met on the schematic | schematic, bench `chop_offset` |
+| Settled ripple at fch on out, peak to peak, every one of 30 mismatch samples at tt | at most 220 | 100.26 | uV | tt mode=0 sample 30 | 13.112 | 100.26 | met on the schematic | schematic, bench `chop_offset` |
+| Settled ripple at fch on out, peak to peak, every one of 10 mismatch samples at each extreme corner | at most 220 | 136.29 | uV | ss_cold mode=0 sample 3 | 2.3013 | 136.29 | met on the schematic | schematic, bench `chop_offset` |
+| Ripple at fch on out 1 ms after clk starts, peak to peak, from power-up in slow mode and from fast mode with clk held | at most 220 | 101.86 | uV | ss_cold event=1 | 26.473 | 101.86 | met on the schematic | schematic, bench `chop_startup` |
+| Change of the mean error between 1 ms and 2 ms after clk starts, from power-up in slow mode and from fast mode with clk held | at most 10 | 2.8709 | uV | ff_hot event=1 | 0.16963 | 2.8709 | met on the schematic | schematic, bench `chop_startup` |
+| Held sample against the input at the SAR's sampling instants, five half periods apart | at most 220 | 59.906 | uV | ss_cold mode=0 | 2.9617 | 59.906 | met on the schematic | schematic, bench `chop_sample` |
+| Mean of the held samples over whole pairs against the output without conversions, after the loop settles again | at most 10 | 0.85576 | uV | ss_hot mode=0 | 0.53077 | 0.85576 | met on the schematic | schematic, bench `chop_sample` |
+| Drift of the output against the input over 2 ms with clk stopped high and low, offset of about three sigma | at most 10 | 3.8647 | uV | ff_hot level=0 mode=0 | 0.5026 | 3.8647 | met on the schematic | schematic, bench `chop_drift` |
+| Least margin from the end of xfer to the start of tracking, and from the end of tracking to the next sampling instant | at least 1 | 1.5347 | us | ss_hot vdd=1.98 | 1.5347 | 3.9009 | met on the schematic | schematic, bench `chop_timing` |
+| Half periods in which xfer is high while p1 and p2 are both low | at most 0 | 0 | windows | tt vdd=1.62 | 0 | 0 | met on the schematic | schematic, bench `chop_timing` |
+| Power-up, rail inputs, mode changes, bias late and removed, clk starting and stopped, judged away from mid-supply | at most 0 | 0 | events | tt event=1 | 0 | 0 | met on the schematic | schematic, bench `chop_recover` |
 
 Every row is met at every corner, and the sign-off of the variant's configuration passed (SIGNOFF PASS). The offset rows were met only after the input chopper's NMOS was widened to twice its PMOS: at 70 um and 50 um, the ff_hot samples carried a systematic offset of -17 uV that the chopper's charge leaves through the 10 kOhm source, and two of them read 30.6 uV and 35.2 uV against 30 uV. The design notes give the attempts. `make crossings-chop` passed at its two crossings, with a fast-mode phase margin of 55.1 deg at ff with 1.62 V and 70 C against 55. Two planted faults guard the variant: `tests/faults/chop_bottom_phases_crossed.patch` crosses CH3's phases and fails `chop_recovery`, and `tests/faults/chop_integrator_open.patch` ties off the loop's transfer switches, so that the integrator never moves, and fails `chop_startup_ripple`.
 
