@@ -469,3 +469,10 @@ alone until its corners are closed.
        pairs is compared with the output at the same instants without
        conversions.
      - ``chop_kick_offset`` and ``chop_sample_error`` at every corner
+   * - W7
+     - With the input at mid-supply before the supply rises, the loop does
+       not settle at ss_cold with mismatch, where the README claimed settling
+       from any power-up.
+     - moderate
+     - The README states which start settles and which does not.
+     - none, a change of documents

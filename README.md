@@ -91,7 +91,7 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
 
 `putrail_chop` is the same amplifier with its input stage chopped from a chip clock, for the ECG channel. CH1 swaps the inputs ahead of both pairs, CH2 swaps the top fold nodes (tl, tr) against the top cascodes' sources and CH3 swaps the bottom fold nodes (bl, br) against the bottom cascodes' sources, so the pairs, the top fold sources, the N-tail copies and the bottom mirror all have their offset and 1/f noise moved to the chopping frequency. A ripple-reduction loop nulls the ripple that the chopped offset leaves on out by sinking a correcting current from tl and tr, where the offset is DC. The correction is zero in fast mode. The variant reuses the block files of `putrail` with a wider tail (6.5 master units), top fold sources of 3.5 units, a bottom mirror of 4 um by 8 um, Miller capacitors of 1.9 pF and larger cascodes (64 um by 2 um), whose mismatch is not chopped.
 
-The ripple loop is sampled at the clk edges. At each edge the sense nodes, coupled to out and inp through 0.5 pF, are shorted for about 30 ns before the choppers move, and two preamplifier stages (the second coupled through 0.25 pF and shorted at the same time) amplify the change of out against inp since the last edge. Its output is held at the edge with the polarity of the phase that ends, and in a transfer pulse of about 2.5 us after each edge a 10 nA transconductor moves charge from that held sample into a 5 pF integrator between c1 and c2, which drives the correction pair. Outside the pulses the integrator is isolated, so a stopped clock moves no charge. Nothing in the sense chain holds a difference for longer than one half period, so the loop settles by itself: 1 ms after clk starts from power-up, with an offset of about three sigma, the ripple left on out is at most 102 uV peak to peak at every corner (`chop_startup_ripple` below).
+The ripple loop is sampled at the clk edges. At each edge the sense nodes, coupled to out and inp through 0.5 pF, are shorted for about 30 ns before the choppers move, and two preamplifier stages (the second coupled through 0.25 pF and shorted at the same time) amplify the change of out against inp since the last edge. Its output is held at the edge with the polarity of the phase that ends, and in a transfer pulse of about 2.5 us after each edge a 10 nA transconductor moves charge from that held sample into a 5 pF integrator between c1 and c2, which drives the correction pair. Outside the pulses the integrator is isolated, so a stopped clock moves no charge. Nothing in the sense chain holds a difference for longer than one half period, so the loop settles by itself: 1 ms after clk starts from a power-up in which the input rises with the supply, with an offset of about three sigma, the ripple left on out is at most 102 uV peak to peak at every corner (`chop_startup_ripple` below). With the input held at mid-supply before the supply rises, the loop fails to settle at ss_cold with mismatch, and the ripple is still above 220 uV 2.5 ms after clk starts.
 
 ```
  clk --->+----------------+ p1 p1b p2 p2b (non-overlapping), clkt, clkd
@@ -127,7 +127,7 @@ The variant is designed for clk at 25 kHz. In slow mode the clock must run, and 
 
 ### Results
 
-The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision a38a617 with an empty HOME, with a Source column, the netlist and the bench of each row as in the main table, added by `doc/variant_table.py` (`python3 doc/variant_table.py build/signoff/putrail_chop/spec/table.md`). Every figure is from the variant's schematic, with junction areas and estimated wire loads, at every corner (tt, ss_cold, ss_hot and ff_hot). The offset and ripple rows run 30 mismatch samples at tt and 10 at each other corner. Every transient bench starts from power-up with clk running, or from the operating point that the circuit leaves, and judges after the loop has settled by itself; none that judges the loop presets or forces a node of it. The layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop for 0.8 ms from power-up with the clock running, and then holds the integrator at the levels that the loop settled to (the mean of its last five periods) for the .noise operating point, since a standing clock leaves c1 and c2 floating.
+The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision a38a617 with an empty HOME, with a Source column, the netlist and the bench of each row as in the main table, added by `doc/variant_table.py` (`python3 doc/variant_table.py build/signoff/putrail_chop/spec/table.md`). Every figure is from the variant's schematic, with junction areas and estimated wire loads, at every corner (tt, ss_cold, ss_hot and ff_hot). The offset and ripple rows run 30 mismatch samples at tt and 10 at each other corner. Every transient bench starts from power-up with clk running and the input rising with the supply, or from the operating point that the circuit leaves, and judges after the loop has settled by itself; none that judges the loop presets or forces a node of it. The layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop for 0.8 ms from power-up with the clock running, and then holds the integrator at the levels that the loop settled to (the mean of its last five periods) for the .noise operating point, since a standing clock leaves c1 and c2 floating.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
