@@ -32,10 +32,10 @@ build/model/putrail.osdi: model/putrail.va
 	$(OPENVAF) $< -o $@
 
 # Run every configuration, print the open items, fail on FAIL or ERROR
-# The schematic-only variant runs beside the others, because the amplifier's
+# The schematic-only variant configurations run beside the others, because the amplifier's
 # model bench and faults leave most cores idle for minutes. The configurations
 # that extract the layout run one after the other.
-SCHEMATIC_CONFIGS := signoff/putrail_chop.toml
+SCHEMATIC_CONFIGS := signoff/putrail_chop.toml signoff/putrail_chop_cold.toml
 LAYOUT_CONFIGS := $(filter-out $(SCHEMATIC_CONFIGS),$(CONFIGS))
 
 signoff: layout model
