@@ -58,9 +58,11 @@ signoff: layout model
 crossings: layout
 	signoff run crossings/putrail_crossings.toml
 
-# The chopped variant's shortest benches at its crossings, on the schematic, outside CI
+# The chopped variant's shortest benches at its crossings, and its loop at every
+# crossing of supply, temperature, transistors and passives, on the schematic, outside CI
 crossings-chop:
 	signoff run crossings/putrail_chop_crossings.toml -j 3
+	signoff run crossings/putrail_chop_loop_crossings.toml -j 3
 
 # ECG record through the SAR sampler on the model, and a piece of it on the transistors, outside CI
 record: layout model

@@ -23,8 +23,10 @@ XCH3 bl br blc brc p1 p1b p2 p2b vdd vss putrail_chopper wn=4 wp=2 fn=1 fp=1
 XSUM tl tr bl br tlc trc blc brc nsw gp gn vbp vbpc vbnc vabp vabn vdd vss putrail_summing
 + wcas=64 lcas=2 fcas=16 ftop=14 adtop=8.12 astop=9.28 pdtop=60.06 pstop=68.64 wbot=4 lbot=8
 XAB gp gn vabp vabn vbp vbn vdd vss putrail_classab
-* Miller capacitors of 1.9 pF, because the wider tail's gm cost phase margin in fast mode
-XOUT gp gn out vdd vss putrail_output wcc=31
+* Miller capacitors of 2.45 pF, because the wider tail's gm and the large cascodes
+* on the fold nodes cost phase margin, most with fast or low-C corners at 0 C and
+* 1.62 V (1.9 pF left 48 deg there in fast mode)
+XOUT gp gn out vdd vss putrail_output wcc=35
 XDET ibias gp gn vabp vabn vdd vss putrail_biasdet
 
 * ripple-reduction loop, sampled at every edge and moving charge only after it
