@@ -26,7 +26,9 @@ XAB gp gn vabp vabn vbp vbn vdd vss putrail_classab
 * Miller capacitors of 2.45 pF, because the wider tail's gm and the large cascodes
 * on the fold nodes cost phase margin, most with fast or low-C corners at 0 C and
 * 1.62 V (1.9 pF left 48 deg there in fast mode)
-XOUT gp gn out vdd vss putrail_output wcc=35
+* Rz of 19.4 kOhm gives fast mode its margin back without a larger Cc, which
+* would take the slow UGF toward 150 kHz at ss_hot
+XOUT gp gn out vdd vss putrail_output wcc=35 lrz=40
 XDET ibias gp gn vabp vabn vdd vss putrail_biasdet
 
 * ripple-reduction loop, sampled at every edge and moving charge only after it
