@@ -971,6 +971,17 @@ in 31 s, ``putrail_layout.toml`` took 51 s, ``putrail_chop.toml`` took 1153 s
 for its rows and 207 s for its faults, and ``putrailbuffer.toml`` took 954 s
 for its rows and 433 s for its faults.
 
+The clean-clone run of revision 982460f, with the variant's larger Miller
+capacitors and Rz and the configuration ``putrail_chop_cold.toml``, passed in
+1923 s (32.1 minutes), with all four configurations signed off. That is over
+the 30 minutes that the specification aims at. pytest ran 194 tests in 29 s,
+``putrail_layout.toml`` took 50 s for its rows, ``putrail_chop_cold.toml``
+13 s, ``putrail_chop.toml`` 1321 s for its rows and 299 s for its faults, and
+``putrailbuffer.toml`` 1256 s for its rows and 578 s for its faults. Its
+netlists and benches are those of the run of a38a617, so the 302 s that its
+rows took over that run come from the machine and from the variant's runs on
+the same cores.
+
 In the run of revision 1d96753 the faults took most of the added time, because
 the Rz fault reruns the model bench at every corner in both modes. Each run of
 a bench on the extracted netlist took the times below in that CI run, with
@@ -1612,8 +1623,8 @@ sigma) and the input at 0.3 VDD, unless it names mismatch samples.
      - 17.7
 
 - The wider tail left 53.5 deg of phase margin in fast mode at ff_hot. Miller
-  capacitors of 1.9 pF (``wcc=31``, 1.7 pF in ``putrail``) give 60.4 deg there,
-  and the slow UGF stays above 217 kHz.
+  capacitors of 1.9 pF (``wcc=31``, 1.7 pF in ``putrail``) gave 60.4 deg there,
+  but missed at 0 C (see Phase margin at 0 C).
 
 .. list-table:: Start-up attempts, ripple peak to peak 1 ms after clk starts
    :header-rows: 1
@@ -1715,12 +1726,12 @@ On the sampled loop, whose transfer pulse xfer follows each clk edge, the
 timing deck read the end of xfer 2.5 us to 3.1 us after the edge at tt, a
 margin of 5.39 us at 1.62 V and 4.87 us at 1.98 V against tracking from 8 us,
 and no transfer in a gap. Tracking now runs from 6 us to 14 us, and the CI run
-of revision a38a617 read these margins, with no transfer in a gap at any
+of revision 982460f read these margins, with no transfer in a gap at any
 corner or supply. xfer ends 2.1 us to 4.5 us after its edge, latest at ss_hot
 and 1.98 V, since the transfer timer is discharged from the supply to its
 detector's trip by an ibias copy.
 
-.. list-table:: chop_timing margin (us), schematic, CI run of a38a617
+.. list-table:: chop_timing margin (us), schematic, CI run of 982460f
    :header-rows: 1
 
    * - Corner
@@ -1733,7 +1744,7 @@ detector's trip by an ibias copy.
      - 2.61
      - 2.03
    * - ss_hot
-     - 2.32
+     - 2.31
      - 1.53
    * - ff_hot
      - 3.90
@@ -1846,57 +1857,281 @@ these figures at tt.
 Crossings of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings-chop`` runs the variant's shortest benches (idle, loop,
-timing and the 11 recovery events) on the schematic at ff with 1.62 V, 70 C
-and low passives (ff_hot_low), and at ss with 1.98 V, 0 C and high passives
-(ss_cold_high). On the netlists of revision a38a617, with the input chopper at
-100 um and 50 um, it passed every row in 145 s on 3 cores. Its thinnest
-figure is the fast-mode phase margin at ff_hot_low, 55.1 deg against 55, where
-ff_hot at 1.98 V gives 60.4 deg. The
-run of revision 0008a8e, with the chopper at 70 um and 50 um, read the same
-figures within 0.1 deg and 1 %.
+``make crossings-chop`` first runs the variant's shortest benches (idle,
+loop, timing and the 11 recovery events) on the schematic at four crossings:
+ff with 1.62 V, 70 C and low passives (ff_hot_low), ss with 1.98 V, 0 C and
+high passives (ss_cold_high), and ff at 0 C with low passives at 1.62 V and
+1.98 V (ff_cold_low and ff_cold_high). It then runs the loop bench alone at
+every crossing of 1.62 V and 1.98 V with 0 C and 70 C, for tt, and for ss and
+ff with high and with low passives, in both modes and with clk held at either
+level (``crossings/putrail_chop_loop_crossings.toml``, 160 runs). On the
+netlists of revision 982460f both passed every row, in 276 s and 95 s on
+3 cores. The thinnest phase margin is 60.2 deg with the transistors and
+passives of the corners (ff_cold_low, slow mode) and 59.0 deg with passives
+against transistors (ss with low passives, 1.62 V, 0 C, slow mode). The least
+UGF is 173 kHz slow and 1477 kHz fast, both at ss_hot. The standing phase
+moves no phase margin by more than 0.02 deg.
 
-.. list-table:: make crossings-chop, schematic
+.. list-table:: make crossings-chop, schematic, revision 982460f
    :header-rows: 1
 
    * - Row
      - ff_hot_low
      - ss_cold_high
+     - ff_cold_low
+     - ff_cold_high
    * - chop_idd_slow (uA)
      - 5.69
      - 4.99
+     - 5.01
+     - 5.78
    * - chop_idd_fast (uA)
      - 25.7
      - 24.9
+     - 23.2
+     - 26.2
    * - chop_ugf_slow (kHz)
-     - 302.7
-     - 274.9
+     - 241.9
+     - 220.1
+     - 273.7
+     - 312.8
    * - chop_ugf_fast (kHz)
-     - 1823
-     - 2072
+     - 1605
+     - 2273
+     - 1786
+     - 2209
    * - chop_pm, slow and fast (deg)
-     - 59.3, 55.1
-     - 61.9, 69.7
+     - 67.0, 72.1
+     - 69.7, 82.4
+     - 60.2, 65.4
+     - 64.6, 71.5
    * - chop_timing (us)
      - 3.90
      - 2.03
+     - 4.14
+     - 3.80
    * - chop_gap_windows
+     - 0
+     - 0
      - 0
      - 0
    * - chop_recovery (events)
      - 0 of 11
      - 0 of 11
+     - 0 of 11
+     - 0 of 11
+
+Phase margin at 0 C
+~~~~~~~~~~~~~~~~~~~
+
+With Miller capacitors of 1.9 pF and Rz of 15 kOhm the follower's phase margin
+missed 55 deg with fast transistors at 0 C: 48.1 deg in fast mode and
+51.7 deg in slow mode at 1.62 V, and 54.2 deg in fast mode at 1.98 V
+(``signoff run signoff/putrail_chop_cold.toml`` on revision 80b580c,
+schematic). The configuration's four corners and the two crossings run at
+that time never put fast or typical transistors at 0 C, and at those four
+corners the margin was only 4 deg to 5 deg over the limit. The tail of 6.5
+master units raises gm1, and with it the UGF, by about 30 % against
+``putrail``, and the 64 um by 2 um cascodes load the fold nodes, while the
+Miller capacitors had grown by only 13 %. The margin falls as the UGF rises,
+with the temperature falling (gm1 of devices in weak inversion), with
+low-capacitance corners (Cc) and with the supply falling. ss with low
+passives, a crossing of passives against transistors, read 46.6 deg.
+
+The fix is Miller capacitors of 2.45 pF (``wcc=35`` on ``putrail_output``),
+1.44 times those of ``putrail``, and Rz of 19.4 kOhm (``lrz=40``, a parameter
+of ``putrail_output`` whose default is the drawn 30.7 um, so ``putrail`` is
+unchanged). No other device changed. The table gives the attempts, each the
+loop bench at the 20 crossings of the loop crossing run in both modes with
+clk held high (80 runs each, about 20 s on 8 cores), on copies of the
+netlists. "Corners" means tt, ss with high passives and ff with low passives,
+as in the configurations, and "all" adds ss with low passives and ff with high
+passives.
+
+.. list-table:: Compensation attempts, schematic, least over the crossings
+   :header-rows: 1
+
+   * - Cc (pF), wcc
+     - Rz length (um)
+     - Phase margin, corners (deg)
+     - Phase margin, all (deg)
+     - UGF slow, fast (kHz)
+   * - 1.92, 31
+     - 30.7
+     - 48.1
+     - 46.6
+     - 217, 1546
+   * - 1.92, 31
+     - 40
+     - 52.9
+     - 51.6
+     - 218, 1777
+   * - 1.92, 31
+     - 50
+     - 54.8
+     - 49.2 (ff, high passives, fast)
+     - 218, 2006
+   * - 2.18, 33
+     - 36, 40, 44
+     - 56.3, 57.0, 57.6
+     - 55.2, 55.8, 56.3
+     - 194, 1503 to 1730
+   * - 2.31, 34
+     - 36, 40, 44
+     - 58.0, 58.7, 59.3
+     - 56.9, 57.4, 58.0
+     - 183, 1431 to 1652
+   * - 2.45, 35
+     - 30.7
+     - 58.7
+     - 57.6
+     - 173, 1259
+   * - 2.45, 35
+     - 36, 40, 44
+     - 59.6, 60.2, 60.9
+     - 58.4, 59.0, 59.5
+     - 173, 1364 to 1577
+   * - 2.59, 36
+     - 30.7, 36
+     - 60.1, 61.0
+     - 59.0, 59.8
+     - 164, 1199 to 1300
+   * - 2.89, 38
+     - 30.7
+     - 62.7
+     - 61.6
+     - 148, 1089
+
+Slow mode needs the larger Cc, since a longer Rz alone helps fast mode and
+barely moves slow mode, and at 50 um it costs the fast loop with high
+passives about 17 deg. At 2.89 pF the slow UGF misses 150 kHz at ss_hot.
+
+The first fix kept Rz at 15 kOhm with 2.45 pF, because a longer Rz moves the
+fast-mode zero toward the fast UGF. Its clean-clone CI run (revision c9db704)
+met every phase margin and missed ``chop_offset_sigma_corners`` at ff_hot,
+10.08 uV against 10 (9.39 uV with 1.9 pF). Nine of the ten samples moved by
+less than 1.4 uV, and sample 7 moved from 7.8 uV to 15.7 uV. Runs of 2.6 ms
+show that sample's mean wandering by about 3 uV from one 160 us window to the
+next (10.7 uV to 14.5 uV with 2.45 pF, 7.5 uV to 10.8 uV with 1.9 pF), so the
+row sits near its limit at ff_hot whatever the compensation. With Rz
+lengthened, the same ten samples (``signoff sim ... chop_offset --corner
+ff_hot --samples 10``) read a sigma of 8.77 uV with 2.31 pF and 40 um,
+9.08 uV with 2.31 pF and 44 um, and 8.83 uV with 2.45 pF and 40 um, and the
+last is kept. 1 / (2 pi Rz Cc) is then 3.4 MHz with typical passives and
+2.6 MHz with high passives, against fast UGFs of 1.48 MHz to 2.70 MHz over the
+crossings.
+
+.. list-table:: Phase margin (deg) at the crossings, slow and fast mode, schematic, 1.9 pF and 15 kOhm (80b580c) against 2.45 pF and 19.4 kOhm (982460f)
+   :header-rows: 1
+
+   * - Transistors, passives
+     - Supply, temperature
+     - Before
+     - After
+   * - tt
+     - 1.62 V, 0 C
+     - 55.5, 56.3
+     - 63.5, 73.5
+   * - tt
+     - 1.62 V, 70 C
+     - 62.1, 62.7
+     - 69.4, 79.5
+   * - tt
+     - 1.98 V, 0 C
+     - 58.9, 62.2
+     - 67.2, 78.0
+   * - tt
+     - 1.98 V, 70 C
+     - 65.0, 67.7
+     - 72.3, 84.1
+   * - ss, high
+     - 1.62 V, 0 C
+     - 59.0, 64.0
+     - 66.7, 80.6
+   * - ss, high
+     - 1.62 V, 70 C
+     - 64.8, 69.7
+     - 71.7, 86.1
+   * - ss, high
+     - 1.98 V, 0 C
+     - 61.9, 69.7
+     - 69.7, 82.4
+   * - ss, high
+     - 1.98 V, 70 C
+     - 67.2, 74.6
+     - 74.1, 89.6
+   * - ff, low
+     - 1.62 V, 0 C
+     - 51.7, 48.1
+     - 60.2, 65.4
+   * - ff, low
+     - 1.62 V, 70 C
+     - 59.3, 55.1
+     - 67.0, 72.1
+   * - ff, low
+     - 1.98 V, 0 C
+     - 55.9, 54.2
+     - 64.6, 71.5
+   * - ff, low
+     - 1.98 V, 70 C
+     - 62.8, 60.4
+     - 70.4, 77.6
+   * - ss, low
+     - 1.62 V, 0 C
+     - 50.8, 46.6
+     - 59.0, 63.5
+   * - ss, low
+     - 1.62 V, 70 C
+     - 57.2, 52.6
+     - 64.7, 69.2
+   * - ss, low
+     - 1.98 V, 0 C
+     - 53.3, 51.8
+     - 61.8, 69.4
+   * - ss, low
+     - 1.98 V, 70 C
+     - 59.6, 57.0
+     - 67.1, 74.2
+   * - ff, high
+     - 1.62 V, 0 C
+     - 60.3, 65.9
+     - 68.3, 81.4
+   * - ff, high
+     - 1.62 V, 70 C
+     - 67.1, 72.5
+     - 74.1, 88.2
+   * - ff, high
+     - 1.98 V, 0 C
+     - 64.7, 71.5
+     - 72.9, 79.2
+   * - ff, high
+     - 1.98 V, 70 C
+     - 70.5, 77.8
+     - 77.5, 89.4
+
+The larger capacitors lower the slow UGF by about 20 %, so the slow loop
+settles the SAR's kick and each chop edge more slowly. In the clean-clone CI
+run of revision 982460f every variant row held at every corner, against the
+run of a38a617: the held-sample error rose from 59.9 uV to 82.0 uV and the
+settled ripple at the extreme corners from 136 uV to 160 uV (both ss_cold,
+limit 220 uV), the start-up mean change from 2.9 uV to 4.3 uV (limit 10 uV),
+and the offset sigma at ff_hot fell from 9.39 uV to 8.83 uV.
+``signoff/putrail_chop_cold.toml`` keeps the two cold fast corners in CI, and
+read 60.2 deg at worst in that run.
 
 Bench times on the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the clean-clone CI run of revision a38a617, with every row at every
-corner, the variant's configuration took 1153 s for its rows and 207 s for its
+In the clean-clone CI run of revision 982460f, with every row at every
+corner, the variant's configuration took 1321 s for its rows and 299 s for its
 two planted faults, beside ``putrailbuffer.toml`` on the same 8 cores. The
 table gives each run's time in that run, read from the times of each run's
 files, with every core busy. The offset runs take more than half of the
-variant's CPU time. The run of revision 0008a8e, with the narrower input
-chopper, took 1140 s and 201 s, and each bench's sum lay within 21 % of these.
+variant's CPU time. The run of revision a38a617, before the Miller capacitors
+and Rz grew, took 1153 s and 207 s, with each bench's sum between 38 % lower
+and 8 % higher than in the table. ``putrailbuffer.toml``, which did not
+change, took 954 s for its rows in that run against 1256 s in this one, so
+much of the difference is the machine's speed in the two runs.
 
 .. list-table::
    :header-rows: 1
@@ -1908,54 +2143,54 @@ chopper, took 1140 s and 201 s, and each bench's sum lay within 21 % of these.
      - Sum (s)
    * - chop_drift
      - 8
-     - 26.5
-     - 60.6
-     - 341
+     - 37.3
+     - 44.9
+     - 333
    * - chop_idle
      - 8
-     - 3.8
-     - 46.7
-     - 170
+     - 9.7
+     - 53.0
+     - 235
    * - chop_loop
      - 16
-     - 3.3
-     - 9.0
-     - 90
+     - 3.2
+     - 13.8
+     - 126
    * - chop_noise
      - 4
-     - 47.8
-     - 60.5
-     - 210
+     - 45.9
+     - 67.8
+     - 220
    * - chop_offset
      - 60
-     - 64.5
-     - 107.5
-     - 4894
+     - 74.4
+     - 124.9
+     - 5602
    * - chop_recover
      - 44
-     - 3.2
-     - 124.1
-     - 1135
+     - 2.6
+     - 117.4
+     - 1053
    * - chop_sample
      - 4
-     - 162.1
-     - 236.4
-     - 760
+     - 200.7
+     - 247.2
+     - 881
    * - chop_startup
      - 8
-     - 129.7
-     - 178.3
-     - 1181
+     - 176.7
+     - 221.0
+     - 1589
    * - chop_timing
      - 8
-     - 17.6
-     - 22.7
-     - 160
+     - 28.5
+     - 34.7
+     - 256
 
 In that run ngspice found the standing operating point of ``chop_recover``'s
-event 6 (fast mode with clk held, then slow mode) at ff_hot only by its
-transient fallback, after gmin and source stepping failed, and the sign-off
-noted it (in the run of 0008a8e, at tt and ff_hot). The event judges the
+event 6 (fast mode with clk held, then slow mode) at tt and ff_hot only by
+its transient fallback, after gmin and source stepping failed, and the
+sign-off noted it (at ff_hot alone in the run of a38a617). The event judges the
 recovery from whatever state the circuit starts in, and it recovered.
 
 At the tt-only stage, before the corners were added, the configuration took

@@ -471,8 +471,13 @@ alone until its corners are closed.
      - ``chop_kick_offset`` and ``chop_sample_error`` at every corner
    * - W7
      - With the input at mid-supply before the supply rises, the loop does
-       not settle at ss_cold with mismatch, where the README claimed settling
-       from any power-up.
+       not settle at ss_cold with mismatch, against the README's claim.
      - moderate
-     - The README states which start settles and which does not.
-     - none, a change of documents
+     - The README names the start that settles.
+     - none, documents only
+   * - W8
+     - At ff, low passives, 0 C and 1.62 V, which no corner ran, the
+       variant's phase margin was 48.1 deg.
+     - serious
+     - Miller capacitors of 2.45 pF and Rz of 19.4 kOhm.
+     - ``chop_pm_cold`` and ``make crossings-chop``

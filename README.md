@@ -89,7 +89,7 @@ The picture is written by `doc/layout_image.py` from `build/gds/putrail.gds` (`$
 
 ## Chopper-stabilised ECG variant
 
-`putrail_chop` is the same amplifier with its input stage chopped from a chip clock, for the ECG channel. CH1 swaps the inputs ahead of both pairs, CH2 swaps the top fold nodes (tl, tr) against the top cascodes' sources and CH3 swaps the bottom fold nodes (bl, br) against the bottom cascodes' sources, so the pairs, the top fold sources, the N-tail copies and the bottom mirror all have their offset and 1/f noise moved to the chopping frequency. A ripple-reduction loop nulls the ripple that the chopped offset leaves on out by sinking a correcting current from tl and tr, where the offset is DC. The correction is zero in fast mode. The variant reuses the block files of `putrail` with a wider tail (6.5 master units), top fold sources of 3.5 units, a bottom mirror of 4 um by 8 um, Miller capacitors of 1.9 pF and larger cascodes (64 um by 2 um), whose mismatch is not chopped.
+`putrail_chop` is the same amplifier with its input stage chopped from a chip clock, for the ECG channel. CH1 swaps the inputs ahead of both pairs, CH2 swaps the top fold nodes (tl, tr) against the top cascodes' sources and CH3 swaps the bottom fold nodes (bl, br) against the bottom cascodes' sources, so the pairs, the top fold sources, the N-tail copies and the bottom mirror all have their offset and 1/f noise moved to the chopping frequency. A ripple-reduction loop nulls the ripple that the chopped offset leaves on out by sinking a correcting current from tl and tr, where the offset is DC. The correction is zero in fast mode. The variant reuses the block files of `putrail` with a wider tail (6.5 master units), top fold sources of 3.5 units, a bottom mirror of 4 um by 8 um, Miller capacitors of 2.45 pF with a zero resistor of 19.4 kOhm, and larger cascodes (64 um by 2 um), whose mismatch is not chopped.
 
 The ripple loop is sampled at the clk edges. At each edge the sense nodes, coupled to out and inp through 0.5 pF, are shorted for about 30 ns before the choppers move, and two preamplifier stages (the second coupled through 0.25 pF and shorted at the same time) amplify the change of out against inp since the last edge. Its output is held at the edge with the polarity of the phase that ends, and in a transfer pulse of about 2.5 us after each edge a 10 nA transconductor moves charge from that held sample into a 5 pF integrator between c1 and c2, which drives the correction pair. Outside the pulses the integrator is isolated, so a stopped clock moves no charge. Nothing in the sense chain holds a difference for longer than one half period, so the loop settles by itself: 1 ms after clk starts from a power-up in which the input rises with the supply, with an offset of about three sigma, the ripple left on out is at most 102 uV peak to peak at every corner (`chop_startup_ripple` below). With the input held at mid-supply before the supply rises, the loop fails to settle at ss_cold with mismatch, and the ripple is still above 220 uV 2.5 ms after clk starts.
 
@@ -127,33 +127,33 @@ The variant is designed for clk at 25 kHz. In slow mode the clock must run, and 
 
 ### Results
 
-The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision a38a617 with an empty HOME, with a Source column, the netlist and the bench of each row as in the main table, added by `doc/variant_table.py` (`python3 doc/variant_table.py build/signoff/putrail_chop/spec/table.md`). Every figure is from the variant's schematic, with junction areas and estimated wire loads, at every corner (tt, ss_cold, ss_hot and ff_hot). The offset and ripple rows run 30 mismatch samples at tt and 10 at each other corner. Every transient bench starts from power-up with clk running and the input rising with the supply, or from the operating point that the circuit leaves, and judges after the loop has settled by itself; none that judges the loop presets or forces a node of it. The layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop for 0.8 ms from power-up with the clock running, and then holds the integrator at the levels that the loop settled to (the mean of its last five periods) for the .noise operating point, since a standing clock leaves c1 and c2 floating.
+The table is `spec/table.md` of `signoff run signoff/putrail_chop.toml` that `.ci/run` made in a clean clone of revision 982460f with an empty HOME, with a Source column, the netlist and the bench of each row as in the main table, added by `doc/variant_table.py` (`python3 doc/variant_table.py build/signoff/putrail_chop/spec/table.md`). Every figure is from the variant's schematic, with junction areas and estimated wire loads, at every corner (tt, ss_cold, ss_hot and ff_hot). The offset and ripple rows run 30 mismatch samples at tt and 10 at each other corner. Every transient bench starts from power-up with clk running and the input rising with the supply, or from the operating point that the circuit leaves, and judges after the loop has settled by itself; none that judges the loop presets or forces a node of it. The layout, the model and the datasheet section of the variant come later. The noise rows are estimates: ngspice has no periodic noise analysis, so `chopnoise` folds the .noise spectrum of the variant with its choppers standing in p1 as an ideal square-wave chopper folds it, (8 / pi^2) times the sum over odd n of S(n fch + f) / n^2. Only the devices between the choppers are folded, and every other device is added as it stands. The noise bench first runs the ripple loop for 0.8 ms from power-up with the clock running, and then holds the integrator at the levels that the loop settled to (the mean of its last five periods) for the .noise operating point, since a standing clock leaves c1 and c2 floating.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Supply current, slow mode, chopping, bias and clock sources excluded | at most 8 | 6.6524 | uA | ff_hot mode=0 | 4.446 | 6.6524 | met on the schematic | schematic, bench `chop_idle` |
+| Supply current, slow mode, chopping, bias and clock sources excluded | at most 8 | 6.6586 | uA | ff_hot mode=0 | 4.4444 | 6.6586 | met on the schematic | schematic, bench `chop_idle` |
 | Supply current, fast mode, clk held high, bias and clock sources excluded | at most 40 | 29.088 | uA | ff_hot mode=1 | 22.017 | 29.088 | met on the schematic | schematic, bench `chop_idle` |
-| Unity-gain frequency into the load, slow mode, choppers standing in p1 and in p2 | at least 150 | 217.37 | kHz | ss_hot mode=0 phase=0 | 217.37 | 336.1 | met on the schematic | schematic, bench `chop_loop` |
-| Unity-gain frequency into the load, fast mode, clk held in either level | at least 800 | 1545.6 | kHz | ss_hot mode=1 phase=0 | 1545.6 | 2077.3 | met on the schematic | schematic, bench `chop_loop` |
-| Follower phase margin, choppers standing in p1 and in p2 | at least 55 | 59.038 | deg | ss_cold mode=0 phase=0 | 59.038 | 69.707 | met on the schematic | schematic, bench `chop_loop` |
-| Slow-mode input noise at 1 kHz, chopping, estimated from the folded standing .noise spectrum | at most 150 | 147.83 | nV/rtHz | ss_hot mode=0 | 119.6 | 147.83 | met on the schematic | schematic, bench `chop_noise` |
-| Slow-mode input noise from 0.5 Hz to 150 Hz, chopping, estimated from the folded standing .noise spectrum | at most 2 | 1.8117 | uVrms | ss_hot mode=0 | 1.4665 | 1.8117 | met on the schematic | schematic, bench `chop_noise` |
-| Residual input offset, chopping, sigma of 30 mismatch samples at tt | at most 10 | 7.9382 | uV | tt mode=0, sigma of 30 samples | 7.9382 | 7.9382 | met on the schematic | schematic, bench `chop_offset` |
-| Residual input offset, chopping, sigma of 10 mismatch samples at each extreme corner | at most 10 | 9.3852 | uV | ff_hot mode=0, sigma of 10 samples | 6.4645 | 9.3852 | met on the schematic | schematic, bench `chop_offset` |
-| Residual input offset magnitude, chopping, every one of 30 mismatch samples at tt | at most 30 | 20.642 | uV | tt mode=0 sample 18 | 0.19135 | 20.642 | met on the schematic | schematic, bench `chop_offset` |
-| Residual input offset magnitude, chopping, every one of 10 mismatch samples at each extreme corner | at most 30 | 14.791 | uV | ff_hot mode=0 sample 1 | 0.31958 | 14.791 | met on the schematic | schematic, bench `chop_offset` |
-| Settled ripple at fch on out, peak to peak, every one of 30 mismatch samples at tt | at most 220 | 100.26 | uV | tt mode=0 sample 30 | 13.112 | 100.26 | met on the schematic | schematic, bench `chop_offset` |
-| Settled ripple at fch on out, peak to peak, every one of 10 mismatch samples at each extreme corner | at most 220 | 136.29 | uV | ss_cold mode=0 sample 3 | 2.3013 | 136.29 | met on the schematic | schematic, bench `chop_offset` |
-| Ripple at fch on out 1 ms after clk starts, peak to peak, from power-up in slow mode and from fast mode with clk held | at most 220 | 101.86 | uV | ss_cold event=1 | 26.473 | 101.86 | met on the schematic | schematic, bench `chop_startup` |
-| Change of the mean error between 1 ms and 2 ms after clk starts, from power-up in slow mode and from fast mode with clk held | at most 10 | 2.8709 | uV | ff_hot event=1 | 0.16963 | 2.8709 | met on the schematic | schematic, bench `chop_startup` |
-| Held sample against the input at the SAR's sampling instants, five half periods apart | at most 220 | 59.906 | uV | ss_cold mode=0 | 2.9617 | 59.906 | met on the schematic | schematic, bench `chop_sample` |
-| Mean of the held samples over whole pairs against the output without conversions, after the loop settles again | at most 10 | 0.85576 | uV | ss_hot mode=0 | 0.53077 | 0.85576 | met on the schematic | schematic, bench `chop_sample` |
-| Drift of the output against the input over 2 ms with clk stopped high and low, offset of about three sigma | at most 10 | 3.8647 | uV | ff_hot level=0 mode=0 | 0.5026 | 3.8647 | met on the schematic | schematic, bench `chop_drift` |
-| Least margin from the end of xfer to the start of tracking, and from the end of tracking to the next sampling instant | at least 1 | 1.5347 | us | ss_hot vdd=1.98 | 1.5347 | 3.9009 | met on the schematic | schematic, bench `chop_timing` |
+| Unity-gain frequency into the load, slow mode, choppers standing in p1 and in p2 | at least 150 | 173.41 | kHz | ss_hot mode=0 phase=0 | 173.41 | 267.15 | met on the schematic | schematic, bench `chop_loop` |
+| Unity-gain frequency into the load, fast mode, clk held in either level | at least 800 | 1477.2 | kHz | ss_hot mode=1 phase=0 | 1477.2 | 1877.4 | met on the schematic | schematic, bench `chop_loop` |
+| Follower phase margin, choppers standing in p1 and in p2 | at least 55 | 66.682 | deg | ss_cold mode=0 phase=0 | 66.682 | 86.082 | met on the schematic | schematic, bench `chop_loop` |
+| Slow-mode input noise at 1 kHz, chopping, estimated from the folded standing .noise spectrum | at most 150 | 148.05 | nV/rtHz | ss_hot mode=0 | 119.76 | 148.05 | met on the schematic | schematic, bench `chop_noise` |
+| Slow-mode input noise from 0.5 Hz to 150 Hz, chopping, estimated from the folded standing .noise spectrum | at most 2 | 1.8142 | uVrms | ss_hot mode=0 | 1.4685 | 1.8142 | met on the schematic | schematic, bench `chop_noise` |
+| Residual input offset, chopping, sigma of 30 mismatch samples at tt | at most 10 | 7.8845 | uV | tt mode=0, sigma of 30 samples | 7.8845 | 7.8845 | met on the schematic | schematic, bench `chop_offset` |
+| Residual input offset, chopping, sigma of 10 mismatch samples at each extreme corner | at most 10 | 8.8279 | uV | ff_hot mode=0, sigma of 10 samples | 6.2206 | 8.8279 | met on the schematic | schematic, bench `chop_offset` |
+| Residual input offset magnitude, chopping, every one of 30 mismatch samples at tt | at most 30 | 20.836 | uV | tt mode=0 sample 18 | 0.23647 | 20.836 | met on the schematic | schematic, bench `chop_offset` |
+| Residual input offset magnitude, chopping, every one of 10 mismatch samples at each extreme corner | at most 30 | 14.422 | uV | ff_hot mode=0 sample 1 | 0.036285 | 14.422 | met on the schematic | schematic, bench `chop_offset` |
+| Settled ripple at fch on out, peak to peak, every one of 30 mismatch samples at tt | at most 220 | 92.848 | uV | tt mode=0 sample 12 | 9.3953 | 92.848 | met on the schematic | schematic, bench `chop_offset` |
+| Settled ripple at fch on out, peak to peak, every one of 10 mismatch samples at each extreme corner | at most 220 | 159.53 | uV | ss_cold mode=0 sample 3 | 2.4917 | 159.53 | met on the schematic | schematic, bench `chop_offset` |
+| Ripple at fch on out 1 ms after clk starts, peak to peak, from power-up in slow mode and from fast mode with clk held | at most 220 | 102.22 | uV | ss_cold event=1 | 33.794 | 102.22 | met on the schematic | schematic, bench `chop_startup` |
+| Change of the mean error between 1 ms and 2 ms after clk starts, from power-up in slow mode and from fast mode with clk held | at most 10 | 4.2542 | uV | ss_cold event=2 | 0.12134 | 4.2542 | met on the schematic | schematic, bench `chop_startup` |
+| Held sample against the input at the SAR's sampling instants, five half periods apart | at most 220 | 81.971 | uV | ss_cold mode=0 | 3.2148 | 81.971 | met on the schematic | schematic, bench `chop_sample` |
+| Mean of the held samples over whole pairs against the output without conversions, after the loop settles again | at most 10 | 0.79967 | uV | ss_cold mode=0 | 0.2044 | 0.79967 | met on the schematic | schematic, bench `chop_sample` |
+| Drift of the output against the input over 2 ms with clk stopped high and low, offset of about three sigma | at most 10 | 3.8622 | uV | ff_hot level=0 mode=0 | 0.4629 | 3.8622 | met on the schematic | schematic, bench `chop_drift` |
+| Least margin from the end of xfer to the start of tracking, and from the end of tracking to the next sampling instant | at least 1 | 1.5311 | us | ss_hot vdd=1.98 | 1.5311 | 3.9042 | met on the schematic | schematic, bench `chop_timing` |
 | Half periods in which xfer is high while p1 and p2 are both low | at most 0 | 0 | windows | tt vdd=1.62 | 0 | 0 | met on the schematic | schematic, bench `chop_timing` |
 | Power-up, rail inputs, mode changes, bias late and removed, clk starting and stopped, judged away from mid-supply | at most 0 | 0 | events | tt event=1 | 0 | 0 | met on the schematic | schematic, bench `chop_recover` |
 
-Every row is met at every corner, and the sign-off of the variant's configuration passed (SIGNOFF PASS). The offset rows were met only after the input chopper's NMOS was widened to twice its PMOS: at 70 um and 50 um, the ff_hot samples carried a systematic offset of -17 uV that the chopper's charge leaves through the 10 kOhm source, and two of them read 30.6 uV and 35.2 uV against 30 uV. The design notes give the attempts. `make crossings-chop` passed at its two crossings, with a fast-mode phase margin of 55.1 deg at ff with 1.62 V and 70 C against 55. Two planted faults guard the variant: `tests/faults/chop_bottom_phases_crossed.patch` crosses CH3's phases and fails `chop_recovery`, and `tests/faults/chop_integrator_open.patch` ties off the loop's transfer switches, so that the integrator never moves, and fails `chop_startup_ripple`.
+Every row is met at every corner, and the sign-off of the variant's configuration passed (SIGNOFF PASS). The offset rows were met only after the input chopper's NMOS was widened to twice its PMOS: at 70 um and 50 um, the ff_hot samples carried a systematic offset of -17 uV that the chopper's charge leaves through the 10 kOhm source, and two of them read 30.6 uV and 35.2 uV against 30 uV. The design notes give the attempts. In the same run `signoff/putrail_chop_cold.toml` read a phase margin of 60.2 deg at worst (slow mode) with ff transistors and low passives at 0 C and 1.62 V, and 64.6 deg at 1.98 V, with clk held at either level (SIGNOFF PASS). `make crossings-chop` passed at its four crossings, and the loop held at all 20 crossings of supply, temperature, transistors and passives, with a phase margin of 60.2 deg at worst with the transistors and passives of the corners (ff with low passives, 1.62 V, 0 C, slow mode) and 59.0 deg with passives against transistors (ss with low passives, 1.62 V, 0 C, slow mode). Two planted faults guard the variant: `tests/faults/chop_bottom_phases_crossed.patch` crosses CH3's phases and fails `chop_recovery`, and `tests/faults/chop_integrator_open.patch` ties off the loop's transfer switches, so that the integrator never moves, and fails `chop_startup_ripple`.
 
 ## Running the sign-off
 
@@ -166,7 +166,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, `putrail_layout.toml` judges the drawn cell's DRC, LVS and area, and `putrail_chop.toml` holds the chopped variant's rows on its schematic. The variant's configuration runs beside the other two, which run one after the other because both extract the layout, and each configuration's lines are prefixed with its name. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Five targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make crossings-chop` runs the chopped variant's shortest benches at its own crossings on the schematic (`crossings/putrail_chop_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 1457 s (24.3 minutes) on 8 cores in the clean-clone run of revision a38a617, inside the 30 minutes that the specification aims at, and most of it is the variant's transient runs at every corner (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
+`make check` runs pytest, draws and extracts the layout and checks the coupling balance of the input rows (`make balance`), compiles the model (`make model`, OpenVAF) and then runs `signoff run` on every configuration in `signoff/`: `putrailbuffer.toml` holds every row of the specification on the extracted netlist, `putrail_layout.toml` judges the drawn cell's DRC, LVS and area, and `putrail_chop.toml` holds the chopped variant's rows on its schematic, with `putrail_chop_cold.toml` holding its phase margin with fast transistors at 0 C. The variant's two configurations run beside the other two, which run one after the other because both extract the layout, and each configuration's lines are prefixed with its name. It then prints `signoff/pending`. CI runs the same through `.ci/run`. Five targets run outside CI: `make crossings` runs the crossings of the specification's ranges on the extracted layout (`crossings/putrail_crossings.toml`), `make crossings-chop` runs the chopped variant's shortest benches at its own crossings on the schematic (`crossings/putrail_chop_crossings.toml`) and its loop at every crossing of supply, temperature, transistors and passives (`crossings/putrail_chop_loop_crossings.toml`), `make datasheet` makes the datasheet's runs and curves, `make model-cases` runs the model against the transistors in cases that its fit never sees, and `make record` runs the ECG record on the model. CI took 1923 s (32.1 minutes) on 8 cores in the clean-clone run of revision 982460f, over the 30 minutes that the specification aims at, and most of it is the variant's transient runs at every corner (see the design notes). While you design, `signoff sim signoff/putrailbuffer.toml BENCH --corner tt` runs one bench at one corner. Every package that the project names is served, so nothing is substituted.
 
 ## Sizing
 
