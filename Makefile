@@ -32,9 +32,9 @@ build/model/putrail.osdi: model/putrail.va
 	$(OPENVAF) $< -o $@
 
 # Run every configuration, print the open items, fail on FAIL or ERROR
-# The schematic-only variant configurations run beside the others, because the amplifier's
-# model bench and faults leave most cores idle for minutes. The configurations
-# that extract the layout run one after the other.
+# The variant's schematic-only configurations run beside the others, because the
+# amplifier's model bench and faults leave most cores idle for minutes. The
+# configurations that extract the layout run one after the other.
 SCHEMATIC_CONFIGS := signoff/putrail_chop.toml signoff/putrail_chop_cold.toml
 LAYOUT_CONFIGS := $(filter-out $(SCHEMATIC_CONFIGS),$(CONFIGS))
 
@@ -59,7 +59,8 @@ crossings: layout
 	signoff run crossings/putrail_crossings.toml
 
 # The chopped variant's shortest benches at its crossings, and its loop at every
-# crossing of supply, temperature, transistors and passives, on the schematic, outside CI
+# crossing of supply, temperature, transistors and passives, on the schematic,
+# outside CI
 crossings-chop:
 	signoff run crossings/putrail_chop_crossings.toml -j 3
 	signoff run crossings/putrail_chop_loop_crossings.toml -j 3

@@ -1858,21 +1858,21 @@ Crossings of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossings-chop`` first runs the variant's shortest benches (idle,
-loop, timing and the 11 recovery events) on the schematic at four crossings:
-ff with 1.62 V, 70 C and low passives (ff_hot_low), ss with 1.98 V, 0 C and
-high passives (ss_cold_high), and ff at 0 C with low passives at 1.62 V and
-1.98 V (ff_cold_low and ff_cold_high). It then runs the loop bench alone at
-every crossing of 1.62 V and 1.98 V with 0 C and 70 C, for tt, and for ss and
-ff with high and with low passives, in both modes and with clk held at either
-level (``crossings/putrail_chop_loop_crossings.toml``, 160 runs). On the
-netlists of revision 982460f both passed every row, in 276 s and 95 s on
-3 cores. The thinnest phase margin is 60.2 deg with the transistors and
+timing and the 11 recovery events) on the schematic at four crossings: ff
+with 1.62 V, 70 C and low passives (ff_hot_low), ss with 1.98 V, 0 C and high
+passives (ss_cold_high), and ff at 0 C with low passives at 1.62 V and 1.98 V
+(ff_cold_low and ff_cold_high). It then runs the loop bench at every crossing
+of 1.62 V and 1.98 V with 0 C and 70 C, for tt, and for ss and ff with high
+and with low passives, in both modes and with clk held at either level
+(``crossings/putrail_chop_loop_crossings.toml``, 160 runs), which takes in
+the four crossings above. On the netlists of revision 982460f both passed
+every row, in 248 s and 93 s on 3 cores. The thinnest phase margin is 60.2 deg with the transistors and
 passives of the corners (ff_cold_low, slow mode) and 59.0 deg with passives
 against transistors (ss with low passives, 1.62 V, 0 C, slow mode). The least
 UGF is 173 kHz slow and 1477 kHz fast, both at ss_hot. The standing phase
 moves no phase margin by more than 0.02 deg.
 
-.. list-table:: make crossings-chop, schematic, revision 982460f
+.. list-table:: make crossings-chop, schematic, netlists of revision 982460f (UGF and phase margin from the loop run)
    :header-rows: 1
 
    * - Row
